@@ -1,0 +1,105 @@
+"""Writing every view of every cell of a parameter set, and running Magic on the scripts."""
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+from embra import cells, geometry, netlist
+
+MAGIC_TIMEOUT = 600
+
+
+class BuildError(Exception):
+    pass
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BuildError("PDK_ROOT is not set")
+    path = os.path.join(root, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    if not os.path.isfile(path):
+        raise BuildError(f"{path} is missing")
+    return path
+
+
+def views(params):
+    """Every cell of the parameter set with its netlist and pin directions, subcells first."""
+    found = []
+    for spec in params.cells:
+        cell, subckt, directions, subcells = cells.build(spec, params)
+        for sub_cell, sub_netlist in subcells:
+            found.append((sub_cell, sub_netlist, {}))
+        found.append((cell, subckt, directions))
+    names = [cell.name for cell, _, _ in found]
+    for name in names:
+        if names.count(name) > 1:
+            raise BuildError(f"two cells are named {name}")
+    return found
+
+
+def write(params, out, run_magic=True):
+    """Write Tcl, SPICE and symbols for every cell, then run Magic to write .mag and GDS."""
+    built = views(params)
+    if run_magic:
+        rc = magicrc()
+        if shutil.which("magic") is None:
+            raise BuildError("magic is not on PATH")
+    folders = {kind: os.path.join(out, kind) for kind in ("tcl", "spice", "xschem", "mag", "gds")}
+    for folder in folders.values():
+        os.makedirs(folder, exist_ok=True)
+    gds_dir = os.path.abspath(folders["gds"])
+    for cell, subckt, directions in built:
+        write_text(os.path.join(folders["tcl"], cell.name + ".tcl"), geometry.magic_tcl(cell))
+        write_text(os.path.join(folders["spice"], cell.name + ".spice"), netlist.spice(subckt))
+        write_text(os.path.join(folders["xschem"], cell.name + ".sym"), netlist.symbol(subckt, directions))
+    if run_magic:
+        run_all(built, folders["tcl"], gds_dir, rc)
+    return [cell.name for cell, _, _ in built]
+
+
+def write_text(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def run_all(built, tcl_dir, gds_dir, rc):
+    """Subcells first: every cell whose subcells are written runs in the next wave."""
+    done = set()
+    pending = [cell for cell, _, _ in built]
+    workers = max(1, min(4, os.cpu_count() or 1))
+    while pending:
+        ready = [cell for cell in pending if all(sub.name in done for sub in cell.subcells())]
+        if not ready:
+            raise BuildError("cells place each other in a loop")
+        with ThreadPoolExecutor(workers) as pool:
+            for cell, _ in zip(ready, pool.map(lambda cell: run_magic(cell, tcl_dir, gds_dir, rc), ready)):
+                done.add(cell.name)
+        pending = [cell for cell in pending if cell.name not in done]
+
+
+def run_magic(cell, tcl_dir, gds_dir, rc):
+    script = os.path.abspath(os.path.join(tcl_dir, cell.name + ".tcl"))
+    mag_dir = os.path.join(os.path.dirname(gds_dir), "mag")
+
+    # Magic's load reads an old .mag of the same name and would draw over it.
+    for old in (os.path.join(mag_dir, cell.name + ".mag"), os.path.join(gds_dir, cell.name + ".gds")):
+        if os.path.exists(old):
+            os.remove(old)
+    log = os.path.join(tcl_dir, cell.name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", rc, script],
+            stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+            cwd=mag_dir, timeout=MAGIC_TIMEOUT,
+        )
+    text = open(log).read()
+    if result.returncode != 0:
+        raise BuildError(f"magic failed on {cell.name} (exit {result.returncode}); see {log}")
+    for marker in ("Unrecognized layer", "Error", "couldn't"):
+        for line in text.splitlines():
+            if marker in line and "couldn't be read" not in line:
+                raise BuildError(f"magic reported '{line.strip()}' on {cell.name}; see {log}")
+    if not os.path.isfile(os.path.join(gds_dir, cell.name + ".gds")):
+        raise BuildError(f"magic wrote no GDS for {cell.name}; see {log}")

@@ -1,0 +1,18 @@
+"""Primitives, each built from a parameter set into a layout, a netlist and a symbol."""
+
+from embra.cells import cc_array, guard_ring, unit_cell
+
+
+def build(spec, params):
+    """The cell, its netlist, its pin directions and the subcells it places."""
+    if spec.kind == "guard_ring":
+        width, height = spec.options["inner"]
+        cell, netlist = guard_ring.build(spec.name, width, height, params.ring)
+        return cell, netlist, {}, []
+    if spec.kind == "unit_cell":
+        cell, netlist, subcells = unit_cell.build(spec.name, params, spec.options["units"], spec.options["rows"])
+        return cell, netlist, unit_cell.DIRECTIONS, subcells
+    if spec.kind == "cc_array":
+        cell, netlist, subcells = cc_array.build(spec.name, params, spec.options["map"], spec.options["counts"])
+        return cell, netlist, {"G": "in"}, subcells
+    raise ValueError(f"no primitive of kind {spec.kind}")

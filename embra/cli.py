@@ -1,0 +1,30 @@
+"""The embra command."""
+
+import argparse
+import sys
+
+from embra import build, params
+from embra.geometry import GridError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="embra", description="Current-mode primitives for SKY130.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="write every view of every cell of a parameter set")
+    build_command.add_argument("params", help="parameter set, a TOML file")
+    build_command.add_argument("--out", default="build", help="output folder (default: build)")
+    build_command.add_argument("--no-magic", action="store_true", help="write Tcl, SPICE and symbols only")
+    arguments = parser.parse_args(argv)
+
+    try:
+        parameter_set = params.load(arguments.params)
+        names = build.write(parameter_set, arguments.out, run_magic=not arguments.no_magic)
+    except (params.ParameterError, GridError, build.BuildError) as error:
+        print(f"embra: error: {error}", file=sys.stderr)
+        return 2
+    print(f"embra: built {len(names)} cells into {arguments.out}: {' '.join(names)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+"""Reading and checking a parameter set."""
+
+import os
+import tomllib
+from dataclasses import dataclass
+
+from embra import tech
+from embra.geometry import GridError, nm
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class DeviceSize:
+    kind: str
+    w: int
+    l: int
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Ring:
+    width: int
+    clearance: int
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str
+    options: dict
+
+
+@dataclass(frozen=True)
+class Params:
+    source: str
+    kit: str
+    unit: DeviceSize
+    cascode: DeviceSize
+    switch: DeviceSize
+    ring: Ring
+    cells: tuple
+
+
+TOP_KEYS = {"kit", "unit", "cascode", "switch", "guard_ring", "cell"}
+DEVICE_KEYS = {"w", "l", "fingers"}
+RING_KEYS = {"width", "clearance"}
+CELL_KEYS = {
+    "guard_ring": {"name", "kind", "inner"},
+    "unit_cell": {"name", "kind", "units", "rows"},
+    "cc_array": {"name", "kind", "map", "counts"},
+}
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise ParameterError(f"{path}: no such parameter file")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    return parse(data, path)
+
+
+def parse(data, source="parameters"):
+    def fail(message):
+        raise ParameterError(f"{source}: {message}")
+
+    unknown(data, TOP_KEYS, "", fail)
+    for key in TOP_KEYS:
+        if key not in data:
+            fail(f"missing key '{key}'")
+
+    kit = data["kit"]
+    if kit != tech.KIT:
+        fail(f"kit '{kit}' is not on this machine; embra draws for {tech.KIT} only")
+
+    def device(key, kind):
+        table = table_of(data, key, fail)
+        unknown(table, DEVICE_KEYS, key + ".", fail)
+        w = length(table, "w", key, fail)
+        l = length(table, "l", key, fail)
+        fingers = whole(table, "fingers", key, fail, least=1)
+        rules = tech.DEVICES[kind]
+        if w < rules["min_w"]:
+            fail(f"{key}.w = {w / 1000} um is under the kit's least width {rules['min_w'] / 1000} um for {rules['model']}")
+        if l < rules["min_l"]:
+            fail(f"{key}.l = {l / 1000} um is under the kit's least length {rules['min_l'] / 1000} um for {rules['model']}")
+        for name, value in (("w", w), ("l", l)):
+            if value % 10:
+                fail(f"{key}.{name} = {value / 1000} um must be a multiple of 10 nm, so that contacts centre on the grid")
+        return DeviceSize(kind, w, l, fingers)
+
+    unit = device("unit", "nfet")
+    cascode = device("cascode", "nfet")
+    switch = device("switch", "nfet")
+
+    ring_table = table_of(data, "guard_ring", fail)
+    unknown(ring_table, RING_KEYS, "guard_ring.", fail)
+    ring = Ring(length(ring_table, "width", "guard_ring", fail), length(ring_table, "clearance", "guard_ring", fail))
+    least_ring = tech.LICON + 2 * tech.DIFF_OVER_LICON_END
+    if ring.width < least_ring:
+        fail(f"guard_ring.width = {ring.width / 1000} um is under {least_ring / 1000} um, the least tap that holds a contact")
+    if ring.width % 10:
+        fail(f"guard_ring.width = {ring.width / 1000} um must be a multiple of 10 nm")
+    if ring.clearance < tech.DIFF_SPACE + 30:
+        fail(f"guard_ring.clearance = {ring.clearance / 1000} um is under {(tech.DIFF_SPACE + 30) / 1000} um")
+
+    cells = data["cell"]
+    if not isinstance(cells, list) or not cells:
+        fail("'cell' must be a list of [[cell]] tables")
+    specs = []
+    for index, table in enumerate(cells):
+        specs.append(cell_spec(table, index, fail))
+    names = [spec.name for spec in specs]
+    for name in names:
+        if names.count(name) > 1:
+            fail(f"cell name '{name}' is used twice")
+    return Params(source, kit, unit, cascode, switch, ring, tuple(specs))
+
+
+def cell_spec(table, index, fail):
+    if not isinstance(table, dict):
+        fail(f"cell {index + 1} is not a table")
+    kind = table.get("kind")
+    if kind not in CELL_KEYS:
+        fail(f"cell {index + 1} has kind '{kind}'; the kinds are {', '.join(sorted(CELL_KEYS))}")
+    name = table.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        fail(f"cell {index + 1} needs a name made of letters, digits and underscores")
+    where = f"cell '{name}'"
+    unknown(table, CELL_KEYS[kind], where + " key ", fail)
+    options = {}
+    if kind == "guard_ring":
+        inner = table.get("inner")
+        if not isinstance(inner, list) or len(inner) != 2:
+            fail(f"{where}: inner must be [width, height] in um")
+        options["inner"] = tuple(length({"v": value}, "v", where + ".inner", fail) for value in inner)
+    elif kind == "unit_cell":
+        options["units"] = whole(table, "units", where, fail, least=1)
+        options["rows"] = whole(table, "rows", where, fail, least=1)
+        if options["units"] % options["rows"]:
+            fail(f"{where}: {options['units']} units do not split into {options['rows']} equal rows")
+    else:
+        options["map"], options["counts"] = segment_map(table, where, fail)
+    return CellSpec(name, kind, options)
+
+
+def segment_map(table, where, fail):
+    grid = table.get("map")
+    if not isinstance(grid, list) or not grid or not all(isinstance(row, list) and row for row in grid):
+        fail(f"{where}: map must be a list of rows of segment numbers")
+    columns = len(grid[0])
+    for row in grid:
+        if len(row) != columns:
+            fail(f"{where}: every row of the map must have {columns} entries")
+        for value in row:
+            if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                fail(f"{where}: map entry {value!r} is not a segment number (0 is a spare)")
+    counts_table = table.get("counts")
+    if not isinstance(counts_table, dict) or not counts_table:
+        fail(f"{where}: counts must give the unit count of every segment")
+    counts = {}
+    for key, value in counts_table.items():
+        if not key.isdigit() or int(key) == 0:
+            fail(f"{where}: counts key '{key}' is not a segment number above 0")
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            fail(f"{where}: counts.{key} = {value!r} is not a whole number of units")
+        counts[int(key)] = value
+    found = {}
+    for row in grid:
+        for value in row:
+            if value:
+                found[value] = found.get(value, 0) + 1
+    for segment in sorted(set(found) | set(counts)):
+        if found.get(segment, 0) != counts.get(segment, 0):
+            fail(f"{where}: segment {segment} has {found.get(segment, 0)} units in the map but counts says {counts.get(segment, 0)}")
+    return tuple(tuple(row) for row in grid), counts
+
+
+def table_of(data, key, fail):
+    table = data[key]
+    if not isinstance(table, dict):
+        fail(f"'{key}' must be a table")
+    return table
+
+
+def unknown(table, allowed, prefix, fail):
+    for key in table:
+        if key not in allowed:
+            fail(f"unknown key '{prefix}{key}'")
+
+
+def length(table, key, where, fail):
+    if key not in table:
+        fail(f"{where}: missing key '{key}'")
+    value = table[key]
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        fail(f"{where}.{key} = {value!r} is not a positive length in um")
+    try:
+        return nm(value)
+    except GridError as error:
+        fail(f"{where}.{key}: {error}")
+
+
+def whole(table, key, where, fail, least):
+    if key not in table:
+        fail(f"{where}: missing key '{key}'")
+    value = table[key]
+    if not isinstance(value, int) or isinstance(value, bool):
+        fail(f"{where}.{key} = {value!r} is not a whole number")
+    if value < least:
+        fail(f"{where}.{key} = {value} is under {least}")
+    return value

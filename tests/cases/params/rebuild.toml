@@ -1,0 +1,43 @@
+# Second parameter set: every size of the default set changed, to show that the
+# primitives stay clean in DRC and LVS away from the sizes they were drawn at.
+kit = "sky130A"
+
+[unit]
+w = 4.2
+l = 2.5
+fingers = 2
+
+[cascode]
+w = 4.0
+l = 1.5
+fingers = 2
+
+[switch]
+w = 1.5
+l = 0.18
+fingers = 2
+
+[guard_ring]
+width = 0.7
+clearance = 0.8
+
+[[cell]]
+name = "guard_ring"
+kind = "guard_ring"
+inner = [7.5, 12.0]
+
+[[cell]]
+name = "unit_cell"
+kind = "unit_cell"
+units = 8
+rows = 1
+
+# Two rows of six, each segment's units in point-symmetric pairs about the middle.
+[[cell]]
+name = "cc_array"
+kind = "cc_array"
+map = [
+  [1, 2, 3, 1, 2, 1],
+  [1, 2, 1, 3, 2, 1],
+]
+counts = {1 = 6, 2 = 4, 3 = 2}
