@@ -32,12 +32,14 @@ kind = "unit_cell"
 units = 8
 rows = 1
 
-# Two rows of six, each segment's units in point-symmetric pairs about the middle.
+# Two rows of eight holding the same segments as the default set, so that the
+# benches find the same ports. Each segment's units pair up point-symmetrically
+# about the middle; the 1-unit segment pairs with the spare (0).
 [[cell]]
 name = "cc_array"
 kind = "cc_array"
 map = [
-  [1, 2, 3, 1, 2, 1],
-  [1, 2, 1, 3, 2, 1],
+  [1, 2, 1, 3, 4, 1, 2, 1],
+  [1, 2, 1, 0, 3, 1, 2, 1],
 ]
-counts = {1 = 6, 2 = 4, 3 = 2}
+counts = {1 = 8, 2 = 4, 3 = 2, 4 = 1}
