@@ -65,14 +65,14 @@ def build(name, params, grid, counts):
                 strap_to=None if dummy else drain_x + STUB_WIDTH // 2,
             )
             strip = terminals.gate_strip
-            cell.add(tech.MET1, Box(gate_x - 160, strip.y0, strip.x0 + 5, strip.y1))
+            cell.add(tech.MET1, Box(gate_x - mosfet.STRAP_PAST_VIA, strip.y0, strip.x0 + tech.GRID, strip.y1))
             strip_y = (strip.y0 + strip.y1) // 2
             if dummy:
                 bar = terminals.source_bar
                 bar_y = (bar.y0 + bar.y1) // 2
                 via_stack(cell, gate_x, strip_y, tech.MET1, tech.MET2)
                 via_stack(cell, gate_x, bar_y, tech.MET1, tech.MET2)
-                cell.add(tech.MET2, Box(gate_x - STUB_WIDTH // 2, bar_y - 130, gate_x + STUB_WIDTH // 2, strip_y + 130))
+                cell.add(tech.MET2, Box(gate_x - STUB_WIDTH // 2, bar_y - mosfet.COLUMN_HALF, gate_x + STUB_WIDTH // 2, strip_y + mosfet.COLUMN_HALF))
                 for _ in range(unit.fingers):
                     netlist.fet("nfet", "VSS", "VSS", "VSS", "VSS", unit.w, unit.l)
                 continue
@@ -116,5 +116,6 @@ def build(name, params, grid, counts):
 def stub(cell, x, from_y, to_y):
     """A metal 2 stub from a terminal up or down to a metal 3 track."""
     low, high = sorted((from_y, to_y))
-    cell.add(tech.MET2, Box(x - STUB_WIDTH // 2, low - 140, x + STUB_WIDTH // 2, high + 140))
+    reach = tech.VIA2_WIDTH // 2
+    cell.add(tech.MET2, Box(x - STUB_WIDTH // 2, low - reach, x + STUB_WIDTH // 2, high + reach))
     via_stack(cell, x, to_y, tech.MET2, tech.MET3)

@@ -1,10 +1,7 @@
 """A multi-finger MOSFET drawn in Magic's layers, with its terminals brought out.
 
-Fingers run vertically; source and drain columns alternate, starting and ending
-with a source when the finger count is even. The origin is the lower left corner
-of the diffusion. Sources join on a metal 1 bar below the device, drains on a
-metal 2 strap at the top of the diffusion, gates on a poly bar above it with a
-metal 1 strip over its contacts.
+Sources join on a metal 1 bar below the device, drains on a metal 2 strap at the
+top of the diffusion, and gates on a poly bar above it under a metal 1 strip.
 """
 
 from dataclasses import dataclass
@@ -12,7 +9,7 @@ from dataclasses import dataclass
 from embra import tech
 from embra.geometry import Box
 
-SD = 290                      # source or drain column: contact plus LICON_TO_GATE or DIFF_OVER_LICON_END
+SD = 290                      # source or drain column, a contact with 60 nm to the gate or the diffusion's end
 ROW_BAR = (-560, -300)        # source bar, metal 1
 TAP = (-575, -285)            # p+ or n+ tap under the source bar
 STRAP_BELOW_TOP = (280, 20)   # drain strap, metal 2, below the diffusion's top
@@ -22,11 +19,12 @@ GATE_STRIP = (180, 440)       # metal 1 over the gate contacts
 BOTTOM = -590
 TOP_ABOVE_W = 460
 
-
-@dataclass
-class Finger:
-    drain: int
-    source: int
+HALF_CONTACT = tech.LICON // 2
+COLUMN_HALF = tech.VIA1_WIDTH // 2                                   # metal 1 column wide enough for via1
+CONTACT_INSET = tech.DIFF_OVER_LICON
+LI_PAST_DIFF = tech.LI_OVER_LICON_END - tech.DIFF_OVER_LICON          # li column beyond the diffusion
+MET1_PAST_DIFF = tech.MET1_OVER_MCON_END - tech.DIFF_OVER_LICON      # metal 1 column beyond the diffusion
+STRAP_PAST_VIA = tech.VIA1_WIDTH // 2 + tech.MET_OVER_VIA1_END
 
 
 @dataclass
@@ -36,16 +34,6 @@ class Terminals:
     drain_strap: Box
     gate_strip: Box
     gate_bar: Box
-    columns: list
-    fingers: list
-
-    @property
-    def drain_columns(self):
-        return self.columns[1::2]
-
-    @property
-    def source_columns(self):
-        return self.columns[0::2]
 
 
 def width(length, fingers):
@@ -68,11 +56,12 @@ def draw(cell, kind, w, l, fingers, x, y, tap=False, strap_from=None, strap_to=N
         left = x + index * (SD + l)
         centre = left + SD // 2
         columns.append(centre)
-        cell.add(contact, Box(centre - 85, y + tech.DIFF_OVER_LICON, centre + 85, y + w - tech.DIFF_OVER_LICON))
-        cell.add(tech.LI, Box(centre - 85, y - 40, centre + 85, y + w + 40))
-        cell.add(tech.MCON, Box(centre - 85, y + tech.DIFF_OVER_LICON, centre + 85, y + w - tech.DIFF_OVER_LICON))
-        bottom = y + ROW_BAR[1] if index % 2 == 0 else y - 20
-        cell.add(tech.MET1, Box(centre - 130, bottom, centre + 130, y + w + 20))
+        contact_box = Box(centre - HALF_CONTACT, y + CONTACT_INSET, centre + HALF_CONTACT, y + w - CONTACT_INSET)
+        cell.add(contact, contact_box)
+        cell.add(tech.LI, Box(centre - HALF_CONTACT, y - LI_PAST_DIFF, centre + HALF_CONTACT, y + w + LI_PAST_DIFF))
+        cell.add(tech.MCON, contact_box)
+        bottom = y + ROW_BAR[1] if index % 2 == 0 else y - MET1_PAST_DIFF
+        cell.add(tech.MET1, Box(centre - COLUMN_HALF, bottom, centre + COLUMN_HALF, y + w + MET1_PAST_DIFF))
 
     # gates
     gates = []
@@ -86,11 +75,14 @@ def draw(cell, kind, w, l, fingers, x, y, tap=False, strap_from=None, strap_to=N
         extra = -(-shortfall // 10) * 5
         bar_left, bar_right = bar_left - extra, bar_right + extra
     gate_bar = cell.add(tech.POLY, Box(bar_left, y + w + GATE_BAR[0], bar_right, y + w + GATE_BAR[1]))
-    contact_box = Box(bar_left + 80, y + w + GATE_CONTACT[0], bar_right - 80, y + w + GATE_CONTACT[1])
+    contact_box = Box(bar_left + tech.POLY_OVER_LICON_END, y + w + GATE_CONTACT[0],
+                      bar_right - tech.POLY_OVER_LICON_END, y + w + GATE_CONTACT[1])
     cell.add(tech.POLY_CONTACT, contact_box)
     cell.add(tech.LI, Box(bar_left, contact_box.y0, bar_right, contact_box.y1))
     cell.add(tech.MCON, contact_box)
-    gate_strip = cell.add(tech.MET1, Box(bar_left + 20, y + w + GATE_STRIP[0], bar_right - 20, y + w + GATE_STRIP[1]))
+    strip_inset = tech.POLY_OVER_LICON_END - tech.MET1_OVER_MCON_END
+    gate_strip = cell.add(tech.MET1, Box(bar_left + strip_inset, y + w + GATE_STRIP[0],
+                                         bar_right - strip_inset, y + w + GATE_STRIP[1]))
 
     # source bar, with a tap under it where the sources sit on the substrate or well
     source_bar = cell.add(tech.MET1, Box(x, y + ROW_BAR[0], x + total, y + ROW_BAR[1]))
@@ -101,30 +93,21 @@ def draw(cell, kind, w, l, fingers, x, y, tap=False, strap_from=None, strap_to=N
     drains = columns[1::2]
     strap_y0, strap_y1 = y + w - STRAP_BELOW_TOP[0], y + w - STRAP_BELOW_TOP[1]
     for centre in drains:
-        cell.add(tech.VIA1, Box(centre - 130, strap_y0, centre + 130, strap_y1))
-    left = drains[0] - 160 if strap_from is None else strap_from
-    right = drains[-1] + 160 if strap_to is None else strap_to
+        cell.add(tech.VIA1, Box(centre - COLUMN_HALF, strap_y0, centre + COLUMN_HALF, strap_y1))
+    left = drains[0] - STRAP_PAST_VIA if strap_from is None else strap_from
+    right = drains[-1] + STRAP_PAST_VIA if strap_to is None else strap_to
     drain_strap = cell.add(tech.MET2, Box(left, strap_y0, right, strap_y1))
 
-    fingers_out = []
-    for index in range(fingers):
-        drain_column = index + 1 if index % 2 == 0 else index
-        source_column = index if index % 2 == 0 else index + 1
-        fingers_out.append(Finger(drain_column, source_column))
-    return Terminals(diffusion, source_bar, drain_strap, gate_strip, gate_bar, columns, fingers_out)
+    return Terminals(diffusion, source_bar, drain_strap, gate_strip, gate_bar)
 
 
-def draw_tap_bar(cell, polarity, x0, x1, y, contacts=None):
-    """A tap strip under a row's source bar, from x0 to x1, for a device row at y.
-
-    Contacts may stop short of the strip's ends (contacts = (c0, c1)) so that
-    they keep clear of the contacts of a ring that the strip runs into.
-    """
+def draw_tap_bar(cell, polarity, x0, x1, y):
+    """A tap strip under the source bar of a device row at y, from x0 to x1."""
     tap, tap_contact = (tech.PTAP, tech.PTAP_CONTACT) if polarity == "p" else (tech.NTAP, tech.NTAP_CONTACT)
-    c0, c1 = contacts if contacts else (x0 + tech.TAP_OVER_LICON_END, x1 - tech.TAP_OVER_LICON_END)
+    inset = (ROW_BAR[1] - ROW_BAR[0] - tech.LICON) // 2
     cell.add(tap, Box(x0, y + TAP[0], x1, y + TAP[1]))
-    contact_box = Box(c0, y + ROW_BAR[0] + 45, c1, y + ROW_BAR[1] - 45)
+    contact_box = Box(x0 + tech.TAP_OVER_LICON_END, y + ROW_BAR[0] + inset, x1 - tech.TAP_OVER_LICON_END, y + ROW_BAR[1] - inset)
     cell.add(tap_contact, contact_box)
-    cell.add(tech.LI, Box(c0 - 80, contact_box.y0, c1 + 80, contact_box.y1))
+    cell.add(tech.LI, Box(contact_box.x0 - tech.LI_OVER_LICON_END, contact_box.y0, contact_box.x1 + tech.LI_OVER_LICON_END, contact_box.y1))
     cell.add(tech.MCON, contact_box)
     return cell.add(tech.MET1, Box(x0, y + ROW_BAR[0], x1, y + ROW_BAR[1]))
