@@ -1,0 +1,52 @@
+# Embra
+
+Embra draws current-mode circuits for the SkyWater SKY130 process. One parameter set gives every view of a cell: a Magic Tcl script that draws its layout, a SPICE subcircuit for LVS and simulation, and an xschem symbol. Each cell has its own files, and blocks are built from those cells so that a chip can reuse them unchanged. The first block is `embra_csdac8`, an 8-bit segmented current-steering DAC. This release holds the primitives it is drawn from.
+
+## Set-up
+
+```
+python3 -m pip install -e ".[test]"
+make
+```
+
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the guard ring's own check and both sign-off runs. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners, committed views |
+| Magic | draws each cell from its Tcl script and writes `.mag` and GDS |
+| ngspice, Netgen, KLayout | run by `signoff` for benches, LVS and DRC |
+| xschem | reads the symbols |
+
+The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `signoff run` ends with the line `SIGNOFF PASS`. A last line of SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, and it is not a sign-off.
+
+## Cells
+
+| Cell | What it is | Ports |
+| --- | --- | --- |
+| `guard_ring` | a p+ tap ring in the substrate and an n+ tap ring in an n-well around an inner box, with li and metal 1 over the whole ring and contacts along every side | VSS, VDD |
+| `unit_cell` | k unit nfets in parallel under one cascode, and a differential switch pair | IOUTP, IOUTN, VBN, VBC, SWP, SWN, VSS, VDD |
+| `cc_array` | a common-centroid array of unit nfets from a segment map, with a full ring of dummy units | G, D1 to Dn, VSS, VDD |
+
+Every cell that holds devices sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
+
+`embra build PARAMS --out DIR` writes `DIR/tcl/`, `DIR/spice/` and `DIR/xschem/` for each cell, then runs Magic to write `DIR/mag/` and `DIR/gds/`. A parameter set that is wrong in any way stops with one message before anything is written. The symbols in `xschem/` are committed for other teams, and `signoff` compares them with the ones just built.
+
+## Parameter sets
+
+A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and device widths and lengths on a 10 nm grid.
+
+| Key | Meaning |
+| --- | --- |
+| `kit` | `sky130A`, the only kit Embra draws for |
+| `unit`, `cascode`, `switch` | `w`, `l` and `fingers` of each device; the cascode's fingers are per unit of weight |
+| `guard_ring` | `width` of each tap ring and `clearance` from the content |
+| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array |
+
+`params/primitives.toml` is the default set. `tests/cases/params/rebuild.toml` changes every size, and CI signs it off too.
+
+## Sign-off
+
+`signoff/primitives.toml` signs off the primitives on the default set, and with `-D params=rebuild -D build=build/rebuild` on the rebuild set. `signoff/csdac8.limits.toml` is the DAC's locked specification. What is not met yet is listed in `signoff/pending`, one row each with its reason.
