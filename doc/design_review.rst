@@ -1,0 +1,86 @@
+Design review findings
+======================
+
+The architecture's design review lists ten findings, R1 to R10. We keep them here with the run or test that covers each one in this repository. A finding whose part is not built yet names the part that will cover it, and its rows stay in ``signoff/pending`` until then.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Flip-flops have no DC path from D to Q, so a DC sweep of the DAC never loads a code and INL comes out NaN.
+     - high
+     - Retime with ``sky130_fd_sc_hd__dlxbp_1`` latches that are transparent while CLK is high, sweep codes with one warm-started ``dc`` analysis, and print no figure when I(255) is under 200 uA.
+     - Not built yet. The logic row (decoder and latches) and the DAC's dc bench will cover it with a tt run showing I(k) at codes 0, 127, 128 and 255, and a test of the 200 uA guard with the latch gates tied low.
+   * - R2
+     - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
+     - high
+     - The 4-unit copy feeding the pfet mirror has no cascode. A start-up row ramps the supply and IREF from zero.
+     - Not built yet. The bias mirror will cover it with its power-up bench at tt, ss_cold and ff_hot, and the DAC with ``spec:startup``.
+   * - R3
+     - Segments measured alone sit near the supply, so their sum misses I(255) by more than the model agreement allows.
+     - medium
+     - Segment weights come from code differences, and the agreement row is locked.
+     - Not built yet. The behavioural model and the DAC's dc bench will cover it with ``spec:model_agreement`` at every corner.
+   * - R4
+     - A fixed supply limit passes a corner whose full scale is low but whose overhead is high.
+     - medium
+     - A second row holds the supply current minus the measured I(255) to 60 uA.
+     - Not built yet. The DAC's dc bench will cover it with ``spec:supply_excess``.
+   * - R5
+     - Symbols written straight into the committed folder were compared with themselves, so a stale symbol could stay on main.
+     - medium
+     - ``embra build`` writes symbols into ``build/xschem/``, and ``[[rebuilt]]`` compares them with the committed ``xschem/``.
+     - The ``rebuilt`` check of both runs of ``signoff run signoff/primitives.toml``, and the test that renames a port in a copy and expects the comparison to fail.
+   * - R6
+     - A short cascode passes compliance at tt but not hot, and the worst corner, ss at 125 C and 1.98 V, was missing.
+     - high
+     - Weak-inversion units with a longer cascode and the sources near 0.2 V, sized at 125 C at both supplies, and the corner ss_hot_high.
+     - In part. The unit cell's compliance row in ``signoff/primitives.toml`` holds the per-segment limit at tt, ss_hot_high and ff_cold with a bench-level VBC. The sizing work will cover all eight corners with the real VBC generator.
+   * - R7
+     - CI time was estimated at 95 to 150 minutes on 2 cores.
+     - high
+     - One warm-started ``dc`` sweep per corner, the 21-code short form for mismatch, and both mismatch rows read from the same 40 runs.
+     - In part. ``doc/ci_budget.md`` gives the measured time of each CI step for the primitives. The DAC's extracted run will add its own steps.
+   * - R8
+     - The layout check looked at the array's ring only, and its centroid tolerance was either too tight or too loose.
+     - medium
+     - Check every guard-ring instance by cell name, with 5 nm for even groups and half a pitch for odd ones.
+     - Not built yet. Every ring is already a subcell named ``guard_ring_CELL`` so that the check can find it. The layout check and its faults ``ring_gap`` and ``nwell_ring_gap`` will cover it.
+   * - R9
+     - Shorting every cascode says nothing about one, and one shorted MSB cascode moves full scale by less than the total row sees.
+     - medium
+     - A per-segment compliance row with the total's relative limit of 0.098 %, and faults for one cascode and for all of them.
+     - Not built yet. The DAC's compliance bench and the faults ``shorted_cascode`` and ``shorted_cascode_all`` will cover it.
+   * - R10
+     - The floorplan's area did not fit the locked area goal.
+     - medium
+     - One area figure of 40,000 um2 in the lock, with a region budget in the plan.
+     - Not built yet. The DAC layout will report it through the stretch row ``area``.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan found two more cases. Both hold for the plan as written, and neither part is built yet, so each stands as a listed miss in ``signoff/pending`` and as a rule for the bench that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Case
+     - Rule for the bench
+     - Pending row
+   * - No figure reads IOUTN, so a broken complementary side passes every row.
+     - The dc, mc and compliance benches work out each figure from IOUTP against the code and from IOUTN against 255 minus the code, and print the worse of the two. They print no figure when IOUTP + IOUTN is not full scale at every code.
+     - ``embra:miss:ioutn_unmeasured``
+   * - No bench shows that the latches hold the code while CLK is low.
+     - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
+     - ``embra:miss:latch_hold_unmeasured``
