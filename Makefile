@@ -4,7 +4,7 @@ PARAMS ?= params/primitives.toml
 REBUILD_PARAMS ?= tests/cases/params/rebuild.toml
 REBUILD ?= $(BUILD)/rebuild
 
-.PHONY: all rebuild test pytest signoff clean
+.PHONY: all rebuild test pytest check-ring signoff clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -19,7 +19,11 @@ signoff: all rebuild
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D params=rebuild -D build=$(REBUILD)
 
-test: pytest signoff
+check-ring: all rebuild
+	embra check-ring $(BUILD)/gds/guard_ring.gds guard_ring
+	embra check-ring $(REBUILD)/gds/guard_ring.gds guard_ring
+
+test: pytest check-ring signoff
 
 clean:
 	rm -rf $(BUILD)

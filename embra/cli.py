@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from embra import build, params
+from embra import build, params, ring_check
 from embra.geometry import GridError
 
 
@@ -14,7 +14,15 @@ def main(argv=None):
     build_command.add_argument("params", help="parameter set, a TOML file")
     build_command.add_argument("--out", default="build", help="output folder (default: build)")
     build_command.add_argument("--no-magic", action="store_true", help="write Tcl, SPICE and symbols only")
+    ring_command = commands.add_parser("check-ring", help="extract a guard ring and check that it holds no device and keeps VSS apart from VDD")
+    ring_command.add_argument("gds", help="GDS file that holds the ring")
+    ring_command.add_argument("cell", help="name of the ring's cell")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "check-ring":
+        verdict = ring_check.check(arguments.gds, arguments.cell)
+        print(verdict.line(arguments.cell))
+        return 0 if verdict.passed else 1
 
     try:
         parameter_set = params.load(arguments.params)

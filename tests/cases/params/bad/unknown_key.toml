@@ -1,0 +1,28 @@
+# The unit carries a key that Embra does not know.
+kit = "sky130A"
+
+[unit]
+w = 1.0
+l = 0.5
+fingers = 1
+mult = 2
+
+[cascode]
+w = 1.0
+l = 0.5
+fingers = 1
+
+[switch]
+w = 0.42
+l = 0.15
+fingers = 1
+
+[guard_ring]
+width = 0.5
+clearance = 0.5
+
+[[cell]]
+name = "unit_cell"
+kind = "unit_cell"
+units = 2
+rows = 1

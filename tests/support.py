@@ -1,0 +1,20 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PARAMETER_SETS = {
+    "default": ROOT / "params" / "primitives.toml",
+    "rebuild": CASES / "params" / "rebuild.toml",
+}
+
+
+def run_embra(*arguments, cwd=None, hash_seed="0"):
+    """The embra command in a process of its own, with its output kept."""
+    environment = dict(os.environ, PYTHONHASHSEED=hash_seed)
+    return subprocess.run(
+        [sys.executable, "-m", "embra.cli", *map(str, arguments)],
+        capture_output=True, text=True, cwd=cwd, env=environment, timeout=300,
+    )

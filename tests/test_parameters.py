@@ -1,0 +1,43 @@
+import pytest
+
+from support import CASES, run_embra
+
+BAD = CASES / "params" / "bad"
+
+
+def files_under(folder):
+    return [path for path in folder.rglob("*") if path.is_file()] if folder.exists() else []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("w_under_least.toml", ["switch.w", "0.41", "least width 0.42"]),
+    ("l_under_least.toml", ["switch.l", "0.14", "least length 0.15"]),
+    ("unknown_key.toml", ["unknown key", "unit.mult"]),
+    ("fractional_units.toml", ["units", "2.5", "whole number"]),
+    ("segment_counts.toml", ["segment 2", "2 units in the map", "counts says 1"]),
+    ("garbled.toml", ["not valid TOML"]),
+    ("nokit.toml", ["kit 'nokit'", "not on this machine"]),
+])
+def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
+    stops_with_one_message(BAD / case, words, tmp_path / "out")
+
+
+def test_missing_parameter_file_stops(tmp_path):
+    stops_with_one_message(tmp_path / "absent.toml", ["absent.toml", "no such parameter file"], tmp_path / "out")
+
+
+def stops_with_one_message(path, words, out):
+    result = run_embra("build", path, "--out", out, "--no-magic")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("embra: error: ")
+    for word in words:
+        assert word in lines[0]
+    assert files_under(out) == []
+
+
+def test_least_width_and_length_pass(tmp_path):
+    result = run_embra("build", CASES / "params" / "least_size.toml", "--out", tmp_path / "out", "--no-magic")
+    assert result.returncode == 0, result.stderr
+    assert "w=0.42 l=0.15" in (tmp_path / "out" / "spice" / "unit_cell.spice").read_text()
