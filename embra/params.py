@@ -1,5 +1,6 @@
 """Reading and checking a parameter set."""
 
+import math
 import os
 import tomllib
 from dataclasses import dataclass
@@ -198,7 +199,7 @@ def length(table, key, where, fail):
     if key not in table:
         fail(f"{where}: missing key '{key}'")
     value = table[key]
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
         fail(f"{where}.{key} = {value!r} is not a positive length in um")
     try:
         return nm(value)

@@ -17,6 +17,8 @@ def files_under(folder):
     ("segment_counts.toml", ["segment 2", "2 units in the map", "counts says 1"]),
     ("garbled.toml", ["not valid TOML"]),
     ("nokit.toml", ["kit 'nokit'", "not on this machine"]),
+    ("w_nan.toml", ["unit.w", "nan", "not a positive length"]),
+    ("l_inf.toml", ["switch.l", "inf", "not a positive length"]),
 ])
 def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
     stops_with_one_message(BAD / case, words, tmp_path / "out")
