@@ -11,10 +11,3 @@ def views(request, tmp_path_factory):
     build.write(params.load(str(PARAMETER_SETS[request.param])), str(out), run_magic=False)
     return out
 
-
-@pytest.fixture(scope="session", params=sorted(PARAMETER_SETS))
-def layouts(request, tmp_path_factory):
-    """Every view of each parameter set, with the GDS that Magic writes."""
-    out = tmp_path_factory.mktemp(f"layouts-{request.param}")
-    build.write(params.load(str(PARAMETER_SETS[request.param])), str(out), run_magic=True)
-    return out
