@@ -39,12 +39,12 @@ Findings of the first review
      - Symbols written straight into the committed folder were compared with themselves, so a stale symbol could stay on main.
      - medium
      - ``embra build`` writes symbols into ``build/xschem/``, and ``[[rebuilt]]`` compares them with the committed ``xschem/``.
-     - The ``rebuilt`` check of both runs of ``signoff run signoff/primitives.toml``, and the test that renames a port in a copy and expects the comparison to fail.
+     - The ``rebuilt`` check of both runs of ``signoff run signoff/primitives.toml``, and ``test_renamed_port_fails_rebuilt``, which renames a port of a symbol in a copy and expects the comparison to fail.
    * - R6
      - A short cascode passes compliance at tt but not hot, and the worst corner, ss at 125 C and 1.98 V, was missing.
      - high
      - Weak-inversion units with a longer cascode and the sources near 0.2 V, sized at 125 C at both supplies, and the corner ss_hot_high.
-     - In part. The unit cell's compliance row in ``signoff/primitives.toml`` holds the per-segment limit at tt, ss_hot_high and ff_cold with a bench-level VBC. The sizing work will cover all eight corners with the real VBC generator.
+     - In part. The unit cell's row ``segment_compliance`` in ``signoff/primitives.toml`` holds the per-segment limit at tt, ss_hot_high and ff_cold on the extracted cell, with VBC set by the bench. The sizing work will cover all eight corners with the real VBC generator.
    * - R7
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan found two more cases. Both hold for the plan as written, and neither part is built yet, so each stands as a listed miss in ``signoff/pending`` and as a rule for the bench that will cover it.
+A second reading of the plan found two more cases. Both hold for the plan as written. The DAC and its logic row are not built yet, so each stands as a listed miss in ``signoff/pending`` and as a rule for the bench that will cover it. For the first case, the unit cell's bench already works on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -77,10 +77,10 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
 
    * - Case
      - Rule for the bench
-     - Pending row
+     - Where it stands
    * - No figure reads IOUTN, so a broken complementary side passes every row.
      - The dc, mc and compliance benches work out each figure from IOUTP against the code and from IOUTN against 255 minus the code, and print the worse of the two. They print no figure when IOUTP + IOUTN is not full scale at every code.
-     - ``embra:miss:ioutn_unmeasured``
+     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's benches stay listed as ``embra:miss:ioutn_unmeasured``.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
-     - ``embra:miss:latch_hold_unmeasured``
+     - Not built yet, listed as ``embra:miss:latch_hold_unmeasured``.

@@ -1,13 +1,16 @@
 import dataclasses
 import os
+import shutil
 import subprocess
+import sys
 
 import pytest
 
 from embra import build, params, ring_check
-from support import PARAMETER_SETS, run_embra
+from support import PARAMETER_SETS, ROOT, run_embra
 
 CELL = "guard_ring"
+FAULTS = ROOT / "tests" / "faults"
 
 
 @pytest.fixture(scope="module", params=sorted(PARAMETER_SETS))
@@ -20,32 +23,26 @@ def ring(request, tmp_path_factory):
     return out
 
 
-def redraw(ring, folder, change):
-    """Draw a changed copy of the ring's Tcl with Magic and return the new GDS."""
-    script = (ring / "tcl" / f"{CELL}.tcl").read_text()
-    changed = change(script)
-    assert changed != script
-    for kind in ("tcl", "mag", "gds"):
-        (folder / kind).mkdir(parents=True)
-    (folder / "tcl" / f"{CELL}.tcl").write_text(changed)
-    subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", build.magicrc(), str(folder / "tcl" / f"{CELL}.tcl")],
-        cwd=folder / "mag", capture_output=True, stdin=subprocess.DEVNULL, timeout=120, check=True,
+def draw_with_fault(parameter_set, folder, fault):
+    """Draw the ring with a copy of the package that carries one deliberate test bug."""
+    copy = folder / "package"
+    shutil.copytree(ROOT / "embra", copy / "embra", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / fault)], cwd=copy, check=True, timeout=60)
+
+    # The copy is run from its own folder, because python -c puts the working folder ahead of PYTHONPATH.
+    out = folder / "out"
+    drawing = (
+        "import dataclasses, sys\n"
+        "from embra import build, params\n"
+        "parameter_set = params.load(sys.argv[1])\n"
+        "only_ring = dataclasses.replace(parameter_set, cells=tuple(s for s in parameter_set.cells if s.name == sys.argv[2]))\n"
+        "build.write(only_ring, sys.argv[3], run_magic=True)\n"
     )
-    return folder / "gds" / f"{CELL}.gds"
-
-
-def paint_before_save(*lines):
-    return lambda script: script.replace("select clear\n", "\n".join(lines) + "\nselect clear\n")
-
-
-def label_box(script, text):
-    """The box line drawn just before a label."""
-    lines = script.splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith(f"label {text} "):
-            return lines[index - 1].split()[1:]
-    raise AssertionError(f"no label {text}")
+    subprocess.run(
+        [sys.executable, "-c", drawing, str(PARAMETER_SETS[parameter_set]), CELL, str(out)],
+        cwd=folder, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True, timeout=300, check=True,
+    )
+    return out / "gds" / f"{CELL}.gds"
 
 
 def check_ring(gds, cell=CELL):
@@ -60,30 +57,21 @@ def test_built_ring_passes(ring):
     assert check_ring(ring / "gds" / f"{CELL}.gds").startswith(f"PASS {CELL}: ")
 
 
-def test_shorted_supplies_fail(ring, tmp_path):
-    # A metal 1 bar from the VDD label's patch on the n+ ring to the VSS label's patch on the p+ ring.
-    def short(script):
-        vss, vdd = label_box(script, "VSS"), label_box(script, "VDD")
-        return paint_before_save(f"box {vss[0]} {vdd[1]} {vss[2]} {vss[3]}", "paint m1")(script)
-
-    line = check_ring(redraw(ring, tmp_path, short))
+@pytest.mark.parametrize("parameter_set", sorted(PARAMETER_SETS))
+def test_shorted_supplies_fail(parameter_set, tmp_path):
+    line = check_ring(draw_with_fault(parameter_set, tmp_path, "shorted_ring.patch"))
     assert line.startswith("FAIL") and "one net" in line
 
 
-def test_ring_with_a_transistor_fails(ring, tmp_path):
-    transistor = paint_before_save(
-        "box 2um 2um 4um 3um", "paint ndiff",
-        "box 2.8um 1.7um 3.1um 3.3um", "paint poly",
-    )
-    line = check_ring(redraw(ring, tmp_path, transistor))
+@pytest.mark.parametrize("parameter_set", sorted(PARAMETER_SETS))
+def test_ring_with_a_transistor_fails(parameter_set, tmp_path):
+    line = check_ring(draw_with_fault(parameter_set, tmp_path, "ring_transistor.patch"))
     assert line.startswith("FAIL") and "1 device" in line and "nfet" in line
 
 
-def test_ring_without_vdd_label_fails(ring, tmp_path):
-    def unlabelled(script):
-        return "\n".join(line for line in script.splitlines() if not line.startswith("label VDD ")) + "\n"
-
-    line = check_ring(redraw(ring, tmp_path, unlabelled))
+@pytest.mark.parametrize("parameter_set", sorted(PARAMETER_SETS))
+def test_ring_without_vdd_label_fails(parameter_set, tmp_path):
+    line = check_ring(draw_with_fault(parameter_set, tmp_path, "unlabelled_vdd.patch"))
     assert line.startswith("FAIL") and "no net labelled VDD" in line
 
 

@@ -2,9 +2,11 @@
 # primitives stay clean in DRC and LVS away from the sizes they were drawn at.
 kit = "sky130A"
 
+# The unit is kept large enough for the 2 % unit sigma of the plan's sizing. The
+# cc_array bench at ff_cold gave 2.006 % at a length of 2.5 um and 1.92 % at 3.5 um.
 [unit]
 w = 4.2
-l = 2.5
+l = 4.5
 fingers = 2
 
 [cascode]
