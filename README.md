@@ -49,4 +49,8 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives on the default set, and with `-D params=rebuild -D build=build/rebuild` on the rebuild set. `signoff/csdac8.limits.toml` is the DAC's locked specification. What is not met yet is listed in `signoff/pending`, one row each with its reason.
+`signoff/primitives.toml` signs off the primitives on the default set, and with `-D params=rebuild -D build=build/rebuild` on the rebuild set. Its benches, of the unit cell and the array, are described in `benches/README.md` with their latest results.
+
+`signoff` refuses LVS of a cell whose schematic holds no device, and the standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on both parameter sets.
+
+`signoff/csdac8.limits.toml` is the DAC's locked specification. What is not met yet is listed in `signoff/pending`, one row each with its reason.
