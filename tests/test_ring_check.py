@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import shutil
 import subprocess
@@ -6,21 +5,37 @@ import sys
 
 import pytest
 
-from embra import build, params, ring_check
+from embra import ring_check
 from support import PARAMETER_SETS, ROOT, run_embra
 
 CELL = "guard_ring"
 FAULTS = ROOT / "tests" / "faults"
 
 
+RING_ONLY = (
+    "import dataclasses, sys\n"
+    "from embra import build, params\n"
+    "parameter_set = params.load(sys.argv[1])\n"
+    "only_ring = dataclasses.replace(parameter_set, cells=tuple(s for s in parameter_set.cells if s.name == sys.argv[2]))\n"
+    "build.write(only_ring, sys.argv[3], run_magic=True)\n"
+)
+
+
+def draw_ring(parameter_set, folder, package=ROOT):
+    """The standalone ring of a parameter set, drawn by Magic with the package in the given folder."""
+    # Run from the output's folder, because python -c puts the working folder ahead of PYTHONPATH.
+    out = folder / "out"
+    subprocess.run(
+        [sys.executable, "-c", RING_ONLY, str(PARAMETER_SETS[parameter_set]), CELL, str(out)],
+        cwd=folder, env=dict(os.environ, PYTHONPATH=str(package)), capture_output=True, text=True, timeout=300, check=True,
+    )
+    return out
+
+
 @pytest.fixture(scope="module", params=sorted(PARAMETER_SETS))
 def ring(request, tmp_path_factory):
-    """The standalone guard ring of each parameter set, drawn by Magic; its Tcl is in tcl/ and its GDS in gds/."""
-    parameter_set = params.load(str(PARAMETER_SETS[request.param]))
-    only_ring = dataclasses.replace(parameter_set, cells=tuple(spec for spec in parameter_set.cells if spec.name == CELL))
-    out = tmp_path_factory.mktemp(f"ring-{request.param}")
-    build.write(only_ring, str(out), run_magic=True)
-    return out
+    """The ring's Tcl in tcl/ and its GDS in gds/."""
+    return draw_ring(request.param, tmp_path_factory.mktemp(f"ring-{request.param}"))
 
 
 def draw_with_fault(parameter_set, folder, fault):
@@ -28,21 +43,7 @@ def draw_with_fault(parameter_set, folder, fault):
     copy = folder / "package"
     shutil.copytree(ROOT / "embra", copy / "embra", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / fault)], cwd=copy, check=True, timeout=60)
-
-    # The copy is run from its own folder, because python -c puts the working folder ahead of PYTHONPATH.
-    out = folder / "out"
-    drawing = (
-        "import dataclasses, sys\n"
-        "from embra import build, params\n"
-        "parameter_set = params.load(sys.argv[1])\n"
-        "only_ring = dataclasses.replace(parameter_set, cells=tuple(s for s in parameter_set.cells if s.name == sys.argv[2]))\n"
-        "build.write(only_ring, sys.argv[3], run_magic=True)\n"
-    )
-    subprocess.run(
-        [sys.executable, "-c", drawing, str(PARAMETER_SETS[parameter_set]), CELL, str(out)],
-        cwd=folder, env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True, timeout=300, check=True,
-    )
-    return out / "gds" / f"{CELL}.gds"
+    return draw_ring(parameter_set, folder, copy) / "gds" / f"{CELL}.gds"
 
 
 def check_ring(gds, cell=CELL):
