@@ -15,12 +15,15 @@ class BuildError(Exception):
 
 
 def magicrc():
+    """The kit's start-up file for Magic, once the kit and Magic are both found."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BuildError("PDK_ROOT is not set")
     path = os.path.join(root, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     if not os.path.isfile(path):
         raise BuildError(f"{path} is missing")
+    if shutil.which("magic") is None:
+        raise BuildError("magic is not on PATH")
     return path
 
 
@@ -44,8 +47,6 @@ def write(params, out, run_magic=True):
     built = views(params)
     if run_magic:
         rc = magicrc()
-        if shutil.which("magic") is None:
-            raise BuildError("magic is not on PATH")
     folders = {kind: os.path.join(out, kind) for kind in ("tcl", "spice", "xschem", "mag", "gds")}
     for folder in folders.values():
         os.makedirs(folder, exist_ok=True)

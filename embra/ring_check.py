@@ -8,7 +8,6 @@ VDD name two different nets.
 
 import os
 import shlex
-import shutil
 import signal
 import subprocess
 import tempfile
@@ -65,8 +64,6 @@ def extract(gds, cell, timeout):
         rc = build.magicrc()
     except build.BuildError as error:
         raise CheckFailed(str(error)) from None
-    if shutil.which("magic") is None:
-        raise CheckFailed("magic is not on PATH")
 
     with tempfile.TemporaryDirectory(prefix="ring-check-") as folder:
         script = os.path.join(folder, "extract.tcl")
