@@ -3,14 +3,19 @@ BUILD ?= build
 PARAMS ?= params/primitives.toml
 REBUILD_PARAMS ?= tests/cases/params/rebuild.toml
 REBUILD ?= $(BUILD)/rebuild
+RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide
+RANGE ?= $(BUILD)/range
 
-.PHONY: all rebuild test pytest check-ring signoff clean
+.PHONY: all rebuild range test pytest check-ring signoff signoff-range clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
 
 rebuild:
 	embra build $(REBUILD_PARAMS) --out $(REBUILD)
+
+range:
+	for set in $(RANGE_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -19,11 +24,18 @@ signoff: all rebuild
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D params=rebuild -D build=$(REBUILD)
 
+# The range configuration has no bench, and an analog run without one fails its spec
+# check, so we run the checks that these sets are for.
+signoff-range: range
+	status=0; for set in $(RANGE_SETS); do \
+		signoff run tests/cases/signoff/mirror_range.toml --only drc,lvs -D set=$$set -D build=$(RANGE)/$$set || status=1; \
+	done; exit $$status
+
 check-ring: all rebuild
 	embra check-ring $(BUILD)/gds/guard_ring.gds guard_ring
 	embra check-ring $(REBUILD)/gds/guard_ring.gds guard_ring
 
-test: pytest check-ring signoff
+test: pytest check-ring signoff signoff-range
 
 clean:
 	rm -rf $(BUILD)

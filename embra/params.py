@@ -52,7 +52,9 @@ CELL_KEYS = {
     "guard_ring": {"name", "kind", "inner"},
     "unit_cell": {"name", "kind", "units", "rows"},
     "cc_array": {"name", "kind", "map", "counts"},
+    "mirror": {"name", "kind", "reference", "copy", "rows", "pfet", "branch", "decoupling"},
 }
+MIRROR_DEVICES = (("pfet", "pfet"), ("branch", "nfet"), ("decoupling", "nfet"))
 
 
 def load(path):
@@ -79,25 +81,9 @@ def parse(data, source="parameters"):
     if kit != tech.KIT:
         fail(f"kit '{kit}' is not on this machine; embra draws for {tech.KIT} only")
 
-    def device(key, kind):
-        table = table_of(data, key, fail)
-        unknown(table, DEVICE_KEYS, key + ".", fail)
-        w = length(table, "w", key, fail)
-        l = length(table, "l", key, fail)
-        fingers = whole(table, "fingers", key, fail, least=1)
-        rules = tech.DEVICES[kind]
-        if w < rules["min_w"]:
-            fail(f"{key}.w = {w / 1000} um is under the kit's least width {rules['min_w'] / 1000} um for {rules['model']}")
-        if l < rules["min_l"]:
-            fail(f"{key}.l = {l / 1000} um is under the kit's least length {rules['min_l'] / 1000} um for {rules['model']}")
-        for name, value in (("w", w), ("l", l)):
-            if value % 10:
-                fail(f"{key}.{name} = {value / 1000} um must be a multiple of 10 nm, so that contacts centre on the grid")
-        return DeviceSize(kind, w, l, fingers)
-
-    unit = device("unit", "nfet")
-    cascode = device("cascode", "nfet")
-    switch = device("switch", "nfet")
+    unit = device_size(table_of(data, "unit", fail), "unit", "nfet", fail)
+    cascode = device_size(table_of(data, "cascode", fail), "cascode", "nfet", fail)
+    switch = device_size(table_of(data, "switch", fail), "switch", "nfet", fail)
 
     ring_table = table_of(data, "guard_ring", fail)
     unknown(ring_table, RING_KEYS, "guard_ring.", fail)
@@ -145,9 +131,37 @@ def cell_spec(table, index, fail):
         options["rows"] = whole(table, "rows", where, fail, least=1)
         if options["units"] % options["rows"]:
             fail(f"{where}: {options['units']} units do not split into {options['rows']} equal rows")
+    elif kind == "mirror":
+        options["reference"] = whole(table, "reference", where, fail, least=1)
+        options["copy"] = whole(table, "copy", where, fail, least=1)
+        options["rows"] = whole(table, "rows", where, fail, least=1)
+        if options["reference"] % options["rows"]:
+            fail(f"{where}: {options['reference']} reference units do not split into {options['rows']} equal rows")
+        for key, device_kind in MIRROR_DEVICES:
+            if key not in table:
+                fail(f"{where}: missing key '{key}'")
+            if not isinstance(table[key], dict):
+                fail(f"{where}: {key} must be a table of w, l and fingers")
+            options[key] = device_size(table[key], f"{name}.{key}", device_kind, fail)
     else:
         options["map"], options["counts"] = segment_map(table, where, fail)
     return CellSpec(name, kind, options)
+
+
+def device_size(table, label, kind, fail):
+    unknown(table, DEVICE_KEYS, label + ".", fail)
+    w = length(table, "w", label, fail)
+    l = length(table, "l", label, fail)
+    fingers = whole(table, "fingers", label, fail, least=1)
+    rules = tech.DEVICES[kind]
+    if w < rules["min_w"]:
+        fail(f"{label}.w = {w / 1000} um is under the kit's least width {rules['min_w'] / 1000} um for {rules['model']}")
+    if l < rules["min_l"]:
+        fail(f"{label}.l = {l / 1000} um is under the kit's least length {rules['min_l'] / 1000} um for {rules['model']}")
+    for name, value in (("w", w), ("l", l)):
+        if value % 10:
+            fail(f"{label}.{name} = {value / 1000} um must be a multiple of 10 nm, so that contacts centre on the grid")
+    return DeviceSize(kind, w, l, fingers)
 
 
 def segment_map(table, where, fail):

@@ -66,6 +66,7 @@ POLY_OVER_LICON = 50          # licon.8
 POLY_OVER_LICON_END = 80      # licon.8a
 LICON_TO_GATE = 55            # licon.11
 POLY_LICON_TO_DIFF = 190      # licon.14
+POLY_LICON_TO_PDIFF = 235     # licon.9 + psdm.5a
 
 # li
 LI_WIDTH = 170                # li.1

@@ -8,7 +8,14 @@ CASES = ROOT / "tests" / "cases"
 PARAMETER_SETS = {
     "default": ROOT / "params" / "primitives.toml",
     "rebuild": CASES / "params" / "rebuild.toml",
+    "mirror_least": CASES / "params" / "mirror_least.toml",
+    "mirror_long": CASES / "params" / "mirror_long.toml",
+    "mirror_many": CASES / "params" / "mirror_many.toml",
+    "mirror_wide": CASES / "params" / "mirror_wide.toml",
 }
+
+# The sets that hold a standalone guard ring.
+RING_SETS = ("default", "rebuild")
 
 
 def run_embra(*arguments, cwd=None, hash_seed="0"):

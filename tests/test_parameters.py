@@ -19,6 +19,20 @@ def files_under(folder):
     ("nokit.toml", ["kit 'nokit'", "not on this machine"]),
     ("w_nan.toml", ["unit.w", "nan", "not a positive length"]),
     ("l_inf.toml", ["switch.l", "inf", "not a positive length"]),
+    ("mirror_pfet_w_under_least.toml", ["mirror.pfet.w", "0.41", "least width 0.42", "pfet_01v8"]),
+    ("mirror_pfet_l_under_least.toml", ["mirror.pfet.l", "0.14", "least length 0.15", "pfet_01v8"]),
+    ("mirror_branch_w_under_least.toml", ["mirror.branch.w", "0.41", "least width 0.42", "nfet_01v8"]),
+    ("mirror_decoupling_l_under_least.toml", ["mirror.decoupling.l", "0.14", "least length 0.15", "nfet_01v8"]),
+    ("mirror_branch_l_off_grid.toml", ["mirror.branch.l", "20.005", "multiple of 10 nm"]),
+    ("mirror_decoupling_w_nan.toml", ["mirror.decoupling.w", "nan", "not a positive length"]),
+    ("mirror_pfet_w_negative.toml", ["mirror.pfet.w", "-2.0", "not a positive length"]),
+    ("mirror_pfet_fingers_zero.toml", ["mirror.pfet.fingers", "0", "under 1"]),
+    ("mirror_pfet_unknown_key.toml", ["unknown key", "mirror.pfet.mult"]),
+    ("mirror_pfet_not_table.toml", ["pfet", "must be a table"]),
+    ("mirror_branch_missing.toml", ["cell 'mirror'", "missing key 'branch'"]),
+    ("mirror_rows_uneven.toml", ["16 reference units", "3 equal rows"]),
+    ("mirror_reference_zero.toml", ["reference", "0", "under 1"]),
+    ("mirror_copy_fractional.toml", ["copy", "2.5", "whole number"]),
 ])
 def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
     stops_with_one_message(BAD / case, words, tmp_path / "out")
@@ -43,3 +57,11 @@ def test_least_width_and_length_pass(tmp_path):
     result = run_embra("build", CASES / "params" / "least_size.toml", "--out", tmp_path / "out", "--no-magic")
     assert result.returncode == 0, result.stderr
     assert "w=0.42 l=0.15" in (tmp_path / "out" / "spice" / "unit_cell.spice").read_text()
+
+
+def test_mirror_least_width_and_length_pass(tmp_path):
+    result = run_embra("build", CASES / "params" / "mirror_least.toml", "--out", tmp_path / "out", "--no-magic")
+    assert result.returncode == 0, result.stderr
+    netlist = (tmp_path / "out" / "spice" / "mirror.spice").read_text()
+    assert "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" in netlist
+    assert "VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in netlist

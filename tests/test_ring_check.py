@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from embra import ring_check
-from support import PARAMETER_SETS, ROOT, run_embra
+from support import PARAMETER_SETS, RING_SETS, ROOT, run_embra
 
 CELL = "guard_ring"
 FAULTS = ROOT / "tests" / "faults"
@@ -32,7 +32,7 @@ def draw_ring(parameter_set, folder, package=ROOT):
     return out
 
 
-@pytest.fixture(scope="module", params=sorted(PARAMETER_SETS))
+@pytest.fixture(scope="module", params=RING_SETS)
 def ring(request, tmp_path_factory):
     """The ring's Tcl in tcl/ and its GDS in gds/."""
     return draw_ring(request.param, tmp_path_factory.mktemp(f"ring-{request.param}"))
@@ -58,19 +58,19 @@ def test_built_ring_passes(ring):
     assert check_ring(ring / "gds" / f"{CELL}.gds").startswith(f"PASS {CELL}: ")
 
 
-@pytest.mark.parametrize("parameter_set", sorted(PARAMETER_SETS))
+@pytest.mark.parametrize("parameter_set", RING_SETS)
 def test_shorted_supplies_fail(parameter_set, tmp_path):
     line = check_ring(draw_with_fault(parameter_set, tmp_path, "shorted_ring.patch"))
     assert line.startswith("FAIL") and "one net" in line
 
 
-@pytest.mark.parametrize("parameter_set", sorted(PARAMETER_SETS))
+@pytest.mark.parametrize("parameter_set", RING_SETS)
 def test_ring_with_a_transistor_fails(parameter_set, tmp_path):
     line = check_ring(draw_with_fault(parameter_set, tmp_path, "ring_transistor.patch"))
     assert line.startswith("FAIL") and "1 device" in line and "nfet" in line
 
 
-@pytest.mark.parametrize("parameter_set", sorted(PARAMETER_SETS))
+@pytest.mark.parametrize("parameter_set", RING_SETS)
 def test_ring_without_vdd_label_fails(parameter_set, tmp_path):
     line = check_ring(draw_with_fault(parameter_set, tmp_path, "unlabelled_vdd.patch"))
     assert line.startswith("FAIL") and "no net labelled VDD" in line

@@ -1,6 +1,6 @@
 """Primitives, each built from a parameter set into a layout, a netlist and a symbol."""
 
-from embra.cells import cc_array, guard_ring, unit_cell
+from embra.cells import cc_array, guard_ring, mirror, unit_cell
 
 
 def build(spec, params):
@@ -15,4 +15,7 @@ def build(spec, params):
     if spec.kind == "cc_array":
         cell, netlist, subcells = cc_array.build(spec.name, params, spec.options["map"], spec.options["counts"])
         return cell, netlist, {"G": "in"}, subcells
+    if spec.kind == "mirror":
+        cell, netlist, subcells = mirror.build(spec.name, params, spec.options)
+        return cell, netlist, mirror.DIRECTIONS, subcells
     raise ValueError(f"no primitive of kind {spec.kind}")

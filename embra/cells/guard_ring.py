@@ -1,4 +1,8 @@
-"""Double guard ring: a p+ tap ring in the substrate and an n+ tap ring in an n-well around it."""
+"""Guard rings: the double ring around a cell, and the n-well ring around its pfets.
+
+The double ring is a p+ tap ring in the substrate with an n+ tap ring in an n-well
+around it. The n-well ring is an n+ tap ring in an n-well that also fills its inside.
+"""
 
 from embra import tech
 from embra.geometry import Box, Cell, centred
@@ -42,11 +46,14 @@ def contact_strips(inner, offset, width):
     top = inner.y1 + middle
     left = inner.x0 - middle
     right = inner.x1 + middle
+
+    # Magic may place a cut at either end of a strip, so the gap at a corner keeps mcon.2 too.
+    gap = max(tech.LICON_SPACE, tech.MCON_SPACE)
     return [
         Box(x0 + end, bottom - half, x1 - end, bottom + half),
         Box(x0 + end, top - half, x1 - end, top + half),
-        Box(left - half, bottom + half + tech.LICON_SPACE, left + half, top - half - tech.LICON_SPACE),
-        Box(right - half, bottom + half + tech.LICON_SPACE, right + half, top - half - tech.LICON_SPACE),
+        Box(left - half, bottom + half + gap, left + half, top - half - gap),
+        Box(right - half, bottom + half + gap, right + half, top - half - gap),
     ]
 
 
@@ -89,6 +96,27 @@ def around(parent, content, ring, name):
     ring_cell, ring_netlist = build(name, inner.width, inner.height, ring)
     parent.place(ring_cell, "ring", inner.x0, inner.y0)
     return inner, ring_cell, ring_netlist
+
+
+def nwell_ring(name, inner_width, inner_height, ring):
+    """An n+ tap ring in an n-well that fills it, around an inner box whose lower left corner is the origin."""
+    cell = Cell(name, ports=["VDD"])
+    inner = Box(0, 0, inner_width, inner_height)
+    cell.add(tech.NWELL, inner.grow(ring.width + tech.NWELL_OVER_NTAP))
+    tap_ring(cell, inner, 0, ring.width, tech.NTAP, tech.NTAP_CONTACT)
+    bottom = ring_boxes(inner, 0, ring.width)[0]
+    cell.label("VDD", tech.MET1, centred(*bottom.centre, 2 * ring.width, ring.width), port=True)
+    return cell, Subckt(name, ["VDD"])
+
+
+def nwell_around(parent, content, ring, name):
+    """Place an n-well ring around a parent's content and return its inner box and its n-well."""
+    grown = content.grow(ring.clearance)
+    x0, y0 = -snap10(-grown.x0), -snap10(-grown.y0)
+    inner = Box(x0, y0, snap10(grown.x1), snap10(grown.y1))
+    ring_cell, ring_netlist = nwell_ring(name, inner.width, inner.height, ring)
+    parent.place(ring_cell, "well", inner.x0, inner.y0)
+    return inner, inner.grow(ring.width + tech.NWELL_OVER_NTAP), ring_cell, ring_netlist
 
 
 def snap10(value):

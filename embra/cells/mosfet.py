@@ -19,6 +19,9 @@ GATE_STRIP = (180, 440)       # metal 1 over the gate contacts
 BOTTOM = -590
 TOP_ABOVE_W = 460
 
+# A pfet's gate contacts sit further above its diffusion, for the p+ implant around it.
+GATE_LIFT = {"nfet": 0, "pfet": tech.POLY_LICON_TO_PDIFF - GATE_CONTACT[0]}
+
 HALF_CONTACT = tech.LICON // 2
 COLUMN_HALF = tech.VIA1_WIDTH // 2                                   # metal 1 column wide enough for via1
 CONTACT_INSET = tech.DIFF_OVER_LICON
@@ -40,8 +43,12 @@ def width(length, fingers):
     return fingers * length + (fingers + 1) * SD
 
 
-def height(w):
-    return w + TOP_ABOVE_W - BOTTOM
+def height(w, kind="nfet"):
+    return w + top_above_w(kind) - BOTTOM
+
+
+def top_above_w(kind):
+    return TOP_ABOVE_W + GATE_LIFT[kind]
 
 
 def draw(cell, kind, w, l, fingers, x, y, tap=False, strap_from=None, strap_to=None):
@@ -64,25 +71,26 @@ def draw(cell, kind, w, l, fingers, x, y, tap=False, strap_from=None, strap_to=N
         cell.add(tech.MET1, Box(centre - COLUMN_HALF, bottom, centre + COLUMN_HALF, y + w + MET1_PAST_DIFF))
 
     # gates
+    gate_y = y + w + GATE_LIFT[kind]
     gates = []
     for index in range(fingers):
         left = x + SD + index * (SD + l)
         gates.append((left, left + l))
-        cell.add(tech.POLY, Box(left, y - tech.POLY_PAST_GATE, left + l, y + w + GATE_BAR[0]))
+        cell.add(tech.POLY, Box(left, y - tech.POLY_PAST_GATE, left + l, gate_y + GATE_BAR[0]))
     bar_left, bar_right = gates[0][0], gates[-1][1]
     shortfall = 2 * tech.POLY_OVER_LICON_END + tech.LICON - (bar_right - bar_left)
     if shortfall > 0:
         extra = -(-shortfall // 10) * 5
         bar_left, bar_right = bar_left - extra, bar_right + extra
-    gate_bar = cell.add(tech.POLY, Box(bar_left, y + w + GATE_BAR[0], bar_right, y + w + GATE_BAR[1]))
-    contact_box = Box(bar_left + tech.POLY_OVER_LICON_END, y + w + GATE_CONTACT[0],
-                      bar_right - tech.POLY_OVER_LICON_END, y + w + GATE_CONTACT[1])
+    gate_bar = cell.add(tech.POLY, Box(bar_left, gate_y + GATE_BAR[0], bar_right, gate_y + GATE_BAR[1]))
+    contact_box = Box(bar_left + tech.POLY_OVER_LICON_END, gate_y + GATE_CONTACT[0],
+                      bar_right - tech.POLY_OVER_LICON_END, gate_y + GATE_CONTACT[1])
     cell.add(tech.POLY_CONTACT, contact_box)
     cell.add(tech.LI, Box(bar_left, contact_box.y0, bar_right, contact_box.y1))
     cell.add(tech.MCON, contact_box)
     strip_inset = tech.POLY_OVER_LICON_END - tech.MET1_OVER_MCON_END
-    gate_strip = cell.add(tech.MET1, Box(bar_left + strip_inset, y + w + GATE_STRIP[0],
-                                         bar_right - strip_inset, y + w + GATE_STRIP[1]))
+    gate_strip = cell.add(tech.MET1, Box(bar_left + strip_inset, gate_y + GATE_STRIP[0],
+                                         bar_right - strip_inset, gate_y + GATE_STRIP[1]))
 
     # source bar, with a tap under it where the sources sit on the substrate or well
     source_bar = cell.add(tech.MET1, Box(x, y + ROW_BAR[0], x + total, y + ROW_BAR[1]))

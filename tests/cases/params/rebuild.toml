@@ -45,3 +45,13 @@ map = [
   [1, 2, 1, 0, 3, 1, 2, 1],
 ]
 counts = {1 = 8, 2 = 4, 3 = 2, 4 = 1}
+
+[[cell]]
+name = "mirror"
+kind = "mirror"
+reference = 8
+copy = 2
+rows = 1
+pfet = { w = 1.5, l = 1.0, fingers = 3 }
+branch = { w = 0.42, l = 10.0, fingers = 2 }
+decoupling = { w = 5.0, l = 4.0, fingers = 1 }
