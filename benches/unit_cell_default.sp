@@ -6,15 +6,10 @@
 
 vsupply vdd 0 {vdd}
 
-* reference stack
+* bias, with IREF into the reference stack
 iref vdd reference {units * 1u}
 vreference reference vbn 0
-xreference vbn vbn vbn vbc vdd 0 0 vdd unit_cell
-
-* cascode bias
-* The VBC generator is not drawn yet (issue 3). Until it is, an ideal loop sets VBC
-* so that the reference stack's sources sit at 0.2 V at every corner.
-bcascode vbc 0 v = max(0, min({vdd}, 0.8 + 1000 * (0.2 - v(xreference.ns))))
+xmirror vbn vbc 0 vdd mirror
 
 * two segments under test, one steering to IOUTP and one to IOUTN
 vout out 0 0.4

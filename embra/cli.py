@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from embra import build, params, ring_check
+from embra import build, model, params, ring_check
 from embra.geometry import GridError
 
 
@@ -17,7 +17,19 @@ def main(argv=None):
     ring_command = commands.add_parser("check-ring", help="extract a guard ring and check that it holds no device and keeps VSS apart from VDD")
     ring_command.add_argument("gds", help="GDS file that holds the ring")
     ring_command.add_argument("cell", help="name of the ring's cell")
+    model_command = commands.add_parser("model", help="figures of the behavioural model from a bench's written currents")
+    model_command.add_argument("currents", help="currents of the 21 short-form codes or of all 256, as ngspice's wrdata writes them")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "model":
+        try:
+            figures = model.figures(arguments.currents)
+        except model.ModelError as error:
+            print(f"embra: error: {error}", file=sys.stderr)
+            return 2
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
 
     if arguments.command == "check-ring":
         verdict = ring_check.check(arguments.gds, arguments.cell)

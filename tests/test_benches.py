@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 
@@ -9,11 +10,11 @@ BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_bench(bench, standin, parameters, tmp_path):
-    """The bench's deck with a stand-in for its cell, run by ngspice; returns what it printed."""
+def run_bench(bench, standins, parameters, tmp_path):
+    """The bench's deck with stand-ins for its cells, run by ngspice; returns what it printed."""
     lines = ["* bench test", ".param vdd = 1.8"]
     lines += [f".param {name} = {value}" for name, value in parameters.items()]
-    lines.append(f".include {CASES / 'benches' / standin}")
+    lines += [f".include {CASES / 'benches' / standin}" for standin in standins]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + (BENCHES / bench).read_text())
 
@@ -30,16 +31,32 @@ def run_bench(bench, standin, parameters, tmp_path):
     return figures
 
 
+SEGMENT = dict(on_current="16u", positive_slope=0, negative_slope=0, positive_leak=0, negative_leak=0)
+BIAS = dict(vbn_final=0.6, vbc_final=0.8, source_voltage=0.2, bias_current="8u")
+
+
 def unit_cell(tmp_path, **changes):
-    parameters = dict(on_current="16u", positive_slope=0, negative_slope=0, positive_leak=0, negative_leak=0)
+    parameters = dict(SEGMENT, **BIAS)
     parameters.update(changes)
-    return run_bench("unit_cell_default.sp", "unit_cell_standin.sp", parameters, tmp_path)
+    return run_bench("unit_cell_default.sp", ["unit_cell_standin.sp", "mirror_standin.sp"], parameters, tmp_path)
 
 
 def cc_array(tmp_path, **changes):
     parameters = dict(first_limit=1, error1=0, error2=0, error3=0, error4=0)
     parameters.update(changes)
-    return run_bench("cc_array.sp", "cc_array_standin.sp", parameters, tmp_path)
+    return run_bench("cc_array.sp", ["cc_array_standin.sp"], parameters, tmp_path)
+
+
+def mirror(tmp_path, **changes):
+    parameters = dict(SEGMENT, **BIAS)
+    parameters.update(changes)
+    return run_bench("mirror_default.sp", ["unit_cell_standin.sp", "mirror_standin.sp"], parameters, tmp_path)
+
+
+def mirror_startup(tmp_path, **changes):
+    parameters = dict(SEGMENT, vbn_final=0.6, vbc_final=0.8, vbn_tau="1u", vbc_tau="2u", delay="2u")
+    parameters.update(changes)
+    return run_bench("mirror_startup_default.sp", ["unit_cell_standin.sp", "mirror_startup_standin.sp"], parameters, tmp_path)
 
 
 @pytest.mark.parametrize("positive, negative", [(0.0012, 0.0013), (0.0013, 0.0012)])
@@ -83,3 +100,44 @@ def test_unit_error_keeps_its_sign_against_segment_one(tmp_path):
 def test_cc_array_prints_nothing_when_segment_one_misses_8_ua(tmp_path):
     figures = cc_array(tmp_path, first_limit="4u")
     assert "ratio_pct" not in figures and "unit_error_pct" not in figures
+
+
+@pytest.mark.parametrize("on_current, error", [("16.085u", 0.53125), ("15.915u", 0.53125), ("16u", 0)])
+def test_copy_error_is_the_segment_against_iref(on_current, error, tmp_path):
+    # The segment of 16 units against IREF of 16 uA: 85 nA either way is 0.53 %, just past the 0.5 % row.
+    figures = mirror(tmp_path, on_current=on_current)
+    assert figures["copy_pct"] == pytest.approx(error, rel=1e-3, abs=1e-6)
+
+
+def test_bias_current_leaves_iref_out(tmp_path):
+    figures = mirror(tmp_path, bias_current="12.1u")
+    assert figures["bias_ua"] == pytest.approx(12.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("source_voltage", [0.18, 0.2])
+def test_source_headroom_is_in_thermal_voltages(source_voltage, tmp_path):
+    # kT/q at 27 C is 25.866 mV, so 0.18 V is 6.96 thermal voltages, just under the row's 7.
+    figures = mirror(tmp_path, source_voltage=source_voltage)
+    assert figures["source_ut"] == pytest.approx(source_voltage / (8.617333e-5 * 300.15), rel=1e-4)
+    assert figures["source_v"] == pytest.approx(source_voltage, rel=1e-6)
+
+
+@pytest.mark.parametrize("vbn_tau, vbc_tau, slowest", [("1u", "2u", "vbc"), ("2u", "1u", "vbn")])
+def test_startup_is_the_slowest_of_the_bias(vbn_tau, vbc_tau, slowest, tmp_path):
+    # An exponential stays within 0.5 % of its final value ln(200) time constants after it starts.
+    figures = mirror_startup(tmp_path, vbn_tau=vbn_tau, vbc_tau=vbc_tau)
+    expected = 2 + 2 * math.log(200)
+    assert figures[f"{slowest}_time_us"] == pytest.approx(expected, abs=0.15)
+    assert figures["startup_us"] == pytest.approx(expected, abs=0.15)
+
+
+def test_startup_counts_from_the_ramp(tmp_path):
+    # Delayed by 11.2 us, a 2.5 us time constant reads 11.2 + 13.25 = 24.45 us; 0.4 us more is just past the 25 us row.
+    for delay, expected in (("11.2u", 24.45), ("11.6u", 24.85), ("12u", 25.25)):
+        figures = mirror_startup(tmp_path, delay=delay, vbc_tau="2.5u")
+        assert figures["startup_us"] == pytest.approx(expected, abs=0.15)
+
+
+def test_startup_prints_nothing_when_the_segment_misses_iref(tmp_path):
+    figures = mirror_startup(tmp_path, on_current="12u")
+    assert "startup_us" not in figures
