@@ -1,0 +1,5 @@
+device = "sky130_fd_pr__nfet_01v8"
+
+[coefficients]
+a_beta_pct_um = 0.1
+a_lambda_um_per_v = 0.0
