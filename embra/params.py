@@ -158,6 +158,8 @@ def device_size(table, label, kind, fail):
         fail(f"{label}.w = {w / 1000} um is under the kit's least width {rules['min_w'] / 1000} um for {rules['model']}")
     if l < rules["min_l"]:
         fail(f"{label}.l = {l / 1000} um is under the kit's least length {rules['min_l'] / 1000} um for {rules['model']}")
+    if l > rules["max_l"]:
+        fail(f"{label}.l = {l / 1000} um is over {rules['max_l'] / 1000} um, the longest that the kit's models of {rules['model']} cover")
     for name, value in (("w", w), ("l", l)):
         if value % 10:
             fail(f"{label}.{name} = {value / 1000} um must be a multiple of 10 nm, so that contacts centre on the grid")

@@ -31,10 +31,11 @@ NWELL = "nwell"
 
 PORT_LAYERS = {MET1: "metal1", MET2: "metal2", MET3: "metal3"}
 
-# Devices: name in the kit, least width and length (device details, nfet_01v8 and pfet_01v8)
+# Devices: name in the kit, least width and length (device details, nfet_01v8 and pfet_01v8),
+# and the longest length that the kit's ngspice models cover (their bins end at 20 um).
 DEVICES = {
-    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 420, "min_l": 150},
-    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "min_w": 420, "min_l": 150},
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "min_w": 420, "min_l": 150, "max_l": 20000},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "min_w": 420, "min_l": 150, "max_l": 20000},
 }
 
 # diff/tap

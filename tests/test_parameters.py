@@ -12,6 +12,8 @@ def files_under(folder):
 @pytest.mark.parametrize("case, words", [
     ("w_under_least.toml", ["switch.w", "0.41", "least width 0.42"]),
     ("l_under_least.toml", ["switch.l", "0.14", "least length 0.15"]),
+    ("l_over_most.toml", ["unit.l", "20.01", "over 20.0 um", "nfet_01v8"]),
+    ("mirror_branch_l_over_most.toml", ["mirror.branch.l", "20.01", "over 20.0 um", "nfet_01v8"]),
     ("unknown_key.toml", ["unknown key", "unit.mult"]),
     ("fractional_units.toml", ["units", "2.5", "whole number"]),
     ("segment_counts.toml", ["segment 2", "2 units in the map", "counts says 1"]),
@@ -23,7 +25,7 @@ def files_under(folder):
     ("mirror_pfet_l_under_least.toml", ["mirror.pfet.l", "0.14", "least length 0.15", "pfet_01v8"]),
     ("mirror_branch_w_under_least.toml", ["mirror.branch.w", "0.41", "least width 0.42", "nfet_01v8"]),
     ("mirror_decoupling_l_under_least.toml", ["mirror.decoupling.l", "0.14", "least length 0.15", "nfet_01v8"]),
-    ("mirror_branch_l_off_grid.toml", ["mirror.branch.l", "20.005", "multiple of 10 nm"]),
+    ("mirror_branch_l_off_grid.toml", ["mirror.branch.l", "10.005", "multiple of 10 nm"]),
     ("mirror_decoupling_w_nan.toml", ["mirror.decoupling.w", "nan", "not a positive length"]),
     ("mirror_pfet_w_negative.toml", ["mirror.pfet.w", "-2.0", "not a positive length"]),
     ("mirror_pfet_fingers_zero.toml", ["mirror.pfet.fingers", "0", "under 1"]),

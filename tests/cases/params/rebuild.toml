@@ -53,5 +53,5 @@ reference = 8
 copy = 2
 rows = 1
 pfet = { w = 1.5, l = 1.0, fingers = 3 }
-branch = { w = 0.42, l = 10.0, fingers = 2 }
+branch = { w = 2.0, l = 10.0, fingers = 1 }
 decoupling = { w = 5.0, l = 4.0, fingers = 1 }

@@ -27,5 +27,5 @@ reference = 16
 copy = 4
 rows = 2
 pfet = { w = 2.0, l = 2.0, fingers = 2 }
-branch = { w = 0.5, l = 20.005, fingers = 1 }
+branch = { w = 0.5, l = 10.005, fingers = 1 }
 decoupling = { w = 8.0, l = 8.0, fingers = 2 }
