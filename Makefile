@@ -3,10 +3,12 @@ BUILD ?= build
 PARAMS ?= params/primitives.toml
 REBUILD_PARAMS ?= tests/cases/params/rebuild.toml
 REBUILD ?= $(BUILD)/rebuild
+DAC_PARAMS ?= params/csdac8.toml
+DAC ?= $(BUILD)/csdac8
 RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide
 RANGE ?= $(BUILD)/range
 
-.PHONY: all rebuild range test pytest check-ring signoff signoff-range clean
+.PHONY: all rebuild dac range test pytest check-ring signoff signoff-range clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -14,26 +16,29 @@ all:
 rebuild:
 	embra build $(REBUILD_PARAMS) --out $(REBUILD)
 
+dac:
+	embra build $(DAC_PARAMS) --out $(DAC)
+
 range:
 	for set in $(RANGE_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all rebuild
+signoff: all rebuild dac
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D params=rebuild -D build=$(REBUILD)
+	signoff run signoff/primitives.toml -D params=csdac8 -D build=$(DAC)
 
-# The range configuration has no bench, and an analog run without one fails its spec
-# check, so we run the checks that these sets are for.
 signoff-range: range
 	status=0; for set in $(RANGE_SETS); do \
-		signoff run tests/cases/signoff/mirror_range.toml --only drc,lvs -D set=$$set -D build=$(RANGE)/$$set || status=1; \
+		signoff run tests/cases/signoff/mirror_range.toml -D set=$$set -D build=$(RANGE)/$$set || status=1; \
 	done; exit $$status
 
-check-ring: all rebuild
+check-ring: all rebuild dac
 	embra check-ring $(BUILD)/gds/guard_ring.gds guard_ring
 	embra check-ring $(REBUILD)/gds/guard_ring.gds guard_ring
+	embra check-ring $(DAC)/gds/guard_ring.gds guard_ring
 
 test: pytest check-ring signoff signoff-range
 

@@ -35,13 +35,20 @@ xload15 vdd vdd vbn vbc vdd 0 0 vdd unit_cell
 .option method=gear
 
 .control
-tran 10n 100u 0 100n
+
+* Steps of at most 0.5 us time the 25 us row to within 2 %. Finer steps tripled the
+* run time with the extracted segments as load.
+tran 10n 100u 0 500n
 let last = length(time) - 1
 
-* last time each is outside 0.5 % of its final value
-let vbn_time_us = 1e6 * vecmax(time * (abs(v(vbn) / v(vbn)[last] - 1) gt 0.005))
-let vbc_time_us = 1e6 * vecmax(time * (abs(v(vbc) / v(vbc)[last] - 1) gt 0.005))
-let segment_time_us = 1e6 * vecmax(time * (abs(i(vsegment) / i(vsegment)[last] - 1) gt 0.005))
+* first step after the last one outside 0.5 % of the final value, so that a coarse
+* step reads late and never early; a signal still outside at the end reads 1 s
+let vbn_outside = abs(v(vbn) / v(vbn)[last] - 1) gt 0.005
+let vbc_outside = abs(v(vbc) / v(vbc)[last] - 1) gt 0.005
+let segment_outside = abs(i(vsegment) / i(vsegment)[last] - 1) gt 0.005
+let vbn_time_us = 1e6 * vecmin(time + (time le vecmax(time * vbn_outside)))
+let vbc_time_us = 1e6 * vecmin(time + (time le vecmax(time * vbc_outside)))
+let segment_time_us = 1e6 * vecmin(time + (time le vecmax(time * segment_outside)))
 let startup_us = vbc_time_us
 if vbn_time_us > startup_us
   let startup_us = vbn_time_us

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from embra import build, model, params, ring_check
+from embra import build, model, params, ring_check, size, sizing
 from embra.geometry import GridError
 
 
@@ -19,7 +19,32 @@ def main(argv=None):
     ring_command.add_argument("cell", help="name of the ring's cell")
     model_command = commands.add_parser("model", help="figures of the behavioural model from a bench's written currents")
     model_command.add_argument("currents", help="currents of the 21 short-form codes or of all 256, as ngspice's wrdata writes them")
+    fit_command = commands.add_parser("fit-mismatch", help="fit the unit nfet's mismatch coefficients from pairs in ngspice")
+    fit_command.add_argument("out", help="coefficient file to write, params/mismatch/nfet_01v8.toml in the project")
+    size_command = commands.add_parser("size", help="size the unit, the cascode and the VBC branch of the DAC's parameter set")
+    size_command.add_argument("params", help="the DAC's parameter set, with a [sizing] table")
+    size_command.add_argument("--keep", help="keep the simulation folders here")
+    size_command.add_argument("--no-write", action="store_true", help="print the sizes without writing them into the set")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "fit-mismatch":
+        try:
+            result = sizing.fit_and_write(arguments.out)
+        except (sizing.SimulationError, sizing.SizingError) as error:
+            print(f"embra: error: {error}", file=sys.stderr)
+            return 2
+        coefficients = result.coefficients
+        print(f"a_vth = {coefficients.a_vth:.4g} mV um, a_beta = {coefficients.a_beta:.4g} % um, "
+              f"a_lambda = {coefficients.a_lambda:.4g} um/V, written to {arguments.out}")
+        return 0
+
+    if arguments.command == "size":
+        try:
+            size.command(arguments.params, keep=arguments.keep, write=not arguments.no_write)
+        except (params.ParameterError, size.SizeError, sizing.SimulationError, sizing.SizingError, sizing.CoefficientError) as error:
+            print(f"embra: error: {error}", file=sys.stderr)
+            return 2
+        return 0
 
     if arguments.command == "model":
         try:

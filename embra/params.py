@@ -43,9 +43,21 @@ class Params:
     switch: DeviceSize
     ring: Ring
     cells: tuple
+    sizing: "Sizing | None" = None
+
+
+@dataclass(frozen=True)
+class Sizing:
+    sigma_pct: float
+    unit_ratio: float
+    unit_current_ua: float
+    source_v: float
+    coefficients: str
 
 
 TOP_KEYS = {"kit", "unit", "cascode", "switch", "guard_ring", "cell"}
+OPTIONAL_KEYS = {"sizing"}
+SIZING_KEYS = {"sigma_pct", "unit_ratio", "unit_current_ua", "source_v", "coefficients"}
 DEVICE_KEYS = {"w", "l", "fingers"}
 RING_KEYS = {"width", "clearance"}
 CELL_KEYS = {
@@ -72,7 +84,7 @@ def parse(data, source="parameters"):
     def fail(message):
         raise ParameterError(f"{source}: {message}")
 
-    unknown(data, TOP_KEYS, "", fail)
+    unknown(data, TOP_KEYS | OPTIONAL_KEYS, "", fail)
     for key in TOP_KEYS:
         if key not in data:
             fail(f"missing key '{key}'")
@@ -106,7 +118,25 @@ def parse(data, source="parameters"):
     for name in names:
         if names.count(name) > 1:
             fail(f"cell name '{name}' is used twice")
-    return Params(source, kit, unit, cascode, switch, ring, tuple(specs))
+    sizing = sizing_targets(table_of(data, "sizing", fail), fail) if "sizing" in data else None
+    return Params(source, kit, unit, cascode, switch, ring, tuple(specs), sizing)
+
+
+def sizing_targets(table, fail):
+    unknown(table, SIZING_KEYS, "sizing.", fail)
+    for key in SIZING_KEYS:
+        if key not in table:
+            fail(f"sizing: missing key '{key}'")
+    numbers = {}
+    for key in sorted(SIZING_KEYS - {"coefficients"}):
+        value = table[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            fail(f"sizing.{key} = {value!r} is not a positive number")
+        numbers[key] = float(value)
+    coefficients = table["coefficients"]
+    if not isinstance(coefficients, str) or not coefficients:
+        fail(f"sizing.coefficients = {coefficients!r} is not the path of a coefficient file")
+    return Sizing(coefficients=coefficients, **numbers)
 
 
 def cell_spec(table, index, fail):

@@ -128,20 +128,27 @@ def run_deck(circuit, control, expect, conditions=NOMINAL, mismatch=False, seed=
     number, or the run fails. A folder keeps the deck; without one it goes in a
     temporary folder of its own.
     """
+    lines = deck_header(conditions, mismatch, seed, models)
+    lines.append("vsupply vdd 0 {vdd}")
+    lines += list(circuit)
+    lines += [".control", "set numdgt=12", *control, ".endc", ".end"]
+    return run_text("\n".join(lines) + "\n", expect, program, folder)
+
+
+def deck_header(conditions=NOMINAL, mismatch=False, seed=None, models=True):
+    """The first lines of a deck: title, the kit's models, temperature, seed and the supply as {vdd}."""
     check_conditions(conditions)
     if mismatch and seed is None:
         raise SimulationError("a mismatch run needs a fixed seed")
     if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or not 0 < seed < 2**31):
         raise SimulationError(f"seed {seed!r} is not a positive whole number under 2**31")
-    executable = shutil.which(program)
-    if executable is None:
-        raise SimulationError(f"{program} is not on PATH")
 
     lines = ["* embra sizing deck"]
     if models:
         section = conditions.corner + ("_mm" if mismatch else "")
         lines.append(f'.lib "{kit_library()}" {section}')
     lines.append(f".temp {conditions.temperature}")
+    lines.append(f".param vdd = {conditions.supply}")
 
     # ngspice seeds the kit's AGAUSS draws from this option. A rndseed set in .spiceinit
     # leaves them different on every run.
@@ -150,11 +157,14 @@ def run_deck(circuit, control, expect, conditions=NOMINAL, mismatch=False, seed=
 
     # ngspice's own iteration counts bound every operating point.
     lines.append(".options itl1=100 itl2=50 gminsteps=10 srcsteps=10")
-    lines.append(f"vsupply vdd 0 {conditions.supply}")
-    lines += list(circuit)
-    lines += [".control", "set numdgt=12", *control, ".endc", ".end"]
-    deck = "\n".join(lines) + "\n"
+    return lines
 
+
+def run_text(deck, expect, program=NGSPICE, folder=None):
+    """Run a whole deck in batch mode on one thread and return the numbers it printed."""
+    executable = shutil.which(program)
+    if executable is None:
+        raise SimulationError(f"{program} is not on PATH")
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="embra-ngspice-") as temporary:
             output = run_in(executable, deck, temporary)

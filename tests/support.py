@@ -8,6 +8,7 @@ CASES = ROOT / "tests" / "cases"
 PARAMETER_SETS = {
     "default": ROOT / "params" / "primitives.toml",
     "rebuild": CASES / "params" / "rebuild.toml",
+    "csdac8": ROOT / "params" / "csdac8.toml",
     "mirror_least": CASES / "params" / "mirror_least.toml",
     "mirror_long": CASES / "params" / "mirror_long.toml",
     "mirror_many": CASES / "params" / "mirror_many.toml",
@@ -15,7 +16,7 @@ PARAMETER_SETS = {
 }
 
 # The sets that hold a standalone guard ring.
-RING_SETS = ("default", "rebuild")
+RING_SETS = ("default", "rebuild", "csdac8")
 
 
 def run_embra(*arguments, cwd=None, hash_seed="0"):

@@ -53,6 +53,12 @@ def mirror(tmp_path, **changes):
     return run_bench("mirror_default.sp", ["unit_cell_standin.sp", "mirror_standin.sp"], parameters, tmp_path)
 
 
+def mirror_range(tmp_path, **changes):
+    parameters = dict(BIAS)
+    parameters.update(changes)
+    return run_bench(CASES / "benches" / "mirror_range.sp", ["mirror_standin.sp"], parameters, tmp_path)
+
+
 def mirror_startup(tmp_path, **changes):
     parameters = dict(SEGMENT, vbn_final=0.6, vbc_final=0.8, vbn_tau="1u", vbc_tau="2u", delay="2u")
     parameters.update(changes)
@@ -122,22 +128,42 @@ def test_source_headroom_is_in_thermal_voltages(source_voltage, tmp_path):
     assert figures["source_v"] == pytest.approx(source_voltage, rel=1e-6)
 
 
+def reads_late_by_at_most_a_step(figure, expected):
+    # The bench times the first step of at most 0.5 us after the last one outside the band.
+    assert expected <= figure <= expected + 0.5
+
+
 @pytest.mark.parametrize("vbn_tau, vbc_tau, slowest", [("1u", "2u", "vbc"), ("2u", "1u", "vbn")])
 def test_startup_is_the_slowest_of_the_bias(vbn_tau, vbc_tau, slowest, tmp_path):
     # An exponential stays within 0.5 % of its final value ln(200) time constants after it starts.
     figures = mirror_startup(tmp_path, vbn_tau=vbn_tau, vbc_tau=vbc_tau)
     expected = 2 + 2 * math.log(200)
-    assert figures[f"{slowest}_time_us"] == pytest.approx(expected, abs=0.15)
-    assert figures["startup_us"] == pytest.approx(expected, abs=0.15)
+    reads_late_by_at_most_a_step(figures[f"{slowest}_time_us"], expected)
+    assert figures["startup_us"] == figures[f"{slowest}_time_us"]
 
 
-def test_startup_counts_from_the_ramp(tmp_path):
-    # Delayed by 11.2 us, a 2.5 us time constant reads 11.2 + 13.25 = 24.45 us; 0.4 us more is just past the 25 us row.
-    for delay, expected in (("11.2u", 24.45), ("11.6u", 24.85), ("12u", 25.25)):
-        figures = mirror_startup(tmp_path, delay=delay, vbc_tau="2.5u")
-        assert figures["startup_us"] == pytest.approx(expected, abs=0.15)
+@pytest.mark.parametrize("delay, expected", [("11.2u", 24.45), ("12u", 25.25)])
+def test_startup_counts_from_the_ramp(delay, expected, tmp_path):
+    # Delayed by 11.2 us, a 2.5 us time constant reads 11.2 + 13.25 = 24.45 us; 0.8 us later is past the 25 us row.
+    figures = mirror_startup(tmp_path, delay=delay, vbc_tau="2.5u")
+    reads_late_by_at_most_a_step(figures["startup_us"], expected)
+
+
+def test_startup_is_timed_against_the_value_at_the_end(tmp_path):
+    # With a 15 us time constant VBC is still 0.15 % short at 100 us, and the band is 0.5 % of that value.
+    figures = mirror_startup(tmp_path, vbc_tau="15u")
+    end = 1 - math.exp(-98 / 15)
+    expected = 2 + 15 * -math.log(1 - (1 - 0.005) * end)
+    reads_late_by_at_most_a_step(figures["startup_us"], expected)
 
 
 def test_startup_prints_nothing_when_the_segment_misses_iref(tmp_path):
     figures = mirror_startup(tmp_path, on_current="12u")
     assert "startup_us" not in figures
+
+
+@pytest.mark.parametrize("vbn, headroom", [(0.6, 1.2), (1.61, 0.19), (2.0, -0.2)])
+def test_loop_headroom_is_the_supply_less_vbn(vbn, headroom, tmp_path):
+    # 1.61 V is 0.19 V under the supply, just past the range row's 0.2 V; 2 V is VBN pushed past the supply by an open loop.
+    figures = mirror_range(tmp_path, vbn_final=vbn)
+    assert figures["vbn_headroom_v"] == pytest.approx(headroom, abs=1e-6)
