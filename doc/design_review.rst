@@ -24,12 +24,12 @@ Findings of the first review
      - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
      - high
      - The 4-unit copy feeding the pfet mirror has no cascode. A start-up row ramps the supply and IREF from zero.
-     - Not built yet. The bias mirror will cover it with its power-up bench at tt, ss_cold and ff_hot, and the DAC with ``spec:startup``.
+     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. The DAC's own ``spec:startup`` comes with its schematic.
    * - R3
      - Segments measured alone sit near the supply, so their sum misses I(255) by more than the model agreement allows.
      - medium
      - Segment weights come from code differences, and the agreement row is locked.
-     - Not built yet. The behavioural model and the DAC's dc bench will cover it with ``spec:model_agreement`` at every corner.
+     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, in the 21-code form or the 256-code sweep, on IOUTP and on IOUTN, and gives ``model_error_lsb`` from a 256-code sweep. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. ``spec:model_agreement`` comes with the DAC's dc bench.
    * - R4
      - A fixed supply limit passes a corner whose full scale is low but whose overhead is high.
      - medium
@@ -44,7 +44,7 @@ Findings of the first review
      - A short cascode passes compliance at tt but not hot, and the worst corner, ss at 125 C and 1.98 V, was missing.
      - high
      - Weak-inversion units with a longer cascode and the sources near 0.2 V, sized at 125 C at both supplies, and the corner ss_hot_high.
-     - In part. The unit cell's row ``segment_compliance`` in ``signoff/primitives.toml`` holds the per-segment limit at tt, ss_hot_high and ff_cold on the extracted cell, with VBC set by the bench. The sizing work will cover all eight corners with the real VBC generator.
+     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. The DAC's ``spec:compliance`` comes with its schematic.
    * - R7
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high

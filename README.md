@@ -1,6 +1,6 @@
 # Embra
 
-Embra draws current-mode circuits for the SkyWater SKY130 process. One parameter set gives every view of a cell: a Magic Tcl script that draws its layout, a SPICE subcircuit for LVS and simulation, and an xschem symbol. Each cell has its own files, and blocks are built from those cells so that a chip can reuse them unchanged. The first block is `embra_csdac8`, an 8-bit segmented current-steering DAC. This release holds the primitives it is drawn from.
+Embra draws current-mode circuits for the SkyWater SKY130 process. One parameter set gives every view of a cell: a Magic Tcl script that draws its layout, a SPICE subcircuit for LVS and simulation, and an xschem symbol. Each cell has its own files, and blocks are built from those cells so that a chip can reuse them unchanged. The first block is `embra_csdac8`, an 8-bit segmented current-steering DAC. This release holds the primitives it is drawn from, its bias, the sizing of its segment stack and its behavioural model.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the guard ring's own check, both sign-off runs and the mirror's range runs. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the guard ring's own check, the three sign-off runs of the primitives and the mirror's range runs. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 ## Tools
 
@@ -50,6 +50,16 @@ The nfets stand in rows from the bottom, each with a p+ tap directly below it th
 
 `embra build PARAMS --out DIR` writes `DIR/tcl/`, `DIR/spice/` and `DIR/xschem/` for each cell, then runs Magic to write `DIR/mag/` and `DIR/gds/`. A parameter set that is wrong in any way stops with one message before anything is written. The symbols in `xschem/` are committed for other teams, and `signoff` compares them with the ones just built.
 
+## Sizing and the behavioural model
+
+| Command | What it does |
+| --- | --- |
+| `embra fit-mismatch FILE` | fits the unit nfet's mismatch coefficients from pairs simulated in ngspice, and writes them (`params/mismatch/nfet_01v8.toml`) |
+| `embra size PARAMS` | chooses the unit for the set's target sigma, then the cascode and the mirror's branch device from a segment simulated at 125 C, and writes them into the set |
+| `embra model CURRENTS` | reads a bench's written currents (the 21 short-form codes or all 256) and prints INL, DNL, the model error and the FFT figures |
+
+`doc/sizing.md` explains the mismatch model, after the thesis, section III.4.5.2, and gives the run that sized `params/csdac8.toml`. The behavioural model, `embra.model`, takes the 19 segment weights from code differences, never from segments measured alone.
+
 ## Parameter sets
 
 A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and device widths and lengths on a 10 nm grid.
@@ -60,13 +70,16 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 | `unit`, `cascode`, `switch` | `w`, `l` and `fingers` of each device; the cascode's fingers are per unit of weight |
 | `guard_ring` | `width` of each tap ring and `clearance` from the content |
 | `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array, and `reference`, `copy`, `rows` and the device tables `pfet`, `branch` and `decoupling` for a mirror |
+| `sizing` | optional targets of `embra size`: `sigma_pct`, `unit_ratio` (W/L), `unit_current_ua`, `source_v` and the `coefficients` file |
 
-`params/primitives.toml` is the default set. `tests/cases/params/rebuild.toml` changes every size, and CI signs it off too. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 30 um lengths, many fingers and rows, and devices wider than one row inside a wide ring.
+Device lengths run from the kit's least length to 20 um, where the kit's ngspice models end.
+
+`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring.
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives on the default set, and with `-D params=rebuild -D build=build/rebuild` on the rebuild set. `tests/cases/signoff/mirror_range.toml` runs DRC and LVS on each mirror set, which `make range` builds into `build/range/SET`. It has no bench, and an analog run without one fails its spec check, so `make signoff-range` runs it with `--only drc,lvs`. Its benches, of the unit cell and the array, are described in `benches/README.md` with their latest results.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D params=csdac8 -D build=build/csdac8` on the DAC's set. Its benches, of the unit cell, the array and the mirror, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing.
 
-`signoff` refuses LVS of a cell whose schematic holds no device, and the standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on both parameter sets.
+`signoff` refuses LVS of a cell whose schematic holds no device, and the standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the three parameter sets.
 
 `signoff/csdac8.limits.toml` is the DAC's locked specification. What is not met yet is listed in `signoff/pending`, one row each with its reason.

@@ -1,14 +1,16 @@
 # Benches of the primitives
 
-Each deck here is a plain ngspice deck that `signoff` runs on the extracted cells, with resistance and capacitance extracted, at the corners of `signoff/primitives.toml`. The rows that judge them are in the same file.
+Each deck here is a plain ngspice deck that `signoff` runs on the extracted cells, with resistance and capacitance extracted, at the eight corners of the DAC's specification as `signoff/primitives.toml` repeats them. The rows that judge them are in the same file. A deck that sets IREF from the unit count has one file for each parameter set: the `_default` deck holds the bench, and the `_rebuild` and `_csdac8` decks include it and set the unit count again. ngspice takes the last value of a parameter.
+
+## Bias mirror
+
+`mirror_default.sp` feeds IREF of 1 uA a unit into the mirror's VBN and hangs one segment, a unit cell of the same unit count, on VBN and VBC with its output at 0.8 V. It prints how far the segment's current lies from IREF (`copy_pct`), the current that the mirror draws from VDD with IREF left out (`bias_ua`), and the drain voltage of the reference stack's unit sources in thermal voltages at the run's temperature (`source_ut`). VBN and VBC are printed too.
+
+`mirror_startup_default.sp` ramps the supply and IREF from zero in 1 us and runs 100 us. The mirror carries the segment whose current is timed and fifteen more unit cells as the gate load of a whole array. IREF cannot pull VBN above the supply, as the mirror that feeds it on a chip could not. The figure `startup_us` is the latest of three times, each the first step after the last one outside 0.5 % of the final value: VBN, VBC and the segment's current. Steps are at most 0.5 us, so a figure reads late by up to 0.5 us and never early. Nothing is printed unless the segment ends within 5 % of IREF. The deck integrates with Gear's method, because the trapezoidal rule left a charge error at the switch's source that decayed over tens of microseconds at ss_cold while every node voltage had settled.
 
 ## Unit cell
 
-The deck biases a reference unit cell, with IOUTP and IOUTN tied to VBN, from 1 uA a unit. Two more unit cells share its VBN and VBC. One steers its current to IOUTP and the other to IOUTN, and both outputs are swept from 0.4 V to 1.2 V. The figures are the worse on-side shift of the two, relative to the on current at 0.4 V, and the largest off-side current of either. The deck prints nothing unless each cell's two sides add up to the reference within 5 % at both voltages, so a side that is broken or steered the wrong way leaves the rows without a figure, and they fail.
-
-The VBC generator belongs to the bias mirror, which is not drawn yet. Until it is, an ideal loop in the bench sets VBC so that the reference cell's sources sit at 0.2 V, as the plan asks.
-
-The rebuild set's cell holds 8 units, not 16, so `unit_cell_rebuild.sp` includes the default deck and sets the unit count again. ngspice takes the last value of a parameter, and the deck prints the reference current so that a run shows which one it used.
+The deck biases two unit cells from the mirror, with IREF of 1 uA a unit. One steers its current to IOUTP and the other to IOUTN, and both outputs are swept from 0.4 V to 1.2 V. The figures are the worse on-side shift of the two, relative to the on current at 0.4 V, and the largest off-side current of either. The deck prints nothing unless each cell's two sides add up to IREF within 5 % at both voltages, so a side that is broken or steered the wrong way leaves the rows without a figure, and they fail.
 
 ## Common-centroid array
 
@@ -16,17 +18,39 @@ Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so th
 
 ## Results
 
-These are the worst values over tt, ss_hot_high and ff_cold, and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set. Both runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
+These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
 
-| Row | Limit | Default set | Rebuild set | Worst corner |
-| --- | --- | --- | --- | --- |
-| segment_compliance | at most 0.098 % | 0.055 % | 0.086 % | ss_hot_high |
-| off_current | at most 980 pA | 24.9 pA | 14.1 pA | ss_hot_high |
-| segment_ratio | at most 0.098 % | 0.012 % | 0.025 % | ff_cold |
-| unit_mismatch | sigma at most 2 % | 0.90 % | 1.14 % | tt |
+| Row | Limit | Default set | Rebuild set | DAC set | Worst corner, DAC set |
+| --- | --- | --- | --- | --- | --- |
+| segment_compliance | at most 0.098 % | 0.045 % | 0.063 % | 0.056 % | ff_cold |
+| off_current | at most 980 pA | 24.9 pA | 14.1 pA | 24.9 pA | ss_hot |
+| segment_ratio | at most 0.098 % | 0.012 % | 0.025 % | 0.012 % | ff_cold |
+| unit_mismatch | sigma at most 2 % | 0.90 % | 1.14 % | 1.25 % | tt |
+| bias_copy | at most 0.5 % | 0.11 % | 0.054 % | 0.11 % | ff_cold |
+| bias_current | at most 12 uA | 8.44 uA | 4.24 uA | 8.49 uA | ff_cold |
+| source_headroom | at least 7 kT/q | 7.40 | 8.49 | 7.15 | ss_hot |
+| bias_startup | at most 25 us | 6.7 us | 5.1 us | 5.5 us | ff_hot |
+
+The DAC set's sources sit closest to the edge of saturation at ss_hot, 7.15 thermal voltages against the row's 7. That is the price of the shorter unit that the sizing chose (`doc/sizing.md`).
+
+The range sets under `tests/cases/params/` push the mirror to the ends of its parameters. `tests/cases/signoff/mirror_range.toml` signs each of them off with a bench of its own, `tests/cases/benches/mirror_range.sp`, which shows that VBN stays at least 0.2 V under the supply with 1 uA of IREF, so that the loop through VBC has closed. It runs at tt only. The set with every length at 20 um on the least widths does not bias at ss_hot, which `signoff/pending` lists.
 
 ## Checks of the measurements
 
-`tests/test_benches.py` runs each deck with a stand-in cell from `tests/cases/benches/`, whose currents are set by hand, and compares the printed figures with values worked out by hand. A side whose current rises 0.13 % a volt must read a shift of 0.104 %, whichever side it is on. A 2 nA leak must read 2000 pA on either side. The largest of three unequal segment errors must come out whatever their order, and the unit error must keep its sign. A stand-in that misses the reference must leave the figures unprinted.
+`tests/test_benches.py` runs each deck with stand-ins from `tests/cases/benches/`, whose currents and voltages are set by hand, and compares the printed figures with values worked out by hand.
 
-The off-side current at tt and ff_cold is set by the simulator rather than the device. ngspice puts its gmin of 1 pS across each junction, so at 1.2 V a switch of one finger reads 1.2 pA and one of two fingers 2.4 pA, which is what the default and rebuild runs print. The 25 pA at ss_hot_high is the switch's own leakage at 125 C.
+| Deck | Case | Hand value |
+| --- | --- | --- |
+| unit cell | a side whose current rises 0.13 % a volt, on either side | a shift of 0.104 % |
+| unit cell | a 2 nA leak on either side | 2000 pA |
+| array | three unequal segment errors in any order | the largest, with the unit error's sign kept |
+| mirror | a segment 85 nA high or low against 16 uA | 0.53 % |
+| mirror | sources at 0.18 V and 0.2 V at 27 C | 6.96 and 7.73 thermal voltages |
+| start-up | VBC or VBN rising with a 2 us time constant after 2 us, either one the slower | 2 us plus ln(200) time constants, and the slower of the two |
+| start-up | the same 2.5 us rise delayed by 11.2 us and by 12 us | 24.45 us and 25.25 us, counted from the ramp |
+| start-up | a 15 us time constant still short at 100 us | timed against the value at the end |
+| range | VBN at 0.6 V, 1.61 V and 2 V | 1.2 V, 0.19 V and -0.2 V of headroom |
+
+The unit cell, array and start-up decks print nothing when a stand-in misses its reference current, and the tests check that too.
+
+The off-side current at tt and ff_cold is set by the simulator rather than the device. ngspice puts its gmin of 1 pS across each junction, so at 1.2 V a switch of one finger reads 1.2 pA and one of two fingers 2.4 pA. The 25 pA at ss_hot is the switch's own leakage at 125 C.
