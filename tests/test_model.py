@@ -5,7 +5,7 @@ import pytest
 
 from embra import model
 from embra.model import IOUTN, IOUTP, ModelError
-from support import CASES
+from support import CASES, run_embra
 
 FILES = CASES / "model"
 BAD = FILES / "bad"
@@ -258,3 +258,17 @@ def test_summary_counts_only_values_past_the_limit():
 def test_negative_or_nan_unit_sigma_fails(unit_sigma):
     with pytest.raises(ModelError, match="unit sigma"):
         model.predict_mismatch(unit_sigma, samples=10)
+
+
+def test_the_model_command_prints_figures_of_a_currents_file():
+    result = run_embra("model", FILES / "short_form.txt")
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["inl_lsb", "dnl_lsb", "full_scale_check_lsb", "sfdr_db", "sndr_db", "enob"]
+
+
+@pytest.mark.parametrize("case", ["absent.txt", "bad/nan.txt"])
+def test_the_model_command_stops_on_a_bad_currents_file(case):
+    result = run_embra("model", FILES / case)
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr.startswith("embra: error: ") and case.split("/")[-1] in result.stderr
