@@ -58,12 +58,13 @@ Past 3 um a longer cascode buys no compliance. A longer cascode of the same widt
 
 ## Comparison with the sign-off runs
 
-`signoff run signoff/primitives.toml -D params=csdac8 -D build=build/csdac8` simulates the same cells after extraction with resistance. It re-simulates each figure above that it has a row for, and the two agree as follows.
+`signoff sim signoff/primitives.toml unit_cell --schematic -D params=csdac8 -D build=build/csdac8` runs the same bench on the schematic with signoff's own model set-up, and `signoff run signoff/primitives.toml -D params=csdac8 -D build=build/csdac8` runs it on the cells extracted with resistance. Each figure that both have agrees as follows.
 
-| Figure | embra size, schematic | signoff, extracted |
-| --- | --- | --- |
-| segment shift at ss_hot_high | 0.0519 % | 0.0547 % |
-| segment shift at ff_hot | 0.0516 % | 0.0541 % |
-| unit sigma against a segment of 8, tt, 40 samples | 1.272 % predicted (1.199 % times the square root of 9/8) | 1.251 % |
+| Figure | embra size, schematic | signoff, schematic | signoff, extracted |
+| --- | --- | --- | --- |
+| segment shift at ss_hot_high | 0.0519 % | 0.0519 % | 0.0547 % |
+| segment shift at ff_hot | 0.0516 % | 0.0516 % | 0.0541 % |
+| worst segment shift of the eight corners | | 0.0554 %, ff_cold | 0.0560 %, ff_cold |
+| unit sigma against a segment of 8, tt, 40 samples | 1.272 % predicted (1.199 % times the square root of 9/8) | | 1.251 % |
 
-The extracted shift is about 5 % higher than the schematic's. The worst corner after extraction is ff_cold at 0.056 %, which the sizing does not run because the row binds hot in the plan's analysis. The signoff run covers all eight corners.
+The extracted shift is about 5 % higher than the schematic's at the hot corners. The worst corner is ff_cold, which the sizing does not run because the row binds hot in the plan's analysis. The signoff runs cover all eight corners.
