@@ -53,12 +53,17 @@ def currents(weights, offset=0.0, side=IOUTP):
 
 
 def segment_vector(weights):
-    weights = np.asarray(weights, dtype=float)
-    if weights.ndim == 0 or weights.shape[-1] != SEGMENTS:
-        raise ModelError(f"segment weights have shape {weights.shape}; the last axis must hold {SEGMENTS} segments")
-    if not np.all(np.isfinite(weights)):
-        raise ModelError("segment weights hold nan or inf")
-    return weights
+    return finite_rows(weights, SEGMENTS, "segment weights", f"{SEGMENTS} segments")
+
+
+def finite_rows(values, length, what, holds):
+    """An array whose last axis holds length finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 0 or values.shape[-1] != length:
+        raise ModelError(f"{what} have shape {values.shape}; the last axis must hold {holds}")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{what} hold nan or inf")
+    return values
 
 
 def check_side(side):
@@ -70,12 +75,7 @@ def check_side(side):
 # Linearity
 
 def code_vector(currents):
-    currents = np.asarray(currents, dtype=float)
-    if currents.ndim == 0 or currents.shape[-1] != CODES:
-        raise ModelError(f"currents have shape {currents.shape}; the last axis must hold all {CODES} codes")
-    if not np.all(np.isfinite(currents)):
-        raise ModelError("currents hold nan or inf")
-    return currents
+    return finite_rows(currents, CODES, "currents", f"all {CODES} codes")
 
 
 def end_point_lsb(currents):

@@ -70,14 +70,18 @@ MIRROR_DEVICES = (("pfet", "pfet"), ("branch", "nfet"), ("decoupling", "nfet"))
 
 
 def load(path):
+    return parse(read_toml(path, "parameter file", ParameterError), path)
+
+
+def read_toml(path, what, error):
+    """A TOML file's tables, or one error naming the file."""
     if not os.path.isfile(path):
-        raise ParameterError(f"{path}: no such parameter file")
+        raise error(f"{path}: no such {what}")
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ParameterError(f"{path}: not valid TOML ({error})") from None
-    return parse(data, path)
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from None
 
 
 def parse(data, source="parameters"):

@@ -8,12 +8,10 @@ VDD name two different nets.
 
 import os
 import shlex
-import signal
-import subprocess
 import tempfile
 from dataclasses import dataclass
 
-from embra import build
+from embra import build, process
 
 MAGIC_TIMEOUT = 120
 SUPPLIES = ("VSS", "VDD")
@@ -105,25 +103,14 @@ def tcl_word(text):
 
 
 def run_magic(script, rc, folder, timeout):
-    # Magic runs in its own process group, so that a time-out ends whatever it started too.
     try:
-        process = subprocess.Popen(
-            ["magic", "-dnull", "-noconsole", "-rcfile", rc, script],
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-            cwd=folder, text=True, errors="replace", start_new_session=True,
-        )
-    except OSError as error:
-        raise CheckFailed(f"magic could not start ({error})") from None
-    try:
-        log, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
-        raise CheckFailed(f"magic did not finish within {timeout} s") from None
-    if process.returncode < 0:
-        raise CheckFailed(f"magic was ended by signal {-process.returncode}")
-    if process.returncode != 0:
-        raise CheckFailed(f"magic ended with exit {process.returncode}")
+        returncode, log, _ = process.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script], folder, timeout, merge_output=True)
+    except process.ProcessError as error:
+        raise CheckFailed(str(error)) from None
+    if returncode < 0:
+        raise CheckFailed(f"magic was ended by signal {-returncode}")
+    if returncode != 0:
+        raise CheckFailed(f"magic ended with exit {returncode}")
     return log
 
 

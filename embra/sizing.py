@@ -16,17 +16,15 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 import tempfile
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from embra import tech
+from embra import process, tech
+from embra.params import read_toml
 
 DEVICE = tech.DEVICES["nfet"]["model"]
 LEAST_W = tech.DEVICES["nfet"]["min_w"] / 1000
@@ -183,26 +181,16 @@ def run_in(executable, deck, folder):
         handle.write(SPICE_INIT)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # The iteration counts bound the run; the wall limit is only a last resort.
     with _run_slots:
         try:
-            process = subprocess.Popen(
-                [executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                text=True, errors="replace", start_new_session=True,
-            )
-        except OSError as error:
-            raise SimulationError(f"ngspice could not start ({error})") from None
+            returncode, stdout, stderr = process.run([executable, "-b", "deck.sp"], folder, WALL_LIMIT, environment)
+        except process.ProcessError as error:
+            raise SimulationError(str(error)) from None
 
-        # The iteration counts above bound the run; this wall limit is only a last resort.
-        try:
-            stdout, stderr = process.communicate(timeout=WALL_LIMIT)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.communicate()
-            raise SimulationError(f"ngspice did not finish within {WALL_LIMIT} s in {folder}") from None
-
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice ended with exit {process.returncode}: {first_failure(stderr + stdout)}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice ended with exit {returncode}: {first_failure(stderr + stdout)}")
     for line in (stderr + "\n" + stdout).splitlines():
         if FAILURE.search(line):
             raise SimulationError(f"ngspice reported '{line.strip()}'")
@@ -540,13 +528,7 @@ def write_coefficients(path, result):
 
 
 def load_coefficients(path):
-    if not os.path.isfile(path):
-        raise CoefficientError(f"{path}: no such coefficient file")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise CoefficientError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "coefficient file", CoefficientError)
     if data.get("device") != DEVICE:
         raise CoefficientError(f"{path}: the file is not for {DEVICE}")
     table = data.get("coefficients")
