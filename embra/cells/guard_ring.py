@@ -88,11 +88,7 @@ def build(name, inner_width, inner_height, ring):
 
 def around(parent, content, ring, name):
     """Place a ring around a parent's content and return the inner box it surrounds."""
-    # Corners on a 10 nm grid, because Magic rounds the cuts of a contact strip that
-    # starts on an odd 5 nm step, and two strips could then come too close.
-    grown = content.grow(ring.clearance)
-    x0, y0 = -snap10(-grown.x0), -snap10(-grown.y0)
-    inner = Box(x0, y0, snap10(grown.x1), snap10(grown.y1))
+    inner = inner_box(content, ring)
     ring_cell, ring_netlist = build(name, inner.width, inner.height, ring)
     parent.place(ring_cell, "ring", inner.x0, inner.y0)
     return inner, ring_cell, ring_netlist
@@ -111,12 +107,18 @@ def nwell_ring(name, inner_width, inner_height, ring):
 
 def nwell_around(parent, content, ring, name):
     """Place an n-well ring around a parent's content and return its inner box and its n-well."""
-    grown = content.grow(ring.clearance)
-    x0, y0 = -snap10(-grown.x0), -snap10(-grown.y0)
-    inner = Box(x0, y0, snap10(grown.x1), snap10(grown.y1))
+    inner = inner_box(content, ring)
     ring_cell, ring_netlist = nwell_ring(name, inner.width, inner.height, ring)
     parent.place(ring_cell, "well", inner.x0, inner.y0)
     return inner, inner.grow(ring.width + tech.NWELL_OVER_NTAP), ring_cell, ring_netlist
+
+
+def inner_box(content, ring):
+    """The content grown by the ring's clearance."""
+    # Corners on a 10 nm grid, because Magic rounds the cuts of a contact strip that
+    # starts on an odd 5 nm step, and two strips could then come too close.
+    grown = content.grow(ring.clearance)
+    return Box(-snap10(-grown.x0), -snap10(-grown.y0), snap10(grown.x1), snap10(grown.y1))
 
 
 def snap10(value):
