@@ -3,7 +3,7 @@ BUILD ?= build
 PARAMS ?= params/primitives.toml
 REBUILD_PARAMS ?= tests/cases/params/rebuild.toml
 REBUILD ?= $(BUILD)/rebuild
-RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide
+RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide mirror_narrow mirror_flat mirror_split
 RANGE ?= $(BUILD)/range
 
 .PHONY: all rebuild range test pytest check-ring signoff signoff-range clean

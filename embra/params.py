@@ -52,7 +52,7 @@ CELL_KEYS = {
     "guard_ring": {"name", "kind", "inner"},
     "unit_cell": {"name", "kind", "units", "rows"},
     "cc_array": {"name", "kind", "map", "counts"},
-    "mirror": {"name", "kind", "reference", "copy", "rows", "pfet", "branch", "decoupling"},
+    "mirror": {"name", "kind", "reference", "copy", "rows", "pfet", "branch", "decoupling", "width"},
 }
 MIRROR_DEVICES = (("pfet", "pfet"), ("branch", "nfet"), ("decoupling", "nfet"))
 
@@ -143,6 +143,7 @@ def cell_spec(table, index, fail):
             if not isinstance(table[key], dict):
                 fail(f"{where}: {key} must be a table of w, l and fingers")
             options[key] = device_size(table[key], f"{name}.{key}", device_kind, fail)
+        options["width"] = length(table, "width", name, fail) if "width" in table else None
     else:
         options["map"], options["counts"] = segment_map(table, where, fail)
     return CellSpec(name, kind, options)

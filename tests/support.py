@@ -12,6 +12,9 @@ PARAMETER_SETS = {
     "mirror_long": CASES / "params" / "mirror_long.toml",
     "mirror_many": CASES / "params" / "mirror_many.toml",
     "mirror_wide": CASES / "params" / "mirror_wide.toml",
+    "mirror_narrow": CASES / "params" / "mirror_narrow.toml",
+    "mirror_flat": CASES / "params" / "mirror_flat.toml",
+    "mirror_split": CASES / "params" / "mirror_split.toml",
 }
 
 # The sets that hold a standalone guard ring.

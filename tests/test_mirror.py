@@ -1,4 +1,6 @@
+import tomllib
 from collections import defaultdict
+from dataclasses import replace
 
 import pytest
 
@@ -41,7 +43,8 @@ def circuit(parameter_set, options):
 
 
 def test_the_sets_hold_mirrors():
-    assert {"default", "rebuild", "mirror_least", "mirror_long", "mirror_many", "mirror_wide"} <= set(MIRROR_SETS)
+    assert {"default", "rebuild", "mirror_least", "mirror_long", "mirror_many", "mirror_wide",
+            "mirror_narrow", "mirror_flat", "mirror_split"} <= set(MIRROR_SETS)
 
 
 @pytest.mark.parametrize("name", MIRROR_SETS)
@@ -76,3 +79,106 @@ def test_pfets_sit_in_an_nwell_ring_found_by_its_prefix(name):
         assert sorted(rings) == [f"guard_ring_{spec.name}", f"guard_ring_{spec.name}_nwell"]
         layers = {layer for layer, _ in rings[f"guard_ring_{spec.name}_nwell"].shapes}
         assert {"nwell", "nsd", "nsc", "li", "m1"} <= layers and "psd" not in layers
+
+
+@pytest.mark.parametrize("name", MIRROR_SETS)
+def test_every_port_is_labelled_in_the_top_cell(name):
+    for _, _, (cell, _, _, _) in mirrors(name):
+        assert sorted(label.text for label in cell.labels if label.port) == sorted(mirror.PORTS)
+
+
+@pytest.mark.parametrize("name", MIRROR_SETS)
+def test_the_cell_keeps_to_its_width(name):
+    for _, spec, (cell, _, _, _) in mirrors(name):
+        assert cell.bbox().width <= (spec.options["width"] or mirror.DEFAULT_WIDTH)
+
+
+def with_width(name, width):
+    parameter_set = params.load(str(PARAMETER_SETS[name]))
+    spec, = [spec for spec in parameter_set.cells if spec.kind == "mirror"]
+    return parameter_set, replace(spec, options={**spec.options, "width": width})
+
+
+def test_a_wider_strip_is_never_taller_and_holds_the_same_devices():
+    heights, netlists = [], []
+    for width in (60000, 80000, 100000, 150000, 300000, 1000000):
+        parameter_set, spec = with_width("default", width)
+        cell, netlist, _, _ = cells.build(spec, parameter_set)
+        assert cell.bbox().width <= width
+        heights.append(cell.bbox().height)
+        netlists.append(netlist.devices)
+    assert heights == sorted(heights, reverse=True) and heights[0] > heights[-1]
+    assert all(devices == netlists[0] for devices in netlists)
+
+
+def test_the_narrow_set_stands_at_its_least_width():
+    parameter_set, spec = with_width("mirror_narrow", 25640)
+    assert cells.build(spec, parameter_set)[0].bbox().width == 25640
+    parameter_set, spec = with_width("mirror_narrow", 25635)
+    with pytest.raises(params.ParameterError, match="under 25.64 um, the least"):
+        cells.build(spec, parameter_set)
+
+
+def test_a_set_without_width_widens_to_its_widest_row():
+    data = tomllib.loads(PARAMETER_SETS["mirror_flat"].read_text())
+    table, = data["cell"]
+    del table["width"]
+    table["reference"], table["rows"] = 32, 1
+    parameter_set = params.parse(data, "one long reference row")
+    cell, _, _, _ = cells.build(parameter_set.cells[0], parameter_set)
+    assert cell.bbox().width > mirror.DEFAULT_WIDTH
+
+    parameter_set, spec = with_width("mirror_flat", cell.bbox().width - 5)
+    spec = replace(spec, options={**spec.options, "reference": 32, "rows": 1})
+    with pytest.raises(params.ParameterError, match="the least that holds its widest row"):
+        cells.build(spec, parameter_set)
+
+
+def floorplan(shelves, width, height):
+    return mirror.Floorplan(None, None, tuple((index,) for index in range(shelves)), width, height)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choose_takes_fewest_shelves_then_least_area(reverse):
+    low = floorplan(2, 150000, 27000)
+    small = floorplan(3, 100000, 38000)
+    smaller = floorplan(3, 90000, 38000)
+    for plans, best in (([low, small], low), ([small, smaller], smaller)):
+        assert mirror.choose(plans[::-1] if reverse else plans, 150000) is best
+
+
+def test_choose_passes_over_a_plan_just_too_wide():
+    low, tall = floorplan(1, 150005, 17000), floorplan(2, 100000, 27000)
+    assert mirror.choose([low, tall], 150000) is tall
+    assert mirror.choose([low, tall], 150005) is low
+
+
+def test_choose_with_no_plan_that_fits_fails():
+    with pytest.raises(ValueError):
+        mirror.choose([floorplan(1, 150005, 17000)], 150000)
+    with pytest.raises(ValueError):
+        mirror.choose([], 150000)
+
+
+def jumper(net, x):
+    return (net, x, 0, 0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_rising_jumper_takes_the_lower_track(reverse):
+    rising, falling = [jumper("VBC", 0), jumper("NR", 5000)], [jumper("VBN", 695), jumper("PD", 9000)]
+    if reverse:
+        rising, falling = rising[::-1], falling[::-1]
+    assert mirror.track_order(rising, falling) == ["NR", "VBC", "VBN", "PD"]
+    assert mirror.track_order([jumper("VBN", 0)], [jumper("VBC", 695)]) == ["VBN", "VBC"]
+
+
+def test_jumpers_a_full_spacing_apart_keep_the_net_order():
+    assert mirror.track_order([jumper("VBC", 0)], [jumper("VBN", 700)]) == ["VBN", "VBC"]
+    assert mirror.track_order([jumper("VBN", 0)], [jumper("VBN", 100)]) == ["VBN"]
+
+
+def test_jumpers_that_cross_both_ways_share_no_channel():
+    rising = [jumper("VBN", 0), jumper("VBC", 5000)]
+    falling = [jumper("VBC", 100), jumper("VBN", 5100)]
+    assert mirror.track_order(rising, falling) is None

@@ -35,6 +35,12 @@ def files_under(folder):
     ("mirror_rows_uneven.toml", ["16 reference units", "3 equal rows"]),
     ("mirror_reference_zero.toml", ["reference", "0", "under 1"]),
     ("mirror_copy_fractional.toml", ["copy", "2.5", "whole number"]),
+    ("mirror_width_negative.toml", ["mirror.width", "-20.0", "not a positive length"]),
+    ("mirror_width_zero.toml", ["mirror.width", "0.0", "not a positive length"]),
+    ("mirror_width_nan.toml", ["mirror.width", "nan", "not a positive length"]),
+    ("mirror_width_text.toml", ["mirror.width", "'wide'", "not a positive length"]),
+    ("mirror_width_off_grid.toml", ["mirror.width", "100.002", "off the 5 nm grid"]),
+    ("mirror_width_under_least.toml", ["mirror.width = 25.635 um", "under 25.64 um", "widest row"]),
 ])
 def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
     stops_with_one_message(BAD / case, words, tmp_path / "out")

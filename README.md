@@ -46,7 +46,16 @@ In `mirror`, IREF is sourced into VBN from outside. The reference stack is `refe
 | branch source | `branch` | NB | VBC | VSS |
 | decoupling | `decoupling`, one on VBN and one on VBC | VSS | VBN or VBC | VSS |
 
-The nfets stand in rows from the bottom, each with a p+ tap directly below it that runs into the guard ring, and the two pfet rows stand above them in an n-well ring of their own, `guard_ring_mirror_nwell`, an n+ tap ring on VDD. Every other net runs to a metal 3 spine at the right. A device wider than 14 um is drawn as several rows whose widths add up to its own, so that no diffusion lies more than 15 um from a tap, and its netlist holds the same rows.
+The mirror is drawn as a wide, low strip, because it stands between the source array and the switch row. Each nfet row stands on a p+ tap strip that runs into the guard ring, and a row whose source is not on VSS stands one strip higher. The reference units and the reference cascode are each drawn in `rows` rows. The pfets form one block in an n-well ring of their own, `guard_ring_mirror_nwell`, an n+ tap ring on VDD, with the output and the diode pfets side by side. The rows and the pfet block pack side by side into shelves, and two shelves share a channel between them that holds a metal 2 track for each net. Each terminal reaches its net's track on a metal 3 jumper, which rises from a via over its device, or beside the device where it is too narrow. Where a jumper rising from the lower shelf would meet one falling from the upper shelf, the rising one's net takes the lower track, and where no order of the tracks keeps every such pair apart, the lower shelf gets a channel of its own. A net whose tracks lie in more than one channel joins them on a metal 3 spine at the right. VBN and VBC are labelled on their spines, or on their tracks where they have no spine, and the n-well ring reaches VDD on a track of its own across the p+ ring. A device wider than 14 um is drawn as several rows whose widths add up to its own, so that no diffusion lies more than 15 um from a tap, and its netlist holds the same rows.
+
+We try many packings and take, of those no wider than the mirror's `width`, one with the fewest shelves, and of those the smallest. A set without `width` asks for 150 um, about the width of the source array, or for the least width that holds the widest row where that is more. A `width` under that least stops the build, and the message gives the least.
+
+These are the mirror's outlines in the GDS that `make all rebuild` writes, whose areas `signoff run signoff/primitives.toml --only drc,lvs,pex` reports as mirror.area_um2 on each set. The default set's diffusion alone takes 2,185 um2, so the plan's 2,600 um2 for the bias strip holds only with smaller devices.
+
+| Set | Width | Height | Area |
+| --- | --- | --- | --- |
+| default | 149.57 um | 26.77 um | 4,004 um2 |
+| rebuild | 95.23 um | 21.45 um | 2,043 um2 |
 
 `embra build PARAMS --out DIR` writes `DIR/tcl/`, `DIR/spice/` and `DIR/xschem/` for each cell, then runs Magic to write `DIR/mag/` and `DIR/gds/`. A parameter set that is wrong in any way stops with one message before anything is written. The symbols in `xschem/` are committed for other teams, and `signoff` compares them with the ones just built.
 
@@ -59,9 +68,9 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 | `kit` | `sky130A`, the only kit Embra draws for |
 | `unit`, `cascode`, `switch` | `w`, `l` and `fingers` of each device; the cascode's fingers are per unit of weight |
 | `guard_ring` | `width` of each tap ring and `clearance` from the content |
-| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array, and `reference`, `copy`, `rows` and the device tables `pfet`, `branch` and `decoupling` for a mirror |
+| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array, and `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror |
 
-`params/primitives.toml` is the default set. `tests/cases/params/rebuild.toml` changes every size, and CI signs it off too. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 30 um lengths, many fingers and rows, and devices wider than one row inside a wide ring.
+`params/primitives.toml` is the default set. `tests/cases/params/rebuild.toml` changes every size, and CI signs it off too. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`).
 
 ## Sign-off
 
