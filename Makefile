@@ -5,7 +5,7 @@ REBUILD_PARAMS ?= tests/cases/params/rebuild.toml
 REBUILD ?= $(BUILD)/rebuild
 DAC_PARAMS ?= params/csdac8.toml
 DAC ?= $(BUILD)/csdac8
-RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide
+RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide mirror_narrow mirror_flat mirror_split
 RANGE ?= $(BUILD)/range
 
 .PHONY: all rebuild dac range test pytest check-ring signoff signoff-range clean
