@@ -31,6 +31,21 @@ These are the worst values over the eight corners (the start-up over tt, ss_cold
 | source_headroom | at least 7 kT/q | 7.40 | 8.49 | 7.15 | ss_hot |
 | bias_startup | at most 25 us | 6.7 us | 5.1 us | 5.5 us | ff_hot |
 
+The mirror bench also prints the bias voltages. On the DAC set, from the same run, they are these.
+
+| Corner | VBN | VBC | Reference sources |
+| --- | --- | --- | --- |
+| tt | 0.600 V | 0.830 V | 0.199 V |
+| ss_hot | 0.559 V | 0.841 V | 0.245 V |
+| ss_hot_high | 0.559 V | 0.846 V | 0.249 V |
+| ss_cold | 0.659 V | 0.847 V | 0.162 V |
+| ff_hot | 0.528 V | 0.813 V | 0.249 V |
+| ff_cold | 0.628 V | 0.820 V | 0.166 V |
+| sf | 0.573 V | 0.802 V | 0.198 V |
+| fs | 0.628 V | 0.858 V | 0.199 V |
+
+The sources rise with temperature by about 0.5 mV/K, which keeps them between 7 and 8.3 thermal voltages, while the voltage a weak-inversion source needs to saturate grows with kT/q.
+
 The DAC set's sources sit closest to the edge of saturation at ss_hot, 7.15 thermal voltages against the row's 7. That is the price of the shorter unit that the sizing chose (`doc/sizing.md`).
 
 The range sets under `tests/cases/params/` push the mirror to the ends of its parameters. `tests/cases/signoff/mirror_range.toml` signs each of them off with a bench of its own, `tests/cases/benches/mirror_range.sp`, which shows that VBN stays at least 0.2 V under the supply with 1 uA of IREF, so that the loop through VBC has closed. It runs at tt only. The set with every length at 20 um on the least widths does not bias at ss_hot, which `signoff/pending` lists.
