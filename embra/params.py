@@ -65,6 +65,7 @@ CELL_KEYS = {
     "unit_cell": {"name", "kind", "units", "rows"},
     "cc_array": {"name", "kind", "map", "counts"},
     "mirror": {"name", "kind", "reference", "copy", "rows", "pfet", "branch", "decoupling", "width"},
+    "logic_row": {"name", "kind", "pitch"},
 }
 MIRROR_DEVICES = (("pfet", "pfet"), ("branch", "nfet"), ("decoupling", "nfet"))
 
@@ -178,6 +179,15 @@ def cell_spec(table, index, fail):
                 fail(f"{where}: {key} must be a table of w, l and fingers")
             options[key] = device_size(table[key], f"{name}.{key}", device_kind, fail)
         options["width"] = length(table, "width", name, fail) if "width" in table else None
+    elif kind == "logic_row":
+        # embra.cells imports this module, so the plan is imported here.
+        from embra.cells import logic_row
+
+        options["pitch"] = length(table, "pitch", name, fail)
+        try:
+            logic_row.check_pitch(options["pitch"])
+        except logic_row.PlanError as error:
+            fail(f"{where}: {error}")
     else:
         options["map"], options["counts"] = segment_map(table, where, fail)
     return CellSpec(name, kind, options)
