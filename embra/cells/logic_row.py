@@ -25,6 +25,7 @@ KIT_CELLS = {
     "a21o_1": (2760, ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "X"]),
     "and2_1": (2300, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]),
     "or2_1": (2300, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]),
+    "buf_1": (1380, ["A", "VGND", "VNB", "VPB", "VPWR", "X"]),
     "conb_1": (1380, ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]),
     "clkbuf_4": (2760, ["A", "VGND", "VNB", "VPB", "VPWR", "X"]),
     "tapvpwrvgnd_1": (460, ["VGND", "VPWR"]),
@@ -107,10 +108,14 @@ def logic(segment):
         return [latch, (f"gate{segment}", "a21o_1", GATE_ROW, {"A1": a1, "A2": a2, "B1": b1, "X": f"T{segment + 1}"})]
 
     # The binary columns hold the two 2-to-3 thermometer decoders, the tie cell and the clock buffer.
+    # The middle output of each decoder is its upper bit through a buffer, which gives it about
+    # the delay of the other two and keeps the code pins' load small.
     extra = {
         THERMOMETER: [("row_and", "and2_1", {"A": "D7", "B": "D6", "X": "R3"}),
+                      ("row_buffer", "buf_1", {"A": "D7", "X": "R2"}),
                       ("row_or", "or2_1", {"A": "D7", "B": "D6", "X": "R1"})],
         THERMOMETER + 1: [("column_and", "and2_1", {"A": "D5", "B": "D4", "X": "C3"}),
+                          ("column_buffer", "buf_1", {"A": "D5", "X": "C2"}),
                           ("column_or", "or2_1", {"A": "D5", "B": "D4", "X": "C1"})],
         THERMOMETER + 2: [("tie", "conb_1", {"HI": "HI", "LO": "LO"})],
         THERMOMETER + 3: [("clock_buffer", "clkbuf_4", {"A": "CLK", "X": "CLKB"})],
