@@ -66,12 +66,15 @@ def write_text(path, text):
 
 
 def run_all(built, tcl_dir, gds_dir, rc):
-    """Subcells first: every cell whose subcells are written runs in the next wave."""
+    """Subcells first: every cell whose subcells are written runs in the next wave.
+
+    Kit cells are read from the kit by Magic, so no cell waits for them.
+    """
     done = set()
     pending = [cell for cell, _, _ in built]
     workers = max(1, min(4, os.cpu_count() or 1))
     while pending:
-        ready = [cell for cell in pending if all(sub.name in done for sub in cell.subcells())]
+        ready = [cell for cell in pending if all(sub.name in done for sub in cell.subcells() if not sub.kit)]
         if not ready:
             raise BuildError("cells place each other in a loop")
         with ThreadPoolExecutor(workers) as pool:
