@@ -6,6 +6,7 @@ REBUILD ?= $(BUILD)/rebuild
 DAC_PARAMS ?= params/csdac8.toml
 DAC ?= $(BUILD)/csdac8
 RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide mirror_narrow mirror_flat mirror_split
+LOGIC_SETS ?= logic_least logic_two_taps logic_widest
 RANGE ?= $(BUILD)/range
 
 .PHONY: all rebuild dac range test pytest check-ring signoff signoff-range clean
@@ -20,7 +21,7 @@ dac:
 	embra build $(DAC_PARAMS) --out $(DAC)
 
 range:
-	for set in $(RANGE_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
+	for set in $(RANGE_SETS) $(LOGIC_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +34,9 @@ signoff: all rebuild dac
 signoff-range: range
 	status=0; for set in $(RANGE_SETS); do \
 		signoff run tests/cases/signoff/mirror_range.toml -D set=$$set -D build=$(RANGE)/$$set || status=1; \
+	done; \
+	for set in $(LOGIC_SETS); do \
+		signoff run tests/cases/signoff/logic_range.toml -D set=$$set -D build=$(RANGE)/$$set || status=1; \
 	done; exit $$status
 
 check-ring: all rebuild dac

@@ -16,6 +16,9 @@ PARAMETER_SETS = {
     "mirror_narrow": CASES / "params" / "mirror_narrow.toml",
     "mirror_flat": CASES / "params" / "mirror_flat.toml",
     "mirror_split": CASES / "params" / "mirror_split.toml",
+    "logic_least": CASES / "params" / "logic_least.toml",
+    "logic_two_taps": CASES / "params" / "logic_two_taps.toml",
+    "logic_widest": CASES / "params" / "logic_widest.toml",
 }
 
 # The sets that hold a standalone guard ring.

@@ -41,6 +41,9 @@ def files_under(folder):
     ("mirror_width_text.toml", ["mirror.width", "'wide'", "not a positive length"]),
     ("mirror_width_off_grid.toml", ["mirror.width", "100.002", "off the 5 nm grid"]),
     ("mirror_width_under_least.toml", ["mirror.width = 25.635 um", "under 25.64 um", "widest row"]),
+    ("logic_pitch_under_least.toml", ["cell 'logic_row'", "pitch 6.9 um is under 7.36 um", "widest column", "dlxbp_1"]),
+    ("logic_pitch_over_most.toml", ["cell 'logic_row'", "pitch 19.78 um is over 19.32 um", "within 10.0 um of a tap"]),
+    ("logic_pitch_off_site.toml", ["cell 'logic_row'", "pitch 8.0 um", "whole number of 0.46 um sites"]),
 ])
 def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
     stops_with_one_message(BAD / case, words, tmp_path / "out")

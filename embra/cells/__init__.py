@@ -1,6 +1,6 @@
 """Primitives, each built from a parameter set into a layout, a netlist and a symbol."""
 
-from embra.cells import cc_array, guard_ring, mirror, unit_cell
+from embra.cells import cc_array, guard_ring, logic_row, mirror, unit_cell
 
 
 def build(spec, params):
@@ -18,4 +18,7 @@ def build(spec, params):
     if spec.kind == "mirror":
         cell, netlist, subcells = mirror.build(spec.name, params, spec.options)
         return cell, netlist, mirror.DIRECTIONS, subcells
+    if spec.kind == "logic_row":
+        cell, netlist = logic_row.build(spec.name, spec.options["pitch"])
+        return cell, netlist, logic_row.DIRECTIONS, []
     raise ValueError(f"no primitive of kind {spec.kind}")

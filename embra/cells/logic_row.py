@@ -6,6 +6,8 @@ netlist, the structural Verilog and the layout are all written from it.
 
 from dataclasses import dataclass
 
+from embra import tech
+from embra.geometry import Box, Cell, centred, kit_cell
 from embra.netlist import Subckt
 
 LIBRARY = "sky130_fd_sc_hd"
@@ -43,6 +45,49 @@ FILLERS = ["decap_12", "decap_8", "decap_6", "decap_4", "decap_3", "fill_2", "fi
 
 GATE_ROW = 0
 LATCH_ROW = 1
+
+# The latch's GATE and D stubs pass down through the gate row, so the gate row's cells
+# start five sites into the column, where none of their own stubs comes near those two.
+LATCH_OFFSET = 460
+GATE_OFFSET = 2300
+
+# Where each logic pin is reached, in the kit cell's own nm: an mcon and a via1 stacked
+# on the pin's li1, whose metal-1 pad keeps clear of the rails and of the latch's
+# metal-1 obstruction (the kit's LEF of sky130_fd_sc_hd, pins and OBS).
+PIN_SPOTS = {
+    "dlxbp_1": {"D": (1520, 1080), "GATE": (205, 1200), "Q": (5315, 2000), "Q_N": (6685, 2000)},
+    "a21o_1": {"A1": (2070, 1160), "A2": (2515, 1160), "B1": (1245, 1160), "X": (225, 1160)},
+    "and2_1": {"A": (440, 1200), "B": (1165, 1200), "X": (2090, 1200)},
+    "or2_1": {"A": (1140, 1045), "B": (320, 1045), "X": (2020, 1200)},
+    "conb_1": {"HI": (345, 1000), "LO": (1035, 1600)},
+    "clkbuf_4": {"A": (600, 1040), "X": (2455, 1160)},
+}
+
+# Half the width of the kit cells' rails, which are centred on the row's edges
+RAIL = 240
+
+# Pin pads and vertical metal-2 stubs. Both vias put their longer metal overlap along
+# the stub, so that stubs of different nets can stand STUB_SPACING apart. The pad
+# holds the mcon and the via1 at metal 1's least area.
+PAD = (tech.VIA1_WIDTH, tech.VIA1_WIDTH + 2 * tech.MET_OVER_VIA1_END)
+STUB_WIDTH = tech.VIA2_WIDTH
+STUB_SPACING = STUB_WIDTH + tech.MET2_SPACE
+VIA1_REACH = tech.VIA1_WIDTH // 2 + tech.MET_OVER_VIA1_END
+VIA2_REACH = tech.VIA2_WIDTH // 2 + tech.MET2_OVER_VIA2_END
+
+# Metal-3 tracks of the channel below the gate row. A track is as wide as a via2's
+# metal-3 pad, because a narrower one leaves a notch between two pads that metal 3's
+# spacing rule flags.
+TRACK_WIDTH = tech.VIA2_WIDTH + 2 * tech.MET3_OVER_VIA2
+TRACK_PITCH = 650
+TRACK_GAP = tech.MET3_SPACE
+TRACK_LEAST = 800
+CHANNEL_FLOOR = 600
+CHANNEL_TO_ROW = 650
+
+# Straps that join the two ground rails at each end of the row
+STRAP_GAP = 400
+STRAP_WIDTH = 400
 
 CODE = [f"D{bit}" for bit in range(8)]
 SWITCH_P = [f"SWP{segment}" for segment in range(SEGMENTS)]
@@ -131,12 +176,16 @@ def fill(row, segment, start, end):
 
 
 def column_width(segment):
-    """The least width of one column: a tap and its logic cells in the wider of its two rows."""
+    """The least width of one column: a tap and its logic cells at their offset, in the wider of its two rows."""
     widest = 0
     for row in (GATE_ROW, LATCH_ROW):
         cells = [cell for _, cell, cell_row, _ in logic(segment) if cell_row == row]
-        widest = max(widest, KIT_CELLS[TAP][0] + sum(KIT_CELLS[cell][0] for cell in cells))
+        widest = max(widest, start(row) + sum(KIT_CELLS[cell][0] for cell in cells))
     return widest
+
+
+def start(row):
+    return GATE_OFFSET if row == GATE_ROW else LATCH_OFFSET
 
 
 def least_pitch():
@@ -163,9 +212,9 @@ def plan(pitch):
     for segment in range(SEGMENTS):
         placements = []
         for row in (GATE_ROW, LATCH_ROW):
-            x = 0
-            placements.append(Placement(f"tap{segment}_{row}", TAP, row, x, ()))
-            x += KIT_CELLS[TAP][0]
+            placements.append(Placement(f"tap{segment}_{row}", TAP, row, 0, ()))
+            placements += fill(row, segment, KIT_CELLS[TAP][0], start(row))
+            x = start(row)
             for name, cell, cell_row, pins in logic(segment):
                 if cell_row == row:
                     placements.append(Placement(name, cell, row, x, tuple(pins.items())))
@@ -188,3 +237,170 @@ def netlist(name, columns):
         for placement in column.placements:
             subckt.instances.append((placement.name, placement.kit_name, placement.nets()))
     return subckt
+
+
+@dataclass(frozen=True)
+class Stub:
+    """A vertical metal-2 stub from a pin's pad, down to a track or the bottom edge, or up to the top edge."""
+    net: str
+    x: int
+    y0: int
+    y1: int
+
+
+def build(name, pitch):
+    """The row drawn from its plan: kit cells by reference, pins reached on metal 2, nets joined on metal 3."""
+    columns = plan(pitch)
+    cell = Cell(name, ports=list(PORTS))
+    pins = pin_spots(columns)
+    tracks = pack_tracks(pins)
+    count = max(tracks.values(), default=-1) + 1
+    base = CHANNEL_FLOOR + max(count - 1, 0) * TRACK_PITCH + CHANNEL_TO_ROW
+    width = len(columns) * pitch
+
+    # kit cells, the latch row upside down on the gate row's VPWR rail
+    masters = {}
+    for column in columns:
+        for placement in column.placements:
+            if placement.cell not in masters:
+                masters[placement.cell] = kit_cell(placement.kit_name, placement.width, ROW_HEIGHT)
+            x = column.x + placement.x
+            if placement.row == GATE_ROW:
+                cell.place(masters[placement.cell], placement.name, x, base)
+            else:
+                cell.place(masters[placement.cell], placement.name, x, base + 2 * ROW_HEIGHT, flipped=True)
+
+    stubs = draw_pins(cell, pins, tracks, base)
+    check_stubs(stubs)
+    draw_tracks(cell, pins, tracks, base)
+    draw_supplies(cell, base, width)
+    return cell, netlist(name, columns)
+
+
+def pin_spots(columns):
+    """Every logic pin as (net, x, y, row), with y above the gate row's bottom edge."""
+    spots = []
+    for column in columns:
+        for placement in column.placements:
+            for pin, net in placement.pins:
+                x, y = PIN_SPOTS[placement.cell][pin]
+                if placement.row == LATCH_ROW:
+                    y = 2 * ROW_HEIGHT - y
+                spots.append((net, column.x + placement.x + x, y, placement.row))
+    return spots
+
+
+def upward(net):
+    return net in SWITCH_P or net in SWITCH_N
+
+
+def pack_tracks(pins):
+    """A track for each net with two pins or more, by left-edge packing: {net: track}, track 0 at the top."""
+    spans = {}
+    for net, x, _, _ in pins:
+        if upward(net):
+            continue
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    counts = {net: sum(1 for pin in pins if pin[0] == net) for net in spans}
+    ends, tracks = [], {}
+    for net in sorted((net for net in spans if counts[net] > 1), key=lambda net: (spans[net][0], net)):
+        left, right = track_ends(*spans[net])
+        for index, end in enumerate(ends):
+            if left - end >= TRACK_GAP:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = right
+        tracks[net] = index
+    return tracks
+
+
+def track_ends(low, high):
+    """The ends of a track from its leftmost to its rightmost via, long enough for metal 3's least area."""
+    left, right = low - TRACK_WIDTH // 2, high + TRACK_WIDTH // 2
+    short = TRACK_LEAST - (right - left)
+    if short > 0:
+        left -= short // 2 + short % 2
+        right += short // 2
+    return left - left % 5, right + (-right) % 5
+
+
+def draw_pins(cell, pins, tracks, base):
+    """Pads, stubs and vias of every pin, and the ports at the top and bottom edges. Returns the stubs."""
+    top = base + 2 * ROW_HEIGHT + RAIL
+    channel_top = base - CHANNEL_TO_ROW
+    labelled = set()
+    stubs = []
+    for net, x, y, _ in sorted(pins, key=lambda pin: (pin[1], pin[0])):
+        y += base
+        cell.add(tech.MET1, centred(x, y, *PAD))
+        cell.add(tech.MCON, centred(x, y, tech.MCON_WIDTH, tech.MCON_WIDTH))
+        cell.add(tech.VIA1, centred(x, y, tech.VIA1_WIDTH, tech.VIA1_WIDTH))
+        half = STUB_WIDTH // 2
+
+        if upward(net):
+            stub = Stub(net, x, y - VIA1_REACH, top)
+            cell.add(tech.MET2, Box(x - half, stub.y0, x + half, stub.y1))
+            cell.label(net, tech.MET2, Box(x - half, top - STUB_WIDTH, x + half, top), port=True)
+            stubs.append(stub)
+            continue
+
+        # down to the net's track, and from a port's leftmost pin on to the bottom edge
+        bottom = None
+        if net in tracks:
+            centre = channel_top - tracks[net] * TRACK_PITCH
+            bottom = centre - VIA2_REACH
+            cell.add(tech.VIA2, centred(x, centre, tech.VIA2_WIDTH, tech.VIA2_WIDTH))
+            cell.add(tech.MET3, centred(x, centre, TRACK_WIDTH, TRACK_WIDTH))
+        if net in PORTS and net not in labelled:
+            bottom = 0
+            cell.label(net, tech.MET2, Box(x - half, 0, x + half, STUB_WIDTH), port=True)
+            labelled.add(net)
+        if bottom is None:
+            raise PlanError(f"pin on net {net} at x = {x / 1000} um reaches neither a track nor a port")
+        stub = Stub(net, x, bottom, y + VIA1_REACH)
+        cell.add(tech.MET2, Box(x - half, stub.y0, x + half, stub.y1))
+        stubs.append(stub)
+    return stubs
+
+
+def check_stubs(stubs):
+    """Stubs that run beside each other stand STUB_SPACING apart, or the plan's offsets are wrong."""
+    for index, one in enumerate(stubs):
+        for other in stubs[index + 1:]:
+            beside = one.y0 < other.y1 + tech.MET2_SPACE and other.y0 < one.y1 + tech.MET2_SPACE
+            if beside and abs(one.x - other.x) < STUB_SPACING and one.x != other.x:
+                raise PlanError(f"stubs of {one.net} and {other.net} at x = {one.x / 1000} and {other.x / 1000} um "
+                                f"are closer than {STUB_SPACING / 1000} um")
+            if beside and one.x == other.x and one.net != other.net:
+                raise PlanError(f"stubs of {one.net} and {other.net} meet at x = {one.x / 1000} um")
+
+
+def draw_tracks(cell, pins, tracks, base):
+    channel_top = base - CHANNEL_TO_ROW
+    for net, track in sorted(tracks.items()):
+        xs = [x for pin_net, x, _, _ in pins if pin_net == net]
+        left, right = track_ends(min(xs), max(xs))
+        centre = channel_top - track * TRACK_PITCH
+        cell.add(tech.MET3, Box(left, centre - TRACK_WIDTH // 2, right, centre + TRACK_WIDTH // 2))
+
+
+def draw_supplies(cell, base, width):
+    """Rails run out past both ends of the row, where a metal-2 strap joins the two VSS rails."""
+    vss = (base, base + 2 * ROW_HEIGHT)
+    vdd = base + ROW_HEIGHT
+    reach = STRAP_GAP + STRAP_WIDTH
+    for side, (x0, x1) in enumerate(((-reach, 0), (width, width + reach))):
+        strap = (x0, x0 + STRAP_WIDTH) if side == 0 else (x1 - STRAP_WIDTH, x1)
+        for y in vss + (vdd,):
+            cell.add(tech.MET1, Box(x0, y - RAIL, x1, y + RAIL))
+        centre = (strap[0] + strap[1]) // 2
+        for y in vss:
+            cell.add(tech.VIA1, centred(centre, y, tech.VIA1_WIDTH, tech.VIA1_WIDTH))
+        ground = Box(strap[0], vss[0] - RAIL, strap[1], vss[1] + RAIL)
+        cell.add(tech.MET2, ground)
+        if side == 0:
+            cell.label("VSS", tech.MET2, ground, port=True)
+            cell.label("VDD", tech.MET1, Box(x0, vdd - RAIL, x1, vdd + RAIL), port=True)

@@ -55,3 +55,9 @@ rows = 1
 pfet = { w = 1.5, l = 1.0, fingers = 3 }
 branch = { w = 2.0, l = 10.0, fingers = 1 }
 decoupling = { w = 5.0, l = 4.0, fingers = 1 }
+
+# Two sites wider than the default, so that every column holds more filler.
+[[cell]]
+name = "logic_row"
+kind = "logic_row"
+pitch = 9.2

@@ -1,0 +1,26 @@
+# One site over the widest pitch that two taps a column keep within the tap distance.
+kit = "sky130A"
+
+[unit]
+w = 8.0
+l = 6.0
+fingers = 1
+
+[cascode]
+w = 8.0
+l = 4.0
+fingers = 1
+
+[switch]
+w = 2.0
+l = 0.3
+fingers = 1
+
+[guard_ring]
+width = 0.5
+clearance = 0.5
+
+[[cell]]
+name = "logic_row"
+kind = "logic_row"
+pitch = 19.78

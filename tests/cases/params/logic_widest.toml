@@ -1,0 +1,26 @@
+# The logic row at its widest pitch, two tap distances a column, each column with a middle tap.
+kit = "sky130A"
+
+[unit]
+w = 8.0
+l = 6.0
+fingers = 1
+
+[cascode]
+w = 8.0
+l = 4.0
+fingers = 1
+
+[switch]
+w = 2.0
+l = 0.3
+fingers = 1
+
+[guard_ring]
+width = 0.5
+clearance = 0.5
+
+[[cell]]
+name = "logic_row"
+kind = "logic_row"
+pitch = 19.32

@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the guard ring's own check, the three sign-off runs of the primitives and the mirror's range runs. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the guard ring's own check, the three sign-off runs of the primitives and the range runs of the mirror and the logic row. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 ## Tools
 
@@ -30,8 +30,9 @@ The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `si
 | `unit_cell` | k unit nfets in parallel under one cascode, and a differential switch pair | IOUTP, IOUTN, VBN, VBC, SWP, SWN, VSS, VDD |
 | `cc_array` | a common-centroid array of unit nfets from a segment map, with a full ring of dummy units | G, D1 to Dn, VSS, VDD |
 | `mirror` | the DAC's bias: a cascoded reference stack that sets VBN from IREF, a copy into a pfet mirror that feeds a diode-connected VBC branch, and a MOS capacitor on each bias line | VBN, VBC, VSS, VDD |
+| `logic_row` | the DAC's decoder and its 19 retiming latches, in two rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
 
-Every cell that holds devices sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
+Every cell that holds devices of our own sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
 
 In `mirror`, IREF is sourced into VBN from outside. The reference stack is `reference` units over a cascode with the cascode's fingers for each unit, and VBN is taken from the cascode's drain. A copy of `copy` units with no cascode sinks the current of a 1:1 pfet mirror, whose output feeds VBC through a diode-connected cascode device over the branch's source device. The inner nets are NR (reference sources), PD (the pfet gates) and NB (branch).
 
@@ -57,6 +58,20 @@ These are the mirror's outlines in the GDS that `make all rebuild` writes, whose
 | default | 149.57 um | 26.77 um | 4,004 um2 |
 | rebuild | 95.23 um | 21.45 um | 2,043 um2 |
 
+`logic_row` is drawn from the column plan in `embra.cells.logic_row`, one column for each segment at the set's `pitch`. The gate row at the bottom holds a thermometer segment's a21o gate, or in the four binary columns the decoders' and2 and or2 gates, the tie cell and the clock buffer. The latch row stands upside down on it, so that the two rows share the VDD rail and one n-well. Every row of a column starts with a tap cell, a column wider than 10 um takes a second one, and decap and fill cells close every gap, so the rails and the n-well run unbroken along the row. Magic places the kit's cells by reference from `$PDK_ROOT`, and no kit file is copied.
+
+Each logic pin is reached by an mcon and a via1 stacked on its li1, and leaves on a vertical metal 2 stub. A net that joins two pins or more runs on a metal 3 track in a channel below the gate row, and nets share tracks by left-edge packing. The gate row's cells stand five sites into their column, so that their stubs keep 0.42 um from the latch's GATE and D stubs, which pass down beside them, and the build stops if any two stubs of different nets come closer. SWP0 to SWP18 and SWN0 to SWN18 leave on metal 2 at the top edge, where the switch row will sit, and D0 to D7 and CLK leave on metal 2 at the bottom edge. At each end of the row a metal 2 strap joins the two VSS rails. VSS is labelled on the left strap and VDD on the shared rail. The row's VSS is its own, and the DAC joins it to the analog VSS at one point.
+
+These are the row's outlines, with areas as `signoff` reports them. The width is 19 pitches and the two straps, and the height is the two rows over a channel of nine tracks.
+
+| Set | Pitch | Width | Height | Area |
+| --- | --- | --- | --- | --- |
+| `logic_least` | 7.36 um | 141.44 um | 12.13 um | 1,716 um2 |
+| default and DAC | 8.28 um | 158.92 um | 12.13 um | 1,928 um2 |
+| rebuild | 9.2 um | 176.40 um | 12.13 um | 2,140 um2 |
+| `logic_two_taps` | 10.58 um | 202.62 um | 12.13 um | 2,458 um2 |
+| `logic_widest` | 19.32 um | 368.68 um | 12.13 um | 4,472 um2 |
+
 `embra build PARAMS --out DIR` writes `DIR/tcl/`, `DIR/spice/` and `DIR/xschem/` for each cell, then runs Magic to write `DIR/mag/` and `DIR/gds/`. A parameter set that is wrong in any way stops with one message before anything is written. The symbols in `xschem/` are committed for other teams, and `signoff` compares them with the ones just built.
 
 ## Sizing and the behavioural model
@@ -78,16 +93,16 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 | `kit` | `sky130A`, the only kit Embra draws for |
 | `unit`, `cascode`, `switch` | `w`, `l` and `fingers` of each device; the cascode's fingers are per unit of weight |
 | `guard_ring` | `width` of each tap ring and `clearance` from the content |
-| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array, and `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror |
+| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array, `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror, and `pitch` in um for a logic row, a whole number of 0.46 um sites from 7.36 um to 19.32 um |
 | `sizing` | optional targets of `embra size`: `sigma_pct`, `unit_ratio` (W/L), `unit_current_ua`, `source_v` and the `coefficients` file |
 
 Device lengths run from the kit's least length to 20 um, where the kit's ngspice models end.
 
-`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`).
+`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`). The sets `tests/cases/params/logic_*.toml` take the logic row to its least pitch (`logic_least`), to a pitch that needs a middle tap in every column (`logic_two_taps`) and to its widest pitch (`logic_widest`).
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D params=csdac8 -D build=build/csdac8` on the DAC's set. Its benches, of the unit cell, the array and the mirror, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D params=csdac8 -D build=build/csdac8` on the DAC's set. Its benches, of the unit cell, the array and the mirror, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail.
 
 `signoff` refuses LVS of a cell whose schematic holds no device, and the standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the three parameter sets.
 
