@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from embra import build, model, params, ring_check, size, sizing
+from embra import build, model, params, ring_check, size, sizing, verilog
 from embra.geometry import GridError
 
 
@@ -17,6 +17,9 @@ def main(argv=None):
     ring_command = commands.add_parser("check-ring", help="extract a guard ring and check that it holds no device and keeps VSS apart from VDD")
     ring_command.add_argument("gds", help="GDS file that holds the ring")
     ring_command.add_argument("cell", help="name of the ring's cell")
+    verilog_command = commands.add_parser("verilog", help="write the structural Verilog of a parameter set's logic row")
+    verilog_command.add_argument("params", help="parameter set, a TOML file with one logic_row cell")
+    verilog_command.add_argument("--out", required=True, help="Verilog file to write")
     model_command = commands.add_parser("model", help="figures of the behavioural model from a bench's written currents")
     model_command.add_argument("currents", help="currents of the 21 short-form codes or of all 256, as ngspice's wrdata writes them")
     fit_command = commands.add_parser("fit-mismatch", help="fit the unit nfet's mismatch coefficients from pairs in ngspice")
@@ -54,6 +57,16 @@ def main(argv=None):
             return 2
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        return 0
+
+    if arguments.command == "verilog":
+        try:
+            parameter_set = params.load(arguments.params)
+            name = verilog.write(parameter_set, arguments.params, arguments.out)
+        except (params.ParameterError, verilog.VerilogError, OSError) as error:
+            print(f"embra: error: {error}", file=sys.stderr)
+            return 2
+        print(f"embra: wrote {name} to {arguments.out}")
         return 0
 
     if arguments.command == "check-ring":
