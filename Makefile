@@ -8,7 +8,7 @@ DAC ?= $(BUILD)/csdac8
 RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide mirror_narrow mirror_flat mirror_split
 RANGE ?= $(BUILD)/range
 
-.PHONY: all rebuild dac range test pytest check-ring signoff signoff-range clean
+.PHONY: all rebuild dac range test pytest icarus check-ring signoff signoff-range clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -25,6 +25,9 @@ range:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+icarus:
+	embra check-logic verilog/logic_row.v
+
 signoff: all rebuild dac
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D params=rebuild -D build=$(REBUILD)
@@ -40,7 +43,7 @@ check-ring: all rebuild dac
 	embra check-ring $(REBUILD)/gds/guard_ring.gds guard_ring
 	embra check-ring $(DAC)/gds/guard_ring.gds guard_ring
 
-test: pytest check-ring signoff signoff-range
+test: pytest icarus check-ring signoff signoff-range
 
 clean:
 	rm -rf $(BUILD)

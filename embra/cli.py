@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from embra import build, model, params, ring_check, size, sizing, verilog
+from embra import build, logic_check, model, params, ring_check, size, sizing, verilog
 from embra.geometry import GridError
 
 
@@ -20,6 +20,8 @@ def main(argv=None):
     verilog_command = commands.add_parser("verilog", help="write the structural Verilog of a parameter set's logic row")
     verilog_command.add_argument("params", help="parameter set, a TOML file with one logic_row cell")
     verilog_command.add_argument("--out", required=True, help="Verilog file to write")
+    logic_command = commands.add_parser("check-logic", help="simulate the logic row's netlist in Icarus against its behavioural model")
+    logic_command.add_argument("netlist", help="structural Verilog of the logic row")
     model_command = commands.add_parser("model", help="figures of the behavioural model from a bench's written currents")
     model_command.add_argument("currents", help="currents of the 21 short-form codes or of all 256, as ngspice's wrdata writes them")
     fit_command = commands.add_parser("fit-mismatch", help="fit the unit nfet's mismatch coefficients from pairs in ngspice")
@@ -68,6 +70,11 @@ def main(argv=None):
             return 2
         print(f"embra: wrote {name} to {arguments.out}")
         return 0
+
+    if arguments.command == "check-logic":
+        verdict = logic_check.check(arguments.netlist)
+        print(verdict.line(arguments.netlist))
+        return 0 if verdict.passed else 1
 
     if arguments.command == "check-ring":
         verdict = ring_check.check(arguments.gds, arguments.cell)

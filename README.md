@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the guard ring's own check, the three sign-off runs of the primitives and the mirror's range runs. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives and the mirror's range runs. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 ## Tools
 
@@ -19,6 +19,7 @@ The first command installs the package with its test extra, and the second build
 | Magic | draws each cell from its Tcl script and writes `.mag` and GDS |
 | ngspice, Netgen, KLayout | run by `signoff` for benches, LVS and DRC |
 | xschem | reads the symbols |
+| Icarus Verilog | simulates the logic row's netlist against its behavioural model |
 
 The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `signoff run` ends with the line `SIGNOFF PASS`. A last line of SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, and it is not a sign-off.
 
@@ -58,6 +59,42 @@ These are the mirror's outlines in the GDS that `make all rebuild` writes, whose
 | rebuild | 95.23 um | 21.45 um | 2,043 um2 |
 
 `embra build PARAMS --out DIR` writes `DIR/tcl/`, `DIR/spice/` and `DIR/xschem/` for each cell, then runs Magic to write `DIR/mag/` and `DIR/gds/`. A parameter set that is wrong in any way stops with one message before anything is written. The symbols in `xschem/` are committed for other teams, and `signoff` compares them with the ones just built.
+
+## Logic row
+
+The logic row retimes the code and drives the DAC's 19 switch pairs. Its column plan, `embra.cells.logic_row`, places one column of sky130_fd_sc_hd cells for each segment, and every netlist of the row is written from it. Segments 0 to 14 are the thermometer segments in turn-on order, and segments 15 to 18 take D3, D2, D1 and D0. Each segment ends in a dlxbp_1 latch whose GATE is CLK through a clkbuf_4, so the latch passes its input while CLK is high and holds it while CLK is low. Its Q drives SWP and its Q_N drives SWN.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| D0 to D7 | input | the code |
+| CLK | input | latches pass the code while high and hold it while low |
+| SWP0 to SWP18 | output | Q of each segment's latch |
+| SWN0 to SWN18 | output | Q_N of each segment's latch |
+| VDD, VSS | supply | the row's supply and ground |
+
+Two 2-to-3 thermometer decoders split the MSB nibble D[7:4]. On D7 and D6, an or2 gives R1 and an and2 gives R3, and R2 is D7 itself. On D5 and D4, the same gates give C1 and C3, and C2 is D5. A conb_1 gives HI and LO, which stand for R0 and C0, always true, and for R4, never true. Thermometer segment s is on when D[7:4] is at least s + 1, and its a21o gate computes (A1 and A2) or B1 from these signals.
+
+| Segment | On from D[7:4] | A1 | A2 | B1 |
+| --- | --- | --- | --- | --- |
+| 0 | 1 | HI | C1 | R1 |
+| 1 | 2 | HI | C2 | R1 |
+| 2 | 3 | HI | C3 | R1 |
+| 3 | 4 | R1 | HI | R2 |
+| 4 | 5 | R1 | C1 | R2 |
+| 5 | 6 | R1 | C2 | R2 |
+| 6 | 7 | R1 | C3 | R2 |
+| 7 | 8 | R2 | HI | R3 |
+| 8 | 9 | R2 | C1 | R3 |
+| 9 | 10 | R2 | C2 | R3 |
+| 10 | 11 | R2 | C3 | R3 |
+| 11 | 12 | R3 | HI | LO |
+| 12 | 13 | R3 | C1 | LO |
+| 13 | 14 | R3 | C2 | LO |
+| 14 | 15 | R3 | C3 | LO |
+
+The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural model, which owes nothing to the plan. `verilog/logic_row.v` is the structural netlist, one kit cell for each placement of the plan with taps and fillers, written by `embra verilog PARAMS --out FILE` from the set's `logic_row` cell. Its first line names the command, and the file is not to be edited. Until `params/csdac8.toml` holds its logic row, it is written from `tests/cases/params/logic_row.toml`, which holds the row alone at the DAC's pitch of 8.28 um. The netlist has no power pins, because the kit's latch primitive with power pins lost its row for VPWR rising with D low, so in Icarus a latch that powers up transparent with D low stays x. `verilog/logic_row_check.v` is the bench that compares the netlist with the model.
+
+`embra check-logic NETLIST` compiles the netlist in Icarus with the kit's own models (`primitives.v` and `sky130_fd_sc_hd.v`, with FUNCTIONAL and UNIT_DELAY=#1 defined), the behavioural model and the bench, and runs it with vvp. In static mode CLK is held high and each of the 256 codes is applied and compared. In hold mode CLK goes low and D moves to the next code, which must not reach the outputs, and then CLK rises and it must. The codes run 0, 255, 1, 254 and so on, so every code follows a different one. An output that is x or z fails. The check passes only when the simulation prints nothing but its summary, `logic-check: static 256 codes, hold 256 codes, 0 mismatches`. `make icarus` runs it on `verilog/logic_row.v` in under a second, and `make test` includes it. The planted bug `tests/faults/swap_thermometer.patch` swaps the outputs of segments 4 and 5, and its test expects a mismatch.
 
 ## Sizing and the behavioural model
 
