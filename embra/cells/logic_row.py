@@ -62,6 +62,7 @@ PIN_SPOTS = {
     "or2_1": {"A": (1140, 1045), "B": (320, 1045), "X": (2020, 1200)},
     "conb_1": {"HI": (345, 1000), "LO": (1035, 1600)},
     "clkbuf_4": {"A": (600, 1040), "X": (2455, 1160)},
+    "buf_1": {"A": (275, 1170), "X": (1205, 1160)},
 }
 
 # Half the width of the kit cells' rails, which are centred on the row's edges
@@ -152,17 +153,17 @@ def logic(segment):
         a1, a2, b1 = segment_nets(segment)
         return [latch, (f"gate{segment}", "a21o_1", GATE_ROW, {"A1": a1, "A2": a2, "B1": b1, "X": f"T{segment + 1}"})]
 
-    # The binary columns hold the two 2-to-3 thermometer decoders, the tie cell and the clock buffer.
-    # The middle output of each decoder is its upper bit through a buffer, which gives it about
+    # The binary columns hold the two 2-to-3 thermometer decoders, the tie cell, the decoders' buffers
+    # and the clock buffer. The middle output of each decoder is its upper bit through a buffer, which gives it about
     # the delay of the other two and keeps the code pins' load small.
     extra = {
         THERMOMETER: [("row_and", "and2_1", {"A": "D7", "B": "D6", "X": "R3"}),
-                      ("row_buffer", "buf_1", {"A": "D7", "X": "R2"}),
                       ("row_or", "or2_1", {"A": "D7", "B": "D6", "X": "R1"})],
         THERMOMETER + 1: [("column_and", "and2_1", {"A": "D5", "B": "D4", "X": "C3"}),
-                          ("column_buffer", "buf_1", {"A": "D5", "X": "C2"}),
                           ("column_or", "or2_1", {"A": "D5", "B": "D4", "X": "C1"})],
-        THERMOMETER + 2: [("tie", "conb_1", {"HI": "HI", "LO": "LO"})],
+        THERMOMETER + 2: [("tie", "conb_1", {"HI": "HI", "LO": "LO"}),
+                          ("row_buffer", "buf_1", {"A": "D7", "X": "R2"}),
+                          ("column_buffer", "buf_1", {"A": "D5", "X": "C2"})],
         THERMOMETER + 3: [("clock_buffer", "clkbuf_4", {"A": "CLK", "X": "CLKB"})],
     }[segment]
     return [latch] + [(name, cell, GATE_ROW, pins) for name, cell, pins in extra]
