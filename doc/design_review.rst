@@ -19,7 +19,7 @@ Findings of the first review
      - Flip-flops have no DC path from D to Q, so a DC sweep of the DAC never loads a code and INL comes out NaN.
      - high
      - Retime with ``sky130_fd_sc_hd__dlxbp_1`` latches that are transparent while CLK is high, sweep codes with one warm-started ``dc`` analysis, and print no figure when I(255) is under 200 uA.
-     - Not built yet. The logic row (decoder and latches) and the DAC's dc bench will cover it with a tt run showing I(k) at codes 0, 127, 128 and 255, and a test of the 200 uA guard with the latch gates tied low.
+     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. The DAC's dc bench, with I(k) at those codes and the 200 uA guard, comes with the DAC.
    * - R2
      - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan found two more cases. Both hold for the plan as written. The DAC and its logic row are not built yet, so each stands as a listed miss in ``signoff/pending`` and as a rule for the bench that will cover it. For the first case, the unit cell's bench already works on both sides.
+A second reading of the plan found two more cases. Both hold for the plan as written. The DAC is not built yet, so each stands as a listed miss in ``signoff/pending`` and as a rule for the bench that will cover it. For the first case the unit cell's bench already works on both sides, and for the second the logic row's bench already steps the code while CLK is low.
 
 .. list-table::
    :header-rows: 1
@@ -83,4 +83,4 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
      - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's benches stay listed as ``embra:miss:ioutn_unmeasured``.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
-     - Not built yet, listed as ``embra:miss:latch_hold_unmeasured``.
+     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench is not built yet, so ``embra:miss:latch_hold_unmeasured`` stays listed.

@@ -4,10 +4,10 @@ import os
 import re
 import shutil
 import tempfile
-from dataclasses import dataclass
 from pathlib import Path
 
 from embra import process
+from embra.verdict import CheckFailed, Verdict
 
 VERILOG = Path(__file__).resolve().parents[1] / "verilog"
 MODEL = VERILOG / "logic_row_model.v"
@@ -23,19 +23,6 @@ CODES = 256
 SUMMARY = re.compile(r"logic-check: static (\d+) codes, hold (\d+) codes, (\d+) mismatches")
 PASSED = f"logic-check: static {CODES} codes, hold {CODES} codes, 0 mismatches"
 MISMATCH = "mismatch "
-
-
-@dataclass(frozen=True)
-class Verdict:
-    passed: bool
-    reason: str
-
-    def line(self, netlist):
-        return f"{'PASS' if self.passed else 'FAIL'} {netlist}: {self.reason}"
-
-
-class CheckFailed(Exception):
-    pass
 
 
 def check(netlist, model=MODEL, bench=BENCH):

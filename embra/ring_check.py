@@ -9,27 +9,14 @@ VDD name two different nets.
 import os
 import shlex
 import tempfile
-from dataclasses import dataclass
 
 from embra import build, process
+from embra.verdict import CheckFailed, Verdict
 
 MAGIC_TIMEOUT = 120
 SUPPLIES = ("VSS", "VDD")
 DONE = "ring-check: done"
 NO_CELL = "ring-check: no cell"
-
-
-@dataclass(frozen=True)
-class Verdict:
-    passed: bool
-    reason: str
-
-    def line(self, cell):
-        return f"{'PASS' if self.passed else 'FAIL'} {cell}: {self.reason}"
-
-
-class CheckFailed(Exception):
-    pass
 
 
 def check(gds, cell, timeout=MAGIC_TIMEOUT):

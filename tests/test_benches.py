@@ -10,18 +10,22 @@ BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def run_bench(bench, standins, parameters, tmp_path):
-    """The bench's deck with stand-ins for its cells, run by ngspice; returns what it printed."""
+def run_deck(bench, standins, parameters, tmp_path):
+    """The bench's deck with stand-ins for its cells, run by ngspice."""
     lines = ["* bench test", ".param vdd = 1.8"]
     lines += [f".param {name} = {value}" for name, value in parameters.items()]
     lines += [f".include {CASES / 'benches' / standin}" for standin in standins]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + (BENCHES / bench).read_text())
-
-    result = subprocess.run(
+    return subprocess.run(
         ["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
         stdin=subprocess.DEVNULL, timeout=120,
     )
+
+
+def run_bench(bench, standins, parameters, tmp_path):
+    """What the bench printed, run on stand-ins for its cells."""
+    result = run_deck(bench, standins, parameters, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {}
     for line in result.stdout.splitlines():
@@ -167,3 +171,59 @@ def test_loop_headroom_is_the_supply_less_vbn(vbn, headroom, tmp_path):
     # 1.61 V is 0.19 V under the supply, just past the range row's 0.2 V; 2 V is VBN pushed past the supply by an open loop.
     figures = mirror_range(tmp_path, vbn_final=vbn)
     assert figures["vbn_headroom_v"] == pytest.approx(headroom, abs=1e-6)
+
+
+LOGIC = dict(data_delay="10p", clock_delay="10p")
+
+
+def logic_parameters(changes=None, **globals_):
+    """Stand-in parameters where every drive is 100 ps late unless changes says otherwise."""
+    parameters = dict(LOGIC, **globals_)
+    for segment in range(19):
+        parameters.update({f"delay_p{segment}": "100p", f"delay_n{segment}": "100p", f"offset{segment}": 0, f"invert{segment}": 0})
+    parameters.update(changes or {})
+    return parameters
+
+
+def logic_row(tmp_path, changes=None, **globals_):
+    return run_bench("logic_row.sp", ["logic_row_standin.sp"], logic_parameters(changes, **globals_), tmp_path)
+
+
+def test_static_error_is_a_drive_on_the_wrong_rail(tmp_path):
+    figures = logic_row(tmp_path, {"invert7": 1})
+    assert figures["static_error_v"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_static_error_just_past_its_row(tmp_path):
+    # A binary drive 0.19 V off its rail is just past the row's 0.18 V.
+    figures = logic_row(tmp_path, {"offset17": 0.19})
+    assert figures["static_error_v"] == pytest.approx(0.19, rel=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [("delay_p3", "delay_p12"), ("delay_p12", "delay_p3"), ("delay_n14", "delay_n15")])
+def test_skew_is_the_spread_of_one_side_in_either_order(early, late, tmp_path):
+    # Drives 89 ps and 150 ps late are 61 ps apart, just past the 60 ps row.
+    figures = logic_row(tmp_path, {early: "89p", late: "150p"})
+    assert figures["skew_ps"] == pytest.approx(61, abs=3)
+    assert figures["skew_ps"] > 60
+
+
+def test_setup_is_the_code_path_less_the_clock_path(tmp_path):
+    # With the code 1.05 ns late at the latches and the clock 10 ps, the setup is just past 1 ns.
+    figures = logic_row(tmp_path, data_delay="1.05n")
+    assert figures["setup_ps"] == pytest.approx(1040, abs=15)
+    assert figures["setup_ps"] > 1000
+
+
+def test_hold_is_the_clock_path_less_the_code_path(tmp_path):
+    # The latches close 1.05 ns after CLK falls and the code is 10 ps late, so the hold is about 1.04 ns.
+    figures = logic_row(tmp_path, clock_delay="1.05n")
+    assert figures["hold_ps"] == pytest.approx(1040, abs=15)
+    assert figures["hold_ps"] > 1000
+
+
+def test_a_drive_that_never_switches_fails_its_measure(tmp_path):
+    # signoff voids a run whose measure fails, so no skew is judged.
+    result = run_deck("logic_row.sp", ["logic_row_standin.sp"], logic_parameters({"delay_p5": "10n"}), tmp_path)
+    output = result.stdout + result.stderr
+    assert "meas tran crossing when v(swp5)" in output and "failed" in output

@@ -97,17 +97,17 @@ Two 2-to-3 thermometer decoders split the MSB nibble D[7:4]. On D7 and D6, an or
 
 Each logic pin is reached by an mcon and a via1 stacked on its li1, and leaves on a vertical metal 2 stub. A net that joins two pins or more runs on a metal 3 track in a channel below the gate row, and nets share tracks by left-edge packing. The gate row's cells stand five sites into their column, so that their stubs keep 0.42 um from the latch's GATE and D stubs, which pass down beside them, and the build stops if any two stubs of different nets come closer. SWP0 to SWP18 and SWN0 to SWN18 leave on metal 2 at the top edge, where the switch row will sit, and D0 to D7 and CLK leave on metal 2 at the bottom edge. At each end of the row a metal 2 strap joins the two VSS rails. VSS is labelled on the left strap and VDD on the shared rail. The row's VSS is its own, and the DAC joins it to the analog VSS at one point.
 
-These are the row's outlines, with areas as `signoff` reports them. The width is 19 pitches and the two straps, and the height is the two rows over a channel of nine tracks.
+These are the row's outlines in the GDS that `make all rebuild dac range` writes. The width is 19 pitches and the two straps, and the height is the two rows over a channel of eleven tracks. `signoff` reports the same areas as logic_row.area_um2.
 
 | Set | Pitch | Width | Height | Area |
 | --- | --- | --- | --- | --- |
-| `logic_least` | 7.36 um | 141.44 um | 12.13 um | 1,716 um2 |
-| default and DAC | 8.28 um | 158.92 um | 12.13 um | 1,928 um2 |
-| rebuild | 9.2 um | 176.40 um | 12.13 um | 2,140 um2 |
-| `logic_two_taps` | 10.58 um | 202.62 um | 12.13 um | 2,458 um2 |
-| `logic_widest` | 19.32 um | 368.68 um | 12.13 um | 4,472 um2 |
+| `logic_least` | 7.36 um | 141.44 um | 13.43 um | 1,900 um2 |
+| default and DAC | 8.28 um | 158.92 um | 13.43 um | 2,134 um2 |
+| rebuild | 9.2 um | 176.40 um | 13.43 um | 2,369 um2 |
+| `logic_two_taps` | 10.58 um | 202.62 um | 13.43 um | 2,721 um2 |
+| `logic_widest` | 19.32 um | 368.68 um | 13.43 um | 4,951 um2 |
 
-The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural model, which owes nothing to the plan. `verilog/logic_row.v` is the structural netlist, one kit cell for each placement of the plan with taps and fillers, written by `embra verilog PARAMS --out FILE` from the set's `logic_row` cell. Its first line names the command, and the file is not to be edited. The committed one is written from `params/csdac8.toml`. The netlist has no power pins, because the kit's latch primitive with power pins lost its row for VPWR rising with D low, so in Icarus a latch that powers up transparent with D low stays x. `verilog/logic_row_check.v` is the bench that compares the netlist with the model.
+The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural model, which owes nothing to the plan. `verilog/logic_row.v` is the structural netlist, one kit cell for each placement of the plan with taps and fillers, written by `embra verilog PARAMS --out FILE` from the set's `logic_row` cell. Its first line names the command, and the file is not to be edited. The committed one is written from `params/csdac8.toml`. The netlist has no power pins. In the kit's latch primitive with power pins the table row for VPWR rising with D low is commented out, so in Icarus a latch that powers up transparent with D low stays x. `verilog/logic_row_check.v` is the bench that compares the netlist with the model.
 
 `embra check-logic NETLIST` compiles the netlist in Icarus with the kit's own models (`primitives.v` and `sky130_fd_sc_hd.v`, with FUNCTIONAL and UNIT_DELAY=#1 defined), the behavioural model and the bench, and runs it with vvp. In static mode CLK is held high and each of the 256 codes is applied and compared. In hold mode CLK goes low and D moves to the next code, which must not reach the outputs, and then CLK rises and it must. The codes run 0, 255, 1, 254 and so on, so every code follows a different one. An output that is x or z fails. The check passes only when the simulation prints nothing but its summary, `logic-check: static 256 codes, hold 256 codes, 0 mismatches`. `make icarus` runs it on `verilog/logic_row.v` in under a second, and `make test` includes it. The planted bug `tests/faults/swap_thermometer.patch` swaps the outputs of segments 4 and 5, and its test expects a mismatch.
 
@@ -139,7 +139,7 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D params=csdac8 -D build=build/csdac8` on the DAC's set. Its benches, of the unit cell, the array and the mirror, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D params=csdac8 -D build=build/csdac8` on the DAC's set. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail.
 
 `signoff` refuses LVS of a cell whose schematic holds no device, and the standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the three parameter sets.
 

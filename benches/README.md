@@ -16,6 +16,19 @@ The deck biases two unit cells from the mirror, with IREF of 1 uA a unit. One st
 
 Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so that its drain sits at 0.25 V. The other segments are held at the same drain voltage. The figures are the largest error of segments 2 to 4 against their unit counts, and the error of the 1-unit segment, whose sigma over 40 mismatch samples is the unit mismatch row. Nothing is printed unless segment 1 carries 8 uA within 1 % at its working drain voltage. A `.nodeset` starts the operating point near the answer, because without it the extracted rebuild array fell back on gmin stepping and took about 50 s a run instead of 5 s.
 
+## Logic row
+
+`logic_row.sp` loads each of the row's 38 switch drives with the gate of a switch of the default and DAC sets (2 um by 0.3 um) and runs it in four parts.
+
+1. In static mode CLK is held high, and an operating point at each of the codes 0, 127, 128 and 255 gives `static_error_v`, the largest distance of any drive from the rail that its segment asks for.
+2. The code steps from 0 to 255 and back while CLK is low, and the next rising edge of CLK turns every drive over. `skew_ps` is the spread of the 19 drives of one side crossing mid-supply after the edge, the worse of both sides and both directions. `clock_to_output_ps` is the latest crossing after the edge.
+3. With CLK held high the code steps again, and the slowest drive's delay from the code pins, less the fastest drive's delay from a clock edge, is `setup_ps`. A code that leads CLK by this much reaches every drive with the edge.
+4. CLK falls with a code latched, and the code steps a delay later. `hold_ps` is the least delay at which no drive moves by a tenth of the supply, found by halving a window from -0.5 ns to 1.5 ns nine times, to 4 ps.
+
+Each transient uses ngspice's own step control. Against a fixed step of 5 ps it moved the schematic's crossings by about 1 ps and took half the time. The bench runs at tt, at ss_cold and at ff_cold. On the schematic we ran it at tt, ss_hot, ss_cold, ff_hot and ff_cold, and the row was slowest at ss_cold (675 ps from CLK to the last drive) and fastest at ff_cold (288 ps). The other three corners lie between these on supply and temperature.
+
+The row is extracted with capacitance alone, so the skew leaves out the resistance of the clock track. That track is 153 um of metal 3, 0.33 um wide, which is 26 ohms at the kit's high sheet resistance of 56 mohm per square. It carries 53 fF of wiring in the extracted row and the GATE pins of 19 latches, 33 fF more at 1.76 fF each in the kit's Liberty at tt. Driven from one end it delays the far end by about RC/2, or 1 ps, against the row's 60 ps.
+
 ## Results
 
 These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
