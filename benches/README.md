@@ -26,10 +26,10 @@ These are the worst values over the eight corners (the start-up over tt, ss_cold
 | off_current | at most 980 pA | 24.9 pA | 14.1 pA | 24.9 pA | ss_hot |
 | segment_ratio | at most 0.098 % | 0.012 % | 0.025 % | 0.012 % | ff_cold |
 | unit_mismatch | sigma at most 2 % | 0.90 % | 1.14 % | 1.25 % | tt |
-| bias_copy | at most 0.5 % | 0.11 % | 0.054 % | 0.11 % | ff_cold |
-| bias_current | at most 12 uA | 8.44 uA | 4.24 uA | 8.49 uA | ff_cold |
-| source_headroom | at least 7 kT/q | 7.40 | 8.49 | 7.15 | ss_hot |
-| bias_startup | at most 25 us | 6.7 us | 5.1 us | 5.5 us | ff_hot |
+| bias_copy | at most 0.5 % | 0.36 % | 0.082 % | 0.37 % | ff_cold |
+| bias_current | at most 12 uA | 8.47 uA | 4.25 uA | 8.48 uA | ff_cold |
+| source_headroom | at least 7 kT/q | 7.42 | 8.50 | 7.15 | ss_hot |
+| bias_startup | at most 25 us | 7.1 us | 5.5 us | 5.6 us | ff_hot |
 
 The mirror bench also prints the bias voltages. On the DAC set, from the same run, they are these.
 
@@ -47,6 +47,8 @@ The mirror bench also prints the bias voltages. On the DAC set, from the same ru
 The sources rise with temperature by about 0.5 mV/K, which keeps them between 7 and 8.3 thermal voltages, while the voltage a weak-inversion source needs to saturate grows with kT/q.
 
 The DAC set's sources sit closest to the edge of saturation at ss_hot, 7.15 thermal voltages against the row's 7. That is the price of the shorter unit that the sizing chose (`doc/sizing.md`).
+
+The bias_copy row is where extraction costs most. On the DAC set at ff_cold the schematic gives 0.013 % (`signoff sim signoff/primitives.toml mirror --schematic --corner ff_cold -D params=csdac8`), and the extracted mirror gives 0.37 %. We have not yet found which wiring carries the difference, so `signoff/pending` lists it as a miss although the row passes.
 
 The range sets under `tests/cases/params/` push the mirror to the ends of its parameters. `tests/cases/signoff/mirror_range.toml` signs each of them off with a bench of its own, `tests/cases/benches/mirror_range.sp`, which shows that VBN stays at least 0.2 V under the supply with 1 uA of IREF, so that the loop through VBC has closed. It runs at tt only. The set with every length at 20 um on the least widths does not bias at ss_hot, which `signoff/pending` lists.
 
