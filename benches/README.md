@@ -31,7 +31,7 @@ The row is extracted with capacitance alone, so the skew leaves out the resistan
 
 ## Results
 
-These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
+These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot, and the logic row over tt, ss_cold and ff_cold), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
 
 | Row | Limit | Default set | Rebuild set | DAC set | Worst corner, DAC set |
 | --- | --- | --- | --- | --- | --- |
@@ -43,6 +43,20 @@ These are the worst values over the eight corners (the start-up over tt, ss_cold
 | bias_current | at most 12 uA | 8.47 uA | 4.25 uA | 8.48 uA | ff_cold |
 | source_headroom | at least 7 kT/q | 7.42 | 8.50 | 7.15 | ss_hot |
 | bias_startup | at most 25 us | 7.1 us | 5.5 us | 5.6 us | ff_hot |
+| logic_static | at most 0.18 V | 9 nV | 9 nV | 9 nV | ss_cold |
+| drive_skew | at most 60 ps | 0.92 ps | 1.05 ps | 0.92 ps | ff_cold |
+| code_setup | at most 1000 ps | 614 ps | 623 ps | 614 ps | ss_cold |
+| code_hold | at most 1000 ps | 457 ps | 465 ps | 457 ps | ss_cold |
+
+The default and DAC sets draw the same logic row, so its figures agree. The logic row's timing on the DAC set, from the same run, is this.
+
+| Corner | CLK to the last drive | Setup | Hold | Skew |
+| --- | --- | --- | --- | --- |
+| tt | 697 ps | 380 ps | 273 ps | 0.65 ps |
+| ss_cold | 1233 ps | 614 ps | 457 ps | 0.86 ps |
+| ff_cold | 500 ps | 244 ps | 199 ps | 0.92 ps |
+
+The extracted row is slower than its schematic, which took 407 ps from CLK to the last drive at tt, because the extraction adds the wiring inside the kit's cells and the drives' stubs. The skew stays near the 1 ps that the bench's step control can resolve, because the 19 columns are drawn alike.
 
 The mirror bench also prints the bias voltages. On the DAC set, from the same run, they are these.
 
@@ -80,7 +94,11 @@ The range sets under `tests/cases/params/` push the mirror to the ends of its pa
 | start-up | the same 2.5 us rise delayed by 11.2 us and by 12 us | 24.45 us and 25.25 us, counted from the ramp |
 | start-up | a 15 us time constant still short at 100 us | timed against the value at the end |
 | range | VBN at 0.6 V, 1.61 V and 2 V | 1.2 V, 0.19 V and -0.2 V of headroom |
+| logic row | one thermometer segment decoded the wrong way, or a binary drive 0.19 V off its rail | 1.8 V and 0.19 V |
+| logic row | two drives of one side 89 ps and 150 ps late, in either order, on either side | a skew of 61 ps |
+| logic row | the code 1.05 ns late at the latches, the clock 10 ps | a setup of 1.04 ns |
+| logic row | the latches closing 1.05 ns after CLK falls, the code 10 ps late | a hold of 1.04 ns |
 
-The unit cell, array and start-up decks print nothing when a stand-in misses its reference current, and the tests check that too.
+The unit cell, array and start-up decks print nothing when a stand-in misses its reference current, and the tests check that too. The logic row's stand-in has ideal latches and decoder with set delays, and a drive that never switches leaves the skew's measure failed, which voids the run in `signoff`.
 
 The off-side current at tt and ff_cold is set by the simulator rather than the device. ngspice puts its gmin of 1 pS across each junction, so at 1.2 V a switch of one finger reads 1.2 pA and one of two fingers 2.4 pA. The 25 pA at ss_hot is the switch's own leakage at 125 C.
