@@ -7,6 +7,8 @@ DAC_PARAMS ?= params/csdac8.toml
 DAC ?= $(BUILD)/csdac8
 RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide mirror_narrow mirror_flat mirror_split
 LOGIC_SETS ?= logic_least logic_two_taps logic_widest
+RING_CORNER_SETS ?= ring_a ring_b
+SWEEP_SETS ?= ring_sweep_least ring_sweep_0p6 ring_sweep_1p0
 RANGE ?= $(BUILD)/range
 
 .PHONY: all rebuild dac range test pytest icarus check-ring signoff signoff-range clean
@@ -21,7 +23,7 @@ dac:
 	embra build $(DAC_PARAMS) --out $(DAC)
 
 range:
-	for set in $(RANGE_SETS) $(LOGIC_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
+	for set in $(RANGE_SETS) $(LOGIC_SETS) $(RING_CORNER_SETS) $(SWEEP_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,8 +33,8 @@ icarus:
 
 signoff: all rebuild dac
 	signoff run signoff/primitives.toml
-	signoff run signoff/primitives.toml -D params=rebuild -D build=$(REBUILD)
-	signoff run signoff/primitives.toml -D params=csdac8 -D build=$(DAC)
+	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
+	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
 
 signoff-range: range
 	status=0; for set in $(RANGE_SETS); do \
@@ -40,12 +42,24 @@ signoff-range: range
 	done; \
 	for set in $(LOGIC_SETS); do \
 		signoff run tests/cases/signoff/logic_range.toml -D set=$$set -D build=$(RANGE)/$$set || status=1; \
+	done; \
+	for set in $(RING_CORNER_SETS); do \
+		signoff run signoff/primitives.toml -D set=$$set -D params=default -D build=$(RANGE)/$$set || status=1; \
+	done; \
+	for set in $(SWEEP_SETS); do \
+		signoff run tests/cases/signoff/ring_sweep.toml -D set=$$set -D build=$(RANGE)/$$set || status=1; \
 	done; exit $$status
 
-check-ring: all rebuild dac
+# Every standalone ring, the sweep's too, since the check stands in for their LVS.
+check-ring: all rebuild dac range
 	embra check-ring $(BUILD)/gds/guard_ring.gds guard_ring
 	embra check-ring $(REBUILD)/gds/guard_ring.gds guard_ring
 	embra check-ring $(DAC)/gds/guard_ring.gds guard_ring
+	for set in $(RING_CORNER_SETS); do embra check-ring $(RANGE)/$$set/gds/guard_ring.gds guard_ring || exit 1; done
+	for set in $(SWEEP_SETS); do \
+		files=$$(ls $(RANGE)/$$set/gds/ring_*.gds) || exit 1; \
+		echo "$$files" | xargs -P $$(nproc) -I {} sh -c 'embra check-ring {} $$(basename {} .gds)' || exit 1; \
+	done
 
 test: pytest icarus check-ring signoff signoff-range
 

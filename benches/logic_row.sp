@@ -170,13 +170,13 @@ end
 
 * hold: CLK falls at 1 ns with the code latched, and the code steps delay later. The hold is
 * the least delay at which no drive moves by a tenth of the supply, from before the earliest
-* step on. Each search halves its window nine times, to 4 ps.
+* step on. Each search halves its window seven times, to 12 ps.
 alter @vclk[pwl] = [ 0 $supply 1n $supply 1.05n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 ]
 set hold_ps = -1e6
 foreach edge 1 2
-  set low = -0.5e-9
-  set high = 1.5e-9
-  repeat 9
+  set low = -0.25e-9
+  set high = 1.25e-9
+  repeat 7
     let value = ($low + $high) / 2
     set trial = $&value
     let value = 1e-9 + $trial
@@ -188,12 +188,12 @@ foreach edge 1 2
     else
       alter @vdata[pwl] = [ 0 $supply $step_at $supply $step_end 0 5n 0 6n 0 ]
     end
-    tran 10p 4.5n
+    tran 10p 4n
     let moved = 0
     foreach side p n
       foreach segment 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-        meas tran top max v(sw$side$segment) from=0.2n to=4.5n
-        meas tran bottom min v(sw$side$segment) from=0.2n to=4.5n
+        meas tran top max v(sw$side$segment) from=0.2n to=4n
+        meas tran bottom min v(sw$side$segment) from=0.2n to=4n
         if top - bottom > moved
           let moved = top - bottom
         end

@@ -19,6 +19,8 @@ PARAMETER_SETS = {
     "logic_least": CASES / "params" / "logic_least.toml",
     "logic_two_taps": CASES / "params" / "logic_two_taps.toml",
     "logic_widest": CASES / "params" / "logic_widest.toml",
+    "ring_a": CASES / "params" / "ring_a.toml",
+    "ring_b": CASES / "params" / "ring_b.toml",
 }
 
 # The sets that hold a standalone guard ring.

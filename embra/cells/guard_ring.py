@@ -47,7 +47,7 @@ def contact_strips(inner, offset, width):
     left = inner.x0 - middle
     right = inner.x1 + middle
 
-    # Magic may place a cut at either end of a strip, so the gap at a corner keeps mcon.2 too.
+    # Magic centres the cuts in each strip, so a cut may reach either end, and the gap at a corner keeps mcon.2 too.
     gap = max(tech.LICON_SPACE, tech.MCON_SPACE)
     return [
         Box(x0 + end, bottom - half, x1 - end, bottom + half),

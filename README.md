@@ -33,7 +33,7 @@ The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `si
 | `mirror` | the DAC's bias: a cascoded reference stack that sets VBN from IREF, a copy into a pfet mirror that feeds a diode-connected VBC branch, and a MOS capacitor on each bias line | VBN, VBC, VSS, VDD |
 | `logic_row` | the DAC's decoder and its 19 retiming latches, in two rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
 
-Every cell that holds devices of our own sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
+Every cell that holds devices of our own sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. Each side of a ring carries one contact strip along its middle. The strips of the left and right sides stop 0.19 um short of those of the top and bottom, the mcon spacing, because Magic centres the cuts in each strip and a cut may reach either end of it. With the licon spacing of 0.17 um there, rings of some sizes failed DRC at their corners. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
 
 In `mirror`, IREF is sourced into VBN from outside. The reference stack is `reference` units over a cascode with the cascode's fingers for each unit, and VBN is taken from the cascode's drain. A copy of `copy` units with no cascode sinks the current of a 1:1 pfet mirror, whose output feeds VBC through a diode-connected cascode device over the branch's source device. The inner nets are NR (reference sources), PD (the pfet gates) and NB (branch).
 
@@ -135,12 +135,12 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 
 Device lengths run from the kit's least length to 20 um, where the kit's ngspice models end.
 
-`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`). The sets `tests/cases/params/logic_*.toml` take the logic row to its least pitch (`logic_least`), to a pitch that needs a middle tap in every column (`logic_two_taps`) and to its widest pitch (`logic_widest`).
+`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`). The sets `tests/cases/params/logic_*.toml` take the logic row to its least pitch (`logic_least`), to a pitch that needs a middle tap in every column (`logic_two_taps`) and to its widest pitch (`logic_widest`). The sets `ring_a` and `ring_b` are the default set with another ring width, clearance and standalone inner box, 0.6 um, 0.65 um and 12.35 by 4.4 um, and 1.0 um, 0.3 um and 2.27 by 19.795 um. The sweep sets `ring_sweep_least`, `ring_sweep_0p6` and `ring_sweep_1p0`, which `tests/cases/ring_sweep.py` writes, each hold 72 standalone rings of one width (the least, 0.29 um, then 0.6 um and 1.0 um) at the least clearance, whose sides grow 5 nm at a time through 0.36 um, the pitch of the contact cuts.
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D params=csdac8 -D build=build/csdac8` on the DAC's set. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
-`signoff` refuses LVS of a cell whose schematic holds no device, and the standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the three parameter sets.
+`signoff` refuses LVS of a cell whose schematic holds no device, and a standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the standalone ring of every set that has one and on every ring of the sweep.
 
 `signoff/csdac8.limits.toml` is the DAC's locked specification. What is not met yet is listed in `signoff/pending`, one row each with its reason.

@@ -23,7 +23,7 @@ Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so th
 1. In static mode CLK is held high, and an operating point at each of the codes 0, 127, 128 and 255 gives `static_error_v`, the largest distance of any drive from the rail that its segment asks for.
 2. The code steps from 0 to 255 and back while CLK is low, and the next rising edge of CLK turns every drive over. `skew_ps` is the spread of the 19 drives of one side crossing mid-supply after the edge, the worse of both sides and both directions. `clock_to_output_ps` is the latest crossing after the edge.
 3. With CLK held high the code steps again, and the slowest drive's delay from the code pins, less the fastest drive's delay from a clock edge, is `setup_ps`. A code that leads CLK by this much reaches every drive with the edge.
-4. CLK falls with a code latched, and the code steps a delay later. `hold_ps` is the least delay at which no drive moves by a tenth of the supply, found by halving a window from -0.5 ns to 1.5 ns nine times, to 4 ps.
+4. CLK falls with a code latched, and the code steps a delay later. `hold_ps` is the least delay at which no drive moves by a tenth of the supply, found by halving a window from -0.25 ns to 1.25 ns seven times, to 12 ps.
 
 Each transient uses ngspice's own step control. Against a fixed step of 5 ps it moved the schematic's crossings by about 1 ps and took half the time. The bench runs at tt, at ss_cold and at ff_cold. On the schematic we ran it at tt, ss_hot, ss_cold, ff_hot and ff_cold, and the row was slowest at ss_cold (675 ps from CLK to the last drive) and fastest at ff_cold (288 ps). The other three corners lie between these on supply and temperature.
 

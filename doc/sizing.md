@@ -58,7 +58,7 @@ Past 3 um a longer cascode buys no compliance. A longer cascode of the same widt
 
 ## Comparison with the sign-off runs
 
-`signoff sim signoff/primitives.toml unit_cell --schematic -D params=csdac8 -D build=build/csdac8` runs the same bench on the schematic with signoff's own model set-up, and `signoff run signoff/primitives.toml -D params=csdac8 -D build=build/csdac8` runs it on the cells extracted with resistance. Each figure that both have agrees as follows.
+`signoff sim signoff/primitives.toml unit_cell --schematic -D params=csdac8 -D build=build/csdac8` runs the same bench on the schematic with signoff's own model set-up, and `signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=build/csdac8` runs it on the cells extracted with resistance. Each figure that both have agrees as follows.
 
 | Figure | embra size, schematic | signoff, schematic | signoff, extracted |
 | --- | --- | --- | --- |
