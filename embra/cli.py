@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from embra import build, logic_check, model, params, ring_check, size, sizing, verilog
+from embra.blocks import csdac8_array
 from embra.geometry import GridError
 
 
@@ -30,7 +31,21 @@ def main(argv=None):
     size_command.add_argument("params", help="the DAC's parameter set, with a [sizing] table")
     size_command.add_argument("--keep", help="keep the simulation folders here")
     size_command.add_argument("--no-write", action="store_true", help="print the sizes without writing them into the set")
+    array_command = commands.add_parser("array-map", help="print the DAC's unit source map, its switching order and their gradient study")
+    array_command.add_argument("params", help="the DAC's parameter set, whose unit sets the array's pitch")
+    array_command.add_argument("--linear", type=float, default=1.0, help="linear gradient in %% from the centre to the farthest unit (default 1)")
+    array_command.add_argument("--quadratic", type=float, default=1.0, help="quadratic gradient in %% from the centre to the corner units (default 1)")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "array-map":
+        try:
+            parameter_set = params.load(arguments.params)
+            lines, verdict = csdac8_array.report(parameter_set.unit, arguments.linear, arguments.quadratic)
+        except (params.ParameterError, csdac8_array.MapError, model.ModelError) as error:
+            print(f"embra: error: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(lines))
+        return 0 if verdict.passed else 1
 
     if arguments.command == "fit-mismatch":
         try:

@@ -16,6 +16,14 @@ SPINE_GAP = 800
 SPINE_PITCH = 700
 
 
+def pitches(unit, grid):
+    """Column and row pitch of the units, each row tall enough for G and the drain track of every segment in it."""
+    tracks_needed = 1 + max(len({value for value in row if value}) for row in grid)
+    pitch_x = mosfet.width(unit.l, unit.fingers) + SLOT_GAP
+    pitch_y = max(mosfet.height(unit.w) + ROW_GAP, tracks_needed * TRACK_PITCH + ROW_GAP)
+    return pitch_x, pitch_y
+
+
 def ports_of(counts):
     return ["G"] + [f"D{segment}" for segment in sorted(counts)] + ["VSS", "VDD"]
 
@@ -27,8 +35,7 @@ def build(name, params, grid, counts):
     netlist = Subckt(name, list(ports))
     rows, columns = len(grid) + 2, len(grid[0]) + 2
     device_width = mosfet.width(unit.l, unit.fingers)
-    pitch_x = device_width + SLOT_GAP
-    device_height = mosfet.height(unit.w)
+    pitch_x, pitch_y = pitches(unit, grid)
 
     # segment of every position, with None for the dummy ring and 0 for spares
     def segment_at(row, column):
@@ -36,8 +43,6 @@ def build(name, params, grid, counts):
             return None
         return grid[rows - 2 - row][column - 1]
 
-    tracks_needed = 1 + max(len({value for value in row if value}) for row in grid)
-    pitch_y = max(device_height + ROW_GAP, tracks_needed * TRACK_PITCH + ROW_GAP)
     spine_nets = ["G"] + [f"D{segment}" for segment in sorted(counts)]
     array_right = (columns - 1) * pitch_x + device_width + ZONE + STUB_WIDTH
     spine_x = {net: array_right + SPINE_GAP + index * SPINE_PITCH for index, net in enumerate(spine_nets)}

@@ -118,8 +118,9 @@ The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural 
 | `embra fit-mismatch FILE` | fits the unit nfet's mismatch coefficients from pairs simulated in ngspice, and writes them (`params/mismatch/nfet_01v8.toml`) |
 | `embra size PARAMS` | chooses the unit for the set's target sigma, then the cascode and the mirror's branch device from a segment simulated at 125 C, and writes them into the set |
 | `embra model CURRENTS` | reads a bench's written currents (the 21 short-form codes or all 256) and prints INL, DNL, the model error and the FFT figures |
+| `embra array-map PARAMS` | computes the map of the DAC's unit source array and its thermometer segments' turn-on order, checks every centroid, and prints both with their INL and DNL under linear and quadratic gradients |
 
-`doc/sizing.md` explains the mismatch model, after the thesis, section III.4.5.2, and gives the run that sized `params/csdac8.toml`. The behavioural model, `embra.model`, takes the 19 segment weights from code differences, never from segments measured alone.
+`doc/sizing.md` explains the mismatch model, after the thesis, section III.4.5.2, and gives the run that sized `params/csdac8.toml`. The behavioural model, `embra.model`, takes the 19 segment weights from code differences, never from segments measured alone. The array's map and the thermometer segments' turn-on order are in embra_csdac8, section Array map and switching order.
 
 ## Parameter sets
 
