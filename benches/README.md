@@ -31,7 +31,7 @@ The row is extracted with capacitance alone, so the skew leaves out the resistan
 
 ## Results
 
-These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot, and the logic row over tt, ss_cold and ff_cold), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
+These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot, and the logic row over tt, ss_cold and ff_cold), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set, in the clean-clone CI run of commit 10cc54f. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
 
 | Row | Limit | Default set | Rebuild set | DAC set | Worst corner, DAC set |
 | --- | --- | --- | --- | --- | --- |
@@ -46,15 +46,15 @@ These are the worst values over the eight corners (the start-up over tt, ss_cold
 | logic_static | at most 0.18 V | 9 nV | 9 nV | 9 nV | ss_cold |
 | drive_skew | at most 60 ps | 0.92 ps | 1.05 ps | 0.92 ps | ff_cold |
 | code_setup | at most 1000 ps | 614 ps | 623 ps | 614 ps | ss_cold |
-| code_hold | at most 1000 ps | 457 ps | 465 ps | 457 ps | ss_cold |
+| code_hold | at most 1000 ps | 465 ps | 465 ps | 465 ps | ss_cold |
 
 The default and DAC sets draw the same logic row, so its figures agree. The logic row's timing on the DAC set, from the same run, is this.
 
 | Corner | CLK to the last drive | Setup | Hold | Skew |
 | --- | --- | --- | --- | --- |
-| tt | 697 ps | 380 ps | 273 ps | 0.65 ps |
-| ss_cold | 1233 ps | 614 ps | 457 ps | 0.86 ps |
-| ff_cold | 500 ps | 244 ps | 199 ps | 0.92 ps |
+| tt | 697 ps | 380 ps | 277 ps | 0.65 ps |
+| ss_cold | 1233 ps | 614 ps | 465 ps | 0.86 ps |
+| ff_cold | 500 ps | 244 ps | 207 ps | 0.92 ps |
 
 The extracted row is slower than its schematic, which took 407 ps from CLK to the last drive at tt, because the extraction adds the wiring inside the kit's cells and the drives' stubs. The skew stays near the 1 ps that the bench's step control can resolve, because the 19 columns are drawn alike.
 
@@ -75,7 +75,7 @@ The sources rise with temperature by about 0.5 mV/K, which keeps them between 7 
 
 The DAC set's sources sit closest to the edge of saturation at ss_hot, 7.15 thermal voltages against the row's 7. That is the price of the shorter unit that the sizing chose (`doc/sizing.md`).
 
-The bias_copy row is where extraction costs most. On the DAC set at ff_cold the schematic gives 0.013 % (`signoff sim signoff/primitives.toml mirror --schematic --corner ff_cold -D params=csdac8`), and the extracted mirror gives 0.37 %. We have not yet found which wiring carries the difference, so `signoff/pending` lists it as a miss although the row passes.
+The bias_copy row is where extraction costs most. On the DAC set at ff_cold the schematic gives 0.013 % (`signoff sim signoff/primitives.toml mirror --schematic --corner ff_cold -D params=csdac8`), and the extracted mirror gives 0.37 %. The ring sets of the same run point at the path from the reference sources through the guard ring to VSS. With the default sizes the mirror reads 0.36 % in its 0.5 um ring, 0.28 % in set A's 0.6 um ring and 0.24 % in set B's 1.0 um ring. We have not yet found the wire itself, so `signoff/pending` lists it as a miss although the row passes.
 
 The range sets under `tests/cases/params/` push the mirror to the ends of its parameters. `tests/cases/signoff/mirror_range.toml` signs each of them off with a bench of its own, `tests/cases/benches/mirror_range.sp`, which shows that VBN stays at least 0.2 V under the supply with 1 uA of IREF, so that the loop through VBC has closed. It runs at tt only. The set with every length at 20 um on the least widths does not bias at ss_hot, which `signoff/pending` lists.
 
