@@ -35,6 +35,7 @@ signoff: all rebuild dac
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
+	signoff run signoff/heads.toml -D build=$(DAC)
 
 signoff-range: range
 	status=0; for set in $(RANGE_SETS); do \

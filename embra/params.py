@@ -62,7 +62,7 @@ DEVICE_KEYS = {"w", "l", "fingers"}
 RING_KEYS = {"width", "clearance"}
 CELL_KEYS = {
     "guard_ring": {"name", "kind", "inner"},
-    "unit_cell": {"name", "kind", "units", "rows"},
+    "unit_cell": {"name", "kind", "units", "rows", "sources"},
     "cc_array": {"name", "kind", "map", "counts"},
     "mirror": {"name", "kind", "reference", "copy", "rows", "pfet", "branch", "decoupling", "width"},
     "logic_row": {"name", "kind", "pitch"},
@@ -162,10 +162,18 @@ def cell_spec(table, index, fail):
             fail(f"{where}: inner must be [width, height] in um")
         options["inner"] = tuple(length({"v": value}, "v", where + ".inner", fail) for value in inner)
     elif kind == "unit_cell":
+        options["sources"] = table.get("sources", True)
+        if not isinstance(options["sources"], bool):
+            fail(f"{where}.sources = {options['sources']!r} is not true or false")
         options["units"] = whole(table, "units", where, fail, least=1)
-        options["rows"] = whole(table, "rows", where, fail, least=1)
-        if options["units"] % options["rows"]:
-            fail(f"{where}: {options['units']} units do not split into {options['rows']} equal rows")
+        if options["sources"]:
+            options["rows"] = whole(table, "rows", where, fail, least=1)
+            if options["units"] % options["rows"]:
+                fail(f"{where}: {options['units']} units do not split into {options['rows']} equal rows")
+        elif "rows" in table:
+            fail(f"{where}: rows must be left out with sources = false, because a head draws no unit-source rows")
+        else:
+            options["rows"] = None
     elif kind == "mirror":
         options["reference"] = whole(table, "reference", where, fail, least=1)
         options["copy"] = whole(table, "copy", where, fail, least=1)

@@ -65,7 +65,8 @@ class Result:
 
 
 def cell_of(parameter_set, kind):
-    found = [spec for spec in parameter_set.cells if spec.kind == kind]
+    # A head (a unit cell without sources) is not a segment, so it is left out.
+    found = [spec for spec in parameter_set.cells if spec.kind == kind and spec.options.get("sources", True)]
     if len(found) != 1:
         raise SizeError(f"{parameter_set.source}: the DAC's set needs exactly one {kind} cell, not {len(found)}")
     return found[0]

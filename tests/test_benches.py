@@ -173,6 +173,43 @@ def test_loop_headroom_is_the_supply_less_vbn(vbn, headroom, tmp_path):
     assert figures["vbn_headroom_v"] == pytest.approx(headroom, abs=1e-6)
 
 
+HEADS = {f"{quantity}_{weight}": value for weight in (16, 8, 4, 2, 1) for quantity, value in (("ns", 0.2), ("slope", 0), ("leak", 0))}
+
+
+def heads(tmp_path, **changes):
+    parameters = dict(HEADS, on_share=1)
+    parameters.update(changes)
+    return run_bench("head.sp", ["head_standin.sp"], parameters, tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.0012, 0.0013), (0.0013, 0.0012)])
+def test_head_shift_is_the_worst_head(first, second, tmp_path):
+    # A slope of 0.13 % a volt over 0.8 V is a shift of 0.104 %, just past the 0.098 % row.
+    figures = heads(tmp_path, slope_16=first, slope_1=second)
+    assert figures["shift_pct_16"] == pytest.approx(80 * first, rel=1e-3)
+    assert figures["shift_pct_1"] == pytest.approx(80 * second, rel=1e-3)
+    assert figures["shift_pct"] == pytest.approx(0.104, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("30p", "990p"), ("990p", "30p")])
+def test_head_off_current_is_the_worst_head(first, second, tmp_path):
+    # 990 pA is just past the 980 pA row.
+    figures = heads(tmp_path, leak_8=first, leak_2=second)
+    assert figures["off_pa"] == pytest.approx(990, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.149, 0.21), (0.21, 0.149)])
+def test_head_source_drain_is_the_lowest_head(first, second, tmp_path):
+    # 0.149 V is just past the 0.15 V row.
+    figures = heads(tmp_path, ns_4=first, ns_1=second)
+    assert figures["ns_headroom_v"] == pytest.approx(0.149, abs=1e-6)
+
+
+def test_heads_print_nothing_when_a_head_misses_its_sink(tmp_path):
+    figures = heads(tmp_path, on_share=0.9)
+    assert figures == {}
+
+
 LOGIC = dict(data_delay="10p", clock_delay="10p")
 
 

@@ -44,6 +44,8 @@ def files_under(folder):
     ("logic_pitch_under_least.toml", ["cell 'logic_row'", "pitch 6.9 um is under 7.36 um", "widest column", "dlxbp_1"]),
     ("logic_pitch_over_most.toml", ["cell 'logic_row'", "pitch 19.78 um is over 19.32 um", "within 10.0 um of a tap"]),
     ("logic_pitch_off_site.toml", ["cell 'logic_row'", "pitch 8.0 um", "whole number of 0.46 um sites"]),
+    ("head_sources_text.toml", ["cell 'head_4'.sources", "'no'", "not true or false"]),
+    ("head_rows.toml", ["cell 'head_4'", "rows must be left out with sources = false"]),
 ])
 def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
     stops_with_one_message(BAD / case, words, tmp_path / "out")

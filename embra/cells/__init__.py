@@ -10,8 +10,9 @@ def build(spec, params):
         cell, netlist = guard_ring.build(spec.name, width, height, params.ring)
         return cell, netlist, {}, []
     if spec.kind == "unit_cell":
-        cell, netlist, subcells = unit_cell.build(spec.name, params, spec.options["units"], spec.options["rows"])
-        return cell, netlist, unit_cell.DIRECTIONS, subcells
+        options = spec.options
+        cell, netlist, subcells = unit_cell.build(spec.name, params, options["units"], options["rows"], options["sources"])
+        return cell, netlist, unit_cell.directions(options["sources"]), subcells
     if spec.kind == "cc_array":
         cell, netlist, subcells = cc_array.build(spec.name, params, spec.options["map"], spec.options["counts"])
         return cell, netlist, {"G": "in"}, subcells

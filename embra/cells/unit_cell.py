@@ -1,4 +1,8 @@
-"""Cascoded current cell: k unit sources in parallel, one cascode and a differential switch pair."""
+"""Cascoded current cell: k unit sources in parallel, one cascode and a differential switch pair.
+
+Without its sources the cell is a head of the DAC's switch row, whose cascode takes its
+source NS from the unit source array.
+"""
 
 from embra import tech
 from embra.cells import guard_ring, mosfet
@@ -7,28 +11,38 @@ from embra.geometry import Box, Cell
 from embra.netlist import Subckt
 
 PORTS = ["IOUTP", "IOUTN", "VBN", "VBC", "SWP", "SWN", "VSS", "VDD"]
+HEAD_PORTS = ["IOUTP", "IOUTN", "NS", "VBC", "SWP", "SWN", "VSS", "VDD"]
 DIRECTIONS = {"VBN": "in", "VBC": "in", "SWP": "in", "SWN": "in", "IOUTP": "inout", "IOUTN": "inout"}
+HEAD_DIRECTIONS = {"NS": "inout", "VBC": "in", "SWP": "in", "SWN": "in", "IOUTP": "inout", "IOUTN": "inout"}
 ROW_GAP = 500
 SPINE_GAP = 1000
 SPINE_PITCH = 800
 SPINE_WIDTH = 400
 SPINES = ["VBN", "NS", "VBC", "NC", "SWP", "IOUTP", "SWN", "IOUTN"]
+HEAD_SPINES = SPINES[1:]
 
 
-def build(name, params, units, rows):
-    cell = Cell(name, ports=list(PORTS))
-    netlist = Subckt(name, list(PORTS))
+def directions(sources=True):
+    return DIRECTIONS if sources else HEAD_DIRECTIONS
+
+
+def build(name, params, units, rows, sources=True):
+    ports, spines = (PORTS, SPINES) if sources else (HEAD_PORTS, HEAD_SPINES)
+    cell = Cell(name, ports=list(ports))
+    netlist = Subckt(name, list(ports))
     unit, cascode, switch = params.unit, params.cascode, params.switch
-    per_row = units // rows
 
     # device rows, bottom to top, with the nets of source, drain and gate
-    plan = [(unit, per_row * unit.fingers, True, ("VSS", "NS", "VBN")) for _ in range(rows)]
+    plan = []
+    if sources:
+        per_row = units // rows
+        plan += [(unit, per_row * unit.fingers, True, ("VSS", "NS", "VBN")) for _ in range(rows)]
     plan.append((cascode, units * cascode.fingers, False, ("NS", "NC", "VBC")))
     plan.append((switch, switch.fingers, False, ("NC", "IOUTP", "SWP")))
     plan.append((switch, switch.fingers, False, ("NC", "IOUTN", "SWN")))
 
     y = 0
-    bands = {net: [] for net in SPINES}
+    bands = {net: [] for net in spines}
     vss_bars = []
     right = 0
     for size, fingers, tap, (source, drain, gate) in plan:
@@ -47,9 +61,9 @@ def build(name, params, units, rows):
 
     # spines on metal 3, one for each net, right of the devices
     spine_x = {}
-    for index, net in enumerate(SPINES):
+    for index, net in enumerate(spines):
         spine_x[net] = right + SPINE_GAP + index * SPINE_PITCH + SPINE_WIDTH // 2
-    for net in SPINES:
+    for net in spines:
         x = spine_x[net]
         centres = []
         for layer, box in bands[net]:
@@ -59,7 +73,7 @@ def build(name, params, units, rows):
             via_stack(cell, x, centre, layer, tech.MET3)
             centres.append(centre)
         spine = Box(x - SPINE_WIDTH // 2, min(centres) - 350, x + SPINE_WIDTH // 2, max(centres) + 350)
-        cell.label(net, tech.MET3, spine, port=net in PORTS)
+        cell.label(net, tech.MET3, spine, port=net in ports)
 
     # guard ring, with the source bars of the unit rows run into its p+ side
     content = cell.bbox()

@@ -29,9 +29,20 @@ The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `si
 | --- | --- | --- |
 | `guard_ring` | a p+ tap ring in the substrate and an n+ tap ring in an n-well around an inner box, with li and metal 1 over the whole ring and contacts along every side | VSS, VDD |
 | `unit_cell` | k unit nfets in parallel under one cascode, and a differential switch pair | IOUTP, IOUTN, VBN, VBC, SWP, SWN, VSS, VDD |
+| `unit_cell` with `sources = false` | a head of the switch row: a cascode of k units' fingers over a differential switch pair, whose source NS comes from the unit source array | IOUTP, IOUTN, NS, VBC, SWP, SWN, VSS, VDD |
 | `cc_array` | a common-centroid array of unit nfets from a segment map, with a full ring of dummy units | G, D1 to Dn, VSS, VDD |
 | `mirror` | the DAC's bias: a cascoded reference stack that sets VBN from IREF, a copy into a pfet mirror that feeds a diode-connected VBC branch, and a MOS capacitor on each bias line | VBN, VBC, VSS, VDD |
 | `logic_row` | the DAC's decoder and its 19 retiming latches, in two rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
+
+A unit cell without its sources draws no unit rows, and `units` sets only its cascode, `units` x `cascode.fingers` fingers. The DAC's set draws one such head for each weight, `head_16`, `head_8`, `head_4`, `head_2` and `head_1`, for the switch row. These are their outlines in the GDS that `make dac` writes, whose areas `signoff run signoff/heads.toml -D build=build/csdac8` reports.
+
+| Head | Cascode fingers | Width | Height | Area |
+| --- | --- | --- | --- | --- |
+| `head_16` | 16 | 63.45 um | 18.99 um | 1,205 um2 |
+| `head_8` | 8 | 37.13 um | 18.99 um | 705 um2 |
+| `head_4` | 4 | 23.97 um | 18.99 um | 455 um2 |
+| `head_2` | 2 | 17.39 um | 18.99 um | 330 um2 |
+| `head_1` | 1 | 14.10 um | 18.99 um | 268 um2 |
 
 Every cell that holds devices of our own sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. Each side of a ring carries one contact strip along its middle. The strips of the left and right sides stop 0.19 um short of those of the top and bottom, the mcon spacing, because Magic centres the cuts in each strip and a cut may reach either end of it. With the licon spacing of 0.17 um there, rings of some sizes failed DRC at their corners. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
 
@@ -131,7 +142,7 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 | `kit` | `sky130A`, the only kit Embra draws for |
 | `unit`, `cascode`, `switch` | `w`, `l` and `fingers` of each device; the cascode's fingers are per unit of weight |
 | `guard_ring` | `width` of each tap ring and `clearance` from the content |
-| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units` and `rows` for a unit cell, `map` and `counts` for an array, `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror, and `pitch` in um for a logic row, a whole number of 0.46 um sites from 7.36 um to 19.32 um |
+| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units`, `rows` and an optional `sources` for a unit cell (`sources = false` draws a head and takes no `rows`), `map` and `counts` for an array, `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror, and `pitch` in um for a logic row, a whole number of 0.46 um sites from 7.36 um to 19.32 um |
 | `sizing` | optional targets of `embra size`: `sigma_pct`, `unit_ratio` (W/L), `unit_current_ua`, `source_v` and the `coefficients` file |
 
 Device lengths run from the kit's least length to 20 um, where the kit's ngspice models end.
@@ -140,7 +151,7 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
 `signoff` refuses LVS of a cell whose schematic holds no device, and a standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the standalone ring of every set that has one and on every ring of the sweep.
 
