@@ -1,9 +1,11 @@
-* head bench: the five switch heads of the DAC's set, each on an ideal sink in place of its unit sources
+* head bench: the five switch heads of the DAC's set, biased by its mirror, each on an ideal sink in place of its unit sources
 
 vsupply vdd 0 {vdd}
 
-* VBC held at the mirror's value on the DAC set at tt, so that the heads alone are judged
-vbc vbc 0 0.83
+* bias, with IREF of 16 uA into the reference stack
+* VBN drives no unit source here, because ideal sinks stand in for the array.
+iref vdd vbn 16u
+xmirror vbn vbc 0 vdd mirror
 
 * each head sinks its weight x 1 uA through NS and steers it to IOUTP
 vout out 0 0.4
@@ -57,7 +59,8 @@ end
 
 * figures, only when every head's IOUTP carries its sink at both voltages
 if missed = 0
-  print ns_headroom_v shift_pct off_pa
+  let vbc_v = v(vbc)[0]
+  print ns_headroom_v shift_pct off_pa vbc_v
   print ns_v_16 ns_v_8 ns_v_4 ns_v_2 ns_v_1
   print shift_pct_16 shift_pct_8 shift_pct_4 shift_pct_2 shift_pct_1
   print off_pa_16 off_pa_8 off_pa_4 off_pa_2 off_pa_1

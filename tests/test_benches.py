@@ -177,9 +177,9 @@ HEADS = {f"{quantity}_{weight}": value for weight in (16, 8, 4, 2, 1) for quanti
 
 
 def heads(tmp_path, **changes):
-    parameters = dict(HEADS, on_share=1)
+    parameters = dict(HEADS, **BIAS, on_share=1)
     parameters.update(changes)
-    return run_bench("head.sp", ["head_standin.sp"], parameters, tmp_path)
+    return run_bench("head.sp", ["head_standin.sp", "mirror_standin.sp"], parameters, tmp_path)
 
 
 @pytest.mark.parametrize("first, second", [(0.0012, 0.0013), (0.0013, 0.0012)])
@@ -203,6 +203,11 @@ def test_head_source_drain_is_the_lowest_head(first, second, tmp_path):
     # 0.149 V is just past the 0.15 V row.
     figures = heads(tmp_path, ns_4=first, ns_1=second)
     assert figures["ns_headroom_v"] == pytest.approx(0.149, abs=1e-6)
+
+
+def test_heads_take_vbc_from_the_mirror(tmp_path):
+    figures = heads(tmp_path, vbc_final=0.847)
+    assert figures["vbc_v"] == pytest.approx(0.847, abs=1e-6)
 
 
 def test_heads_print_nothing_when_a_head_misses_its_sink(tmp_path):

@@ -14,7 +14,7 @@ The deck biases two unit cells from the mirror, with IREF of 1 uA a unit. One st
 
 ## Switch heads
 
-`head.sp` runs the DAC set's five heads side by side. Each head's NS draws its weight x 1 uA from an ideal sink, which stands in for the unit source array, and VBC is an ideal 0.83 V, the mirror's VBC on the DAC set at tt. SWP is at the supply and SWN at 0, so the current goes to IOUTP, and both outputs are swept together from 0.4 V to 1.2 V. With an ideal sink a head carries exactly its sink's current, so a change of the IOUTP current can only be current that leaks to the off side. The figures are `shift_pct`, the largest change of a head's IOUTP current between 0.4 V and 1.2 V relative to its weight, `off_pa`, the largest IOUTN current, and `ns_headroom_v`, the lowest NS at 0.4 V. NS is the unit sources' drain, which the cascode holds near VBC less its gate-source voltage. The deck prints each head's figures too, and it prints nothing unless every head's IOUTP carries its sink within 5 % at both voltages.
+`head.sp` runs the DAC set's five heads side by side. Each head's NS draws its weight x 1 uA from an ideal sink, which stands in for the unit source array, and VBC comes from the DAC set's mirror with 16 uA of IREF, so that the heads see the bias they get in the DAC at each corner. SWP is at the supply and SWN at 0, so the current goes to IOUTP, and both outputs are swept together from 0.4 V to 1.2 V. With an ideal sink a head carries exactly its sink's current, so a change of the IOUTP current can only be current that leaks to the off side. The figures are `shift_pct`, the largest change of a head's IOUTP current between 0.4 V and 1.2 V relative to its weight, `off_pa`, the largest IOUTN current, and `ns_headroom_v`, the lowest NS at 0.4 V. NS is the unit sources' drain, which the cascode holds near VBC less its gate-source voltage. The deck prints each head's figures and VBC too, and it prints nothing unless every head's IOUTP carries its sink within 5 % at both voltages.
 
 The rows take the limits of the unit cell: the specification's segment_compliance row of 0.098 % for the shift, and the unit cell's off_current row of 980 pA for the off side. NS must stay at least 0.15 V up, because under that, 4.4 kT/q at 125 C, a weak-inversion unit source runs more than 1 % below its saturated current.
 
@@ -85,18 +85,20 @@ The bias_copy row is where extraction costs most. On the DAC set at ff_cold the 
 
 The range sets under `tests/cases/params/` push the mirror to the ends of its parameters. `tests/cases/signoff/mirror_range.toml` signs each of them off with a bench of its own, `tests/cases/benches/mirror_range.sp`, which shows that VBN stays at least 0.2 V under the supply with 1 uA of IREF, so that the loop through VBC has closed. It runs at tt only. The set with every length at 20 um on the least widths does not bias at ss_hot, which `signoff/pending` lists.
 
-The heads' figures come from `signoff run signoff/heads.toml -D build=build/csdac8`, on the extracted heads. The run ends in SIGNOFF FAIL, because NS falls 3 mV short of its row at ss_cold, which `signoff/pending` lists as a miss. The bench holds VBC at its tt value there, where the mirror gives 0.847 V. The five heads hold NS within 1.3 mV of each other at every corner.
+The heads' figures come from `signoff run signoff/heads.toml -D build=build/csdac8`, on the extracted heads and mirror, which ends in SIGNOFF PASS. The five heads hold NS within 1.6 mV of each other at every corner.
 
-| Corner | Lowest NS | Largest shift | Largest off current |
-| --- | --- | --- | --- |
-| tt | 0.198 V | 0.00026 % | 1.2 pA |
-| ss_hot | 0.234 V | 0.00023 % | 24.9 pA |
-| ss_hot_high | 0.234 V | 0.00031 % | 24.9 pA |
-| ss_cold | 0.147 V | 0.00019 % | 1.2 pA |
-| ff_hot | 0.259 V | 0.00032 % | 24.9 pA |
-| ff_cold | 0.173 V | 0.00031 % | 1.2 pA |
-| sf | 0.220 V | 0.00027 % | 1.2 pA |
-| fs | 0.175 V | 0.00025 % | 1.2 pA |
+| Corner | VBC | Lowest NS | Largest shift | Largest off current |
+| --- | --- | --- | --- | --- |
+| tt | 0.830 V | 0.197 V | 0.00026 % | 1.2 pA |
+| ss_hot | 0.841 V | 0.242 V | 0.00023 % | 24.9 pA |
+| ss_hot_high | 0.846 V | 0.247 V | 0.00031 % | 24.9 pA |
+| ss_cold | 0.847 V | 0.161 V | 0.00019 % | 1.2 pA |
+| ff_hot | 0.813 V | 0.247 V | 0.00032 % | 24.9 pA |
+| ff_cold | 0.820 V | 0.165 V | 0.00031 % | 1.2 pA |
+| sf | 0.802 V | 0.197 V | 0.00027 % | 1.2 pA |
+| fs | 0.858 V | 0.198 V | 0.00025 % | 1.2 pA |
+
+NS is closest to its row at ss_cold, 11 mV above it, where the mirror's VBC is 17 mV above its tt value. A VBC held at the tt value would leave NS under the row there, so the bench takes VBC from the mirror rather than from a fixed source.
 
 The largest shift is always the 1 uA head's, since the off side's leakage is the same in every head and weighs most on the smallest.
 
@@ -122,6 +124,7 @@ The largest shift is always the 1 uA head's, since the off side's leakage is the
 | heads | the 16 uA and the 1 uA head's IOUTP currents rising 0.12 % and 0.13 % a volt, in either order | a shift of 0.104 % |
 | heads | leaks of 30 pA and 990 pA on two heads, in either order | 990 pA |
 | heads | NS at 0.149 V and 0.21 V on two heads, in either order | 0.149 V |
+| heads | VBC held at 0.847 V by the mirror's stand-in | a VBC of 0.847 V |
 
 The unit cell, heads, array and start-up decks print nothing when a stand-in misses its reference current, and the tests check that too. The logic row's stand-in has ideal latches and decoder with set delays, and a drive that never switches leaves the skew's measure failed, which voids the run in `signoff`.
 
