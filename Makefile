@@ -10,8 +10,10 @@ LOGIC_SETS ?= logic_least logic_two_taps logic_widest
 RING_CORNER_SETS ?= ring_a ring_b
 SWEEP_SETS ?= ring_sweep_least ring_sweep_0p6 ring_sweep_1p0
 RANGE ?= $(BUILD)/range
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BENCHES ?= dc mc
 
-.PHONY: all rebuild dac range test pytest icarus check-ring signoff signoff-range clean
+.PHONY: all rebuild dac benches range test pytest icarus check-ring signoff signoff-dac signoff-range clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -21,6 +23,17 @@ rebuild:
 
 dac:
 	embra build $(DAC_PARAMS) --out $(DAC)
+
+# xschem finds the DAC's symbol in the DAC's build, which `make dac` writes. It may exit 0
+# without a netlist, so each deck is checked.
+benches:
+	mkdir -p $(BUILD)/benches
+	for bench in $(BENCHES); do \
+		rm -f $(BUILD)/benches/$$bench.spice; \
+		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath $(DAC))/xschem" \
+			-o $(abspath $(BUILD))/benches xschem/benches/$$bench.sch || exit 1; \
+		test -s $(BUILD)/benches/$$bench.spice || { echo "xschem wrote no netlist of $$bench" >&2; exit 1; }; \
+	done
 
 range:
 	for set in $(RANGE_SETS) $(LOGIC_SETS) $(RING_CORNER_SETS) $(SWEEP_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
@@ -36,6 +49,11 @@ signoff: all rebuild dac
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
 	signoff run signoff/heads.toml -D build=$(DAC)
+
+# The DAC's own sign-off on its schematic. CI leaves it out for its time, which signoff/pending
+# lists as embra:miss:csdac8_ci_time.
+signoff-dac: dac benches
+	signoff run signoff/csdac8.toml -D build=$(DAC)
 
 signoff-range: range
 	status=0; for set in $(RANGE_SETS); do \

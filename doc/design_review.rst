@@ -19,7 +19,7 @@ Findings of the first review
      - Flip-flops have no DC path from D to Q, so a DC sweep of the DAC never loads a code and INL comes out NaN.
      - high
      - Retime with ``sky130_fd_sc_hd__dlxbp_1`` latches that are transparent while CLK is high, sweep codes with one warm-started ``dc`` analysis, and print no figure when I(255) is under 200 uA.
-     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. The DAC's dc bench, with I(k) at those codes and the 200 uA guard, comes with the DAC.
+     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. On the DAC's schematic, ``signoff run signoff/csdac8.toml -D build=build/csdac8`` sweeps all 256 codes with CLK high in one ``dc`` analysis at all eight corners, and its post script prints no figure when I(255) is under 200 uA. ``test_dc_prints_nothing_when_the_latch_gates_are_held_low`` and ``test_dc_full_scale_limit_of_200_ua`` cover the guard. The extracted DAC is not built yet.
    * - R2
      - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
      - high
@@ -29,12 +29,12 @@ Findings of the first review
      - Segments measured alone sit near the supply, so their sum misses I(255) by more than the model agreement allows.
      - medium
      - Segment weights come from code differences, and the agreement row is locked.
-     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, in the 21-code form or the 256-code sweep, on IOUTP and on IOUTN, and gives ``model_error_lsb`` from a 256-code sweep. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. ``spec:model_agreement`` comes with the DAC's dc bench.
+     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, in the 21-code form or the 256-code sweep, on IOUTP and on IOUTN, and gives ``model_error_lsb`` from a 256-code sweep. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. On the DAC's schematic, ``signoff run signoff/csdac8.toml -D build=build/csdac8`` meets ``spec:model_agreement`` at all eight corners with at most 0.00019 LSB at ss_cold, and the mc bench builds all 256 codes from the 21 short-form codes. The extracted DAC is not built yet.
    * - R4
      - A fixed supply limit passes a corner whose full scale is low but whose overhead is high.
      - medium
      - A second row holds the supply current minus the measured I(255) to 60 uA.
-     - Not built yet. The DAC's dc bench will cover it with ``spec:supply_excess``.
+     - In part. On the DAC's schematic, ``signoff run signoff/csdac8.toml -D build=build/csdac8`` meets ``spec:supply_excess`` at all eight corners with at most 24.5 uA at ff_cold, and ``test_dc_segment_2_pct_low`` checks the figure against a hand value. The extracted DAC is not built yet.
    * - R5
      - Symbols written straight into the committed folder were compared with themselves, so a stale symbol could stay on main.
      - medium
@@ -49,7 +49,7 @@ Findings of the first review
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high
      - One warm-started ``dc`` sweep per corner, the 21-code short form for mismatch, and both mismatch rows read from the same 40 runs.
-     - In part. ``doc/ci_budget.md`` gives the measured time of each CI step for the primitives. The DAC's extracted run will add its own steps.
+     - Not met. ``doc/ci_budget.md`` gives the measured time of each CI step. In ``signoff``'s HSPICE mode ngspice solves every ``dc`` point from a fresh start, and at four corners every point falls back on gmin stepping, so the DAC's schematic run took 80 min of CPU and CI leaves it out, listed as ``embra:miss:csdac8_ci_time``.
    * - R8
      - The layout check looked at the array's ring only, and its centroid tolerance was either too tight or too loose.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan found two more cases. Both hold for the plan as written. The DAC is not built yet, so each stands as a listed miss in ``signoff/pending`` and as a rule for the bench that will cover it. For the first case the unit cell's bench already works on both sides, and for the second the logic row's bench already steps the code while CLK is low.
+A second reading of the plan found two more cases. Both hold for the plan as written. The second stands as a listed miss in ``signoff/pending`` and as a rule for the step bench that will cover it, and the first as a rule for the compliance bench.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
      - Where it stands
    * - No figure reads IOUTN, so a broken complementary side passes every row.
      - The dc, mc and compliance benches work out each figure from IOUTP against the code and from IOUTN against 255 minus the code, and print the worse of the two. They print no figure when IOUTP + IOUTN is not full scale at every code.
-     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's benches stay listed as ``embra:miss:ioutn_unmeasured``.
+     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in ``signoff run signoff/csdac8.toml -D build=build/csdac8``. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench is not built yet, and its pending rows carry the rule.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
      - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench is not built yet, so ``embra:miss:latch_hold_unmeasured`` stays listed.

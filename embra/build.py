@@ -6,6 +6,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 from embra import cells, geometry, netlist
+from embra.blocks import csdac8
 
 MAGIC_TIMEOUT = 600
 
@@ -42,9 +43,25 @@ def views(params):
     return found
 
 
+def block_views(params):
+    """The set's block as its subcircuits, the block's last, or nothing when the set has no block."""
+    if params.block is None:
+        return [], {}
+    return csdac8.build(params)
+
+
 def write(params, out, run_magic=True):
-    """Write Tcl, SPICE and symbols for every cell, then run Magic to write .mag and GDS."""
+    """Write Tcl, SPICE and symbols for every cell, then run Magic to write .mag and GDS.
+
+    A block is written as one SPICE file that holds every subcircuit it uses apart from
+    the kit's, and its array and bias each get a file of their own as well.
+    """
     built = views(params)
+    block, block_directions = block_views(params)
+    taken = {cell.name for cell, _, _ in built}
+    for subckt in block[:2] + block[-1:]:
+        if subckt.name in taken:
+            raise BuildError(f"the block's subcircuit {subckt.name} has the name of a cell of the set")
     if run_magic:
         rc = magicrc()
     folders = {kind: os.path.join(out, kind) for kind in ("tcl", "spice", "xschem", "mag", "gds")}
@@ -55,9 +72,17 @@ def write(params, out, run_magic=True):
         write_text(os.path.join(folders["tcl"], cell.name + ".tcl"), geometry.magic_tcl(cell))
         write_text(os.path.join(folders["spice"], cell.name + ".spice"), netlist.spice(subckt))
         write_text(os.path.join(folders["xschem"], cell.name + ".sym"), netlist.symbol(subckt, directions))
+    if block:
+        top = block[-1]
+        for subckt in block[:2]:
+            write_text(os.path.join(folders["spice"], subckt.name + ".spice"), netlist.spice(subckt))
+            write_text(os.path.join(folders["xschem"], subckt.name + ".sym"), netlist.symbol(subckt))
+        text = "".join(netlist.spice(subckt) + "\n" for subckt in block)
+        write_text(os.path.join(folders["spice"], top.name + ".spice"), text)
+        write_text(os.path.join(folders["xschem"], top.name + ".sym"), netlist.symbol(top, block_directions, primitive=True))
     if run_magic:
         run_all(built, folders["tcl"], gds_dir, rc)
-    return [cell.name for cell, _, _ in built]
+    return [cell.name for cell, _, _ in built] + [subckt.name for subckt in block[:2] + block[-1:]]
 
 
 def write_text(path, text):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 from typing import NamedTuple
 
@@ -431,3 +432,99 @@ def figures(path):
     result["sndr_db"] = min(spectrum["sndr_db"] for spectrum in spectra)
     result["enob"] = min(spectrum["enob"] for spectrum in spectra)
     return result
+
+
+# Figures of the DAC's dc and mc benches
+
+BENCH_COLUMNS = ("code", IOUTP, IOUTN, "supply")
+NOMINAL_FULL_SCALE_UA = 255.0
+LEAST_FULL_SCALE_UA = 200.0
+STEERING_TOLERANCE = 0.01
+
+
+class NotSteered(Exception):
+    """The currents show that the code did not steer the whole array, so no figure stands."""
+
+
+def bench_sweep(path):
+    sweep = read_currents(path)
+    if sweep.names != BENCH_COLUMNS:
+        found = " ".join(sweep.names) if sweep.names else "no header"
+        raise ModelError(f"{path}: columns '{found}', where the bench writes '{' '.join(BENCH_COLUMNS)}'")
+    return sweep
+
+
+def check_steering(sweep):
+    """Raise NotSteered unless I(255) reaches 200 uA and IOUTP + IOUTN holds its full scale at every code."""
+    by_code = {code: row for code, row in zip(sweep.codes.tolist(), 1e6 * sweep.currents)}
+    if CODES - 1 not in by_code:
+        raise ModelError(f"{sweep.path}: no row for code {CODES - 1}")
+    full_scale = by_code[CODES - 1][0]
+    if full_scale < LEAST_FULL_SCALE_UA:
+        raise NotSteered(f"I(255) is {full_scale:.4g} uA, under {LEAST_FULL_SCALE_UA:g} uA, so the code never reached the switches")
+    total = by_code[CODES - 1][0] + by_code[CODES - 1][1]
+    for code, row in by_code.items():
+        stray = abs(row[0] + row[1] - total) / total
+        if stray > STEERING_TOLERANCE:
+            raise NotSteered(f"IOUTP + IOUTN at code {code} strays {100 * stray:.3g} % from its {total:.4g} uA at code 255")
+
+
+def dc_figures(path):
+    """Figures of the 256-code sweep: linearity of both outputs, full scale, supply and model agreement."""
+    sweep = bench_sweep(path)
+    sweep.require(range(CODES))
+    check_steering(sweep)
+    ioutp, ioutn, supply = (sweep.column_by_code(index) for index in range(3))
+    linearity = worse_of_sides(ioutp, ioutn)
+
+    # IOUTN carries the full scale at code 0, as IOUTP does at code 255.
+    full_scale_error = max(abs(1e6 * ioutp[CODES - 1] - NOMINAL_FULL_SCALE_UA), abs(1e6 * ioutn[0] - NOMINAL_FULL_SCALE_UA))
+    return {
+        "inl_lsb": float(linearity.inl_lsb),
+        "dnl_lsb": float(linearity.dnl_lsb),
+        "fs_error_pct": 100 * full_scale_error / NOMINAL_FULL_SCALE_UA,
+        "supply_ua": 1e6 * supply[CODES - 1],
+        "supply_excess_ua": 1e6 * (supply[CODES - 1] - ioutp[CODES - 1]),
+        "model_error_lsb": max(model_error_lsb(ioutp, IOUTP), model_error_lsb(ioutn, IOUTN)),
+    }
+
+
+def mc_figures(path):
+    """Linearity of all 256 codes of both outputs, from the segment weights of the 21 short-form codes."""
+    sweep = bench_sweep(path)
+    extra = sorted(set(sweep.codes.tolist()) - set(SHORT_FORM_CODES))
+    if extra:
+        raise ModelError(f"{path}: code {extra[0]} is not one of the short form's {len(SHORT_FORM_CODES)} codes")
+    sweep.require(SHORT_FORM_CODES)
+    check_steering(sweep)
+    fits = [weights_from_currents(sweep.codes, sweep.currents[:, index], side) for index, side in enumerate(SIDES)]
+    linearity = worse_of_sides(*(fit.currents() for fit in fits))
+    return {"inl_lsb": float(linearity.inl_lsb), "dnl_lsb": float(linearity.dnl_lsb)}
+
+
+BENCHES = {"dc": (dc_figures, "dc.txt"), "mc": (mc_figures, "mc.txt")}
+
+
+def main(argv=None):
+    """python3 -m embra.model dc|mc [FILE], as a bench's post script; FILE defaults to the bench's file in $SIGNOFF_DIR."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python3 -m embra.model {'|'.join(BENCHES)} [FILE]", file=sys.stderr)
+        return 2
+    figures_of, written = BENCHES[argv[0]]
+    path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), written)
+    try:
+        found = figures_of(path)
+    except NotSteered as reason:
+        print(f"embra.model: no figures: {reason}", file=sys.stderr)
+        return 0
+    except ModelError as error:
+        print(f"embra.model: error: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -58,11 +58,13 @@ def spice(subckt):
     return "\n".join(lines) + "\n"
 
 
-def symbol(subckt, directions=None):
+def symbol(subckt, directions=None, primitive=False):
     """An xschem symbol with inputs on the left and the other pins on the right.
 
     Pins are written in the subcircuit's port order, which is the order that
-    xschem gives @pinlist.
+    xschem gives @pinlist. A primitive symbol is netlisted as its instance line
+    alone, where xschem would otherwise add an empty subcircuit for a missing
+    schematic.
     """
     directions = directions or {}
     left = [port for port in subckt.ports if directions.get(port, "inout") == "in"]
@@ -73,7 +75,7 @@ def symbol(subckt, directions=None):
     bottom = 20 * rows
     lines = [
         "v {xschem version=3.4.5 file_version=1.2}",
-        "G {type=subcircuit",
+        "G {type=primitive" if primitive else "G {type=subcircuit",
         'format="@name @pinlist @symname"',
         f'template="name=x1"',
         "}",

@@ -44,6 +44,7 @@ class Params:
     ring: Ring
     cells: tuple
     sizing: "Sizing | None" = None
+    block: "CellSpec | None" = None
 
 
 @dataclass(frozen=True)
@@ -56,7 +57,9 @@ class Sizing:
 
 
 TOP_KEYS = {"kit", "unit", "cascode", "switch", "guard_ring", "cell"}
-OPTIONAL_KEYS = {"sizing"}
+OPTIONAL_KEYS = {"sizing", "block"}
+BLOCK_KEYS = {"name", "kind", "array", "dummy_rings", "bias", "logic"}
+BLOCK_KINDS = ("csdac8",)
 SIZING_KEYS = {"sigma_pct", "unit_ratio", "unit_current_ua", "source_v", "coefficients"}
 DEVICE_KEYS = {"w", "l", "fingers"}
 RING_KEYS = {"width", "clearance"}
@@ -124,7 +127,43 @@ def parse(data, source="parameters"):
         if names.count(name) > 1:
             fail(f"cell name '{name}' is used twice")
     sizing = sizing_targets(table_of(data, "sizing", fail), fail) if "sizing" in data else None
-    return Params(source, kit, unit, cascode, switch, ring, tuple(specs), sizing)
+    block = block_spec(table_of(data, "block", fail), specs, fail) if "block" in data else None
+    return Params(source, kit, unit, cascode, switch, ring, tuple(specs), sizing, block)
+
+
+def block_spec(table, specs, fail):
+    # embra.blocks imports this module through embra.cells, so the array is imported here.
+    from embra.blocks import csdac8_array
+
+    unknown(table, BLOCK_KEYS, "block.", fail)
+    for key in sorted(BLOCK_KEYS):
+        if key not in table:
+            fail(f"block: missing key '{key}'")
+    name = table["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        fail("block.name must be made of letters, digits and underscores")
+    if name in [spec.name for spec in specs]:
+        fail(f"block.name '{name}' is also the name of a cell")
+    if table["kind"] not in BLOCK_KINDS:
+        fail(f"block.kind '{table['kind']}' is not one of {', '.join(BLOCK_KINDS)}")
+
+    shape = table["array"]
+    wanted = [csdac8_array.ROWS, csdac8_array.COLUMNS]
+    if shape != wanted:
+        fail(f"block.array = {shape!r}; the computed map holds {wanted[0]} rows of {wanted[1]} units, so it must be {wanted}")
+    options = {"array": tuple(shape), "dummy_rings": whole(table, "dummy_rings", "block", fail, least=1)}
+
+    kinds = {spec.name: spec.kind for spec in specs}
+    for key, kind in (("bias", "mirror"), ("logic", "logic_row")):
+        cell = table[key]
+        if kinds.get(cell) != kind:
+            fail(f"block.{key} = {cell!r} is not the name of a {kind} cell of the set")
+        options[key] = cell
+    heads = {spec.options["units"] for spec in specs if spec.kind == "unit_cell" and not spec.options["sources"]}
+    missing = [str(weight) for weight in (16, 8, 4, 2, 1) if weight not in heads]
+    if missing:
+        fail(f"block: no head (a unit_cell with sources = false) of {', '.join(missing)} units")
+    return CellSpec(name, table["kind"], options)
 
 
 def sizing_targets(table, fail):

@@ -1,6 +1,6 @@
 import pytest
 
-from support import CASES, run_embra
+from support import CASES, ROOT, run_embra
 
 BAD = CASES / "params" / "bad"
 
@@ -46,6 +46,15 @@ def files_under(folder):
     ("logic_pitch_off_site.toml", ["cell 'logic_row'", "pitch 8.0 um", "whole number of 0.46 um sites"]),
     ("head_sources_text.toml", ["cell 'head_4'.sources", "'no'", "not true or false"]),
     ("head_rows.toml", ["cell 'head_4'", "rows must be left out with sources = false"]),
+    ("block_logic_missing.toml", ["block", "missing key 'logic'"]),
+    ("block_unknown_key.toml", ["unknown key", "block.mult"]),
+    ("block_kind_unknown.toml", ["block.kind", "'nokind'", "not one of csdac8"]),
+    ("block_array_shape.toml", ["block.array = [17, 16]", "16 rows of 17 units", "must be [16, 17]"]),
+    ("block_dummy_rings_zero.toml", ["block.dummy_rings", "0", "under 1"]),
+    ("block_bias_not_mirror.toml", ["block.bias", "'cc_array'", "not the name of a mirror cell"]),
+    ("block_logic_not_logic_row.toml", ["block.logic", "'mirror'", "not the name of a logic_row cell"]),
+    ("block_name_of_cell.toml", ["block.name", "'mirror'", "also the name of a cell"]),
+    ("block_head_4_missing.toml", ["block", "no head", "sources = false", "of 4 units"]),
 ])
 def test_bad_parameters_stop_with_one_message(case, words, tmp_path):
     stops_with_one_message(BAD / case, words, tmp_path / "out")
@@ -78,3 +87,20 @@ def test_mirror_least_width_and_length_pass(tmp_path):
     netlist = (tmp_path / "out" / "spice" / "mirror.spice").read_text()
     assert "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" in netlist
     assert "VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in netlist
+
+
+def test_block_writes_its_views(tmp_path):
+    out = tmp_path / "out"
+    result = run_embra("build", ROOT / "params" / "csdac8.toml", "--out", out, "--no-magic")
+    assert result.returncode == 0, result.stderr
+    for name in ("spice/embra_csdac8.spice", "spice/csdac8_array.spice", "spice/csdac8_bias.spice", "xschem/embra_csdac8.sym"):
+        assert (out / name).is_file(), name
+
+    block = (out / "spice" / "embra_csdac8.spice").read_text().splitlines()
+    ports = [line.split()[2:] for line in block if line.startswith(".subckt embra_csdac8 ")]
+    assert ports == ["D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] CLK IREF IOUTP IOUTN VDDA VDDD VSS".split()]
+
+    # 16 rows of 17 units, and 70 dummies in the one ring around them.
+    array = (out / "spice" / "csdac8_array.spice").read_text().splitlines()
+    assert sum(line.startswith("XM") for line in array) == 16 * 17 + 70
+    assert not [line for line in array if " m=" in line]

@@ -16,7 +16,7 @@ RING_ONLY = (
     "import dataclasses, sys\n"
     "from embra import build, params\n"
     "parameter_set = params.load(sys.argv[1])\n"
-    "only_ring = dataclasses.replace(parameter_set, cells=tuple(s for s in parameter_set.cells if s.name == sys.argv[2]))\n"
+    "only_ring = dataclasses.replace(parameter_set, cells=tuple(s for s in parameter_set.cells if s.name == sys.argv[2]), block=None)\n"
     "build.write(only_ring, sys.argv[3], run_magic=True)\n"
 )
 

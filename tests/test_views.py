@@ -15,10 +15,11 @@ def view_files(out):
 
 
 def subcircuit_ports(spice_path):
+    """Ports of the file's own subcircuit, the one named after it; a block's file holds its parts too."""
     for line in spice_path.read_text().splitlines():
-        if line.startswith(".subckt "):
+        if line.startswith(f".subckt {spice_path.stem} "):
             return line.split()[2:]
-    raise AssertionError(f"{spice_path} has no .subckt line")
+    raise AssertionError(f"{spice_path} has no .subckt {spice_path.stem} line")
 
 
 @pytest.mark.parametrize("name", sorted(PARAMETER_SETS))

@@ -20,6 +20,8 @@ PORTS = ["VBN", "VBC", "VSS", "VDD"]
 DIRECTIONS = {"VBN": "in", "VBC": "out"}
 SUPPLIES = ("VSS", "VDD")
 NETS = ["VBN", "NR", "VBC", "NB", "PD", "VDD"]
+BIAS_PORTS = ["VBN", "VBC", "NR", "VSS", "VDD"]
+REFERENCE_SOURCE = ("VSS", "NR", "VBN")
 
 ROW_GAP = 500
 ROW_ORIGIN = -mosfet.TAP[0]
@@ -84,12 +86,7 @@ class Placed:
 
 def build(name, params, options):
     nfet_rows, pfet_rows = device_rows(params, options)
-    netlist = Subckt(name, list(PORTS))
-    for kind, rows in (("nfet", nfet_rows), ("pfet", pfet_rows)):
-        body = "VSS" if kind == "nfet" else "VDD"
-        for size, fingers, (source, drain, gate) in rows:
-            for _ in range(fingers):
-                netlist.fet(kind, drain, gate, source, body, size.w, size.l)
+    netlist = device_netlist(name, nfet_rows, pfet_rows, PORTS)
 
     items = [nfet_item(size, fingers, nets) for size, fingers, nets in nfet_rows]
     block, well_ring = pfet_block(name, params.ring, pfet_rows)
@@ -109,6 +106,23 @@ def build(name, params, options):
     return plan.cell, netlist, [well_ring, plan.ring]
 
 
+def device_netlist(name, nfet_rows, pfet_rows, ports):
+    netlist = Subckt(name, list(ports))
+    for kind, rows in (("nfet", nfet_rows), ("pfet", pfet_rows)):
+        body = "VSS" if kind == "nfet" else "VDD"
+        for size, fingers, (source, drain, gate) in rows:
+            for _ in range(fingers):
+                netlist.fet(kind, drain, gate, source, body, size.w, size.l)
+    return netlist
+
+
+def bias_netlist(name, params, options):
+    """The mirror without its reference sources, which a block places in its source array and joins at NR."""
+    nfet_rows, pfet_rows = device_rows(params, options)
+    kept = [row for row in nfet_rows if row[2] != REFERENCE_SOURCE]
+    return device_netlist(name, kept, pfet_rows, BIAS_PORTS)
+
+
 def device_rows(params, options):
     """The nfet and pfet rows, each as size, fingers and the nets of source, drain and gate."""
     unit, cascode = params.unit, params.cascode
@@ -117,7 +131,7 @@ def device_rows(params, options):
     per_row = reference // rows
 
     nfets = [(decoupling, decoupling.fingers, ("VSS", "VSS", "VBN"))]
-    nfets += [(unit, per_row * unit.fingers, ("VSS", "NR", "VBN")) for _ in range(rows)]
+    nfets += [(unit, per_row * unit.fingers, REFERENCE_SOURCE) for _ in range(rows)]
     nfets += [(cascode, per_row * cascode.fingers, ("NR", "VBN", "VBC")) for _ in range(rows)]
     nfets += [
         (unit, copy * unit.fingers, ("VSS", "PD", "VBN")),

@@ -1,0 +1,91 @@
+"""embra_csdac8 assembled from its parameter set: the unit source array, the bias, 19 switch heads and the logic row."""
+
+from embra import model
+from embra.blocks import csdac8_array
+from embra.cells import logic_row, mirror, unit_cell
+from embra.netlist import Subckt
+
+CODE = [f"D[{bit}]" for bit in range(7, -1, -1)]
+PORTS = CODE + ["CLK", "IREF", "IOUTP", "IOUTN", "VDDA", "VDDD", "VSS"]
+DIRECTIONS = {**dict.fromkeys(CODE + ["CLK", "IREF"], "in"), "IOUTP": "inout", "IOUTN": "inout"}
+WEIGHTS = (16, 8, 4, 2, 1)
+ARRAY = "csdac8_array"
+BIAS = "csdac8_bias"
+
+
+def drain_net(label):
+    return f"N{label}"
+
+
+def segment_labels(order):
+    """Array label of each of the logic row's 19 segments: the thermometer segments in turn-on order, then B8 to B1."""
+    return list(order) + list(csdac8_array.BINARY)
+
+
+def build(params):
+    """Subcircuits of the set's block, the block's last, with the block's pin directions."""
+    block = params.block
+    heads = head_cells(params)
+    grid = csdac8_array.array_map()
+    order = csdac8_array.switching_order(grid)
+
+    array = array_netlist(ARRAY, params, grid, block.options["dummy_rings"])
+    bias = mirror.bias_netlist(BIAS, params, cell_options(params, block.options["bias"]))
+    logic = logic_row.netlist(block.options["logic"], logic_row.plan(cell_options(params, block.options["logic"])["pitch"]))
+    head_netlists = {weight: unit_cell.build(name, params, weight, None, sources=False)[1] for weight, name in heads.items()}
+
+    top = Subckt(block.name, list(PORTS))
+    top.instances.append(("array", array.name, [*(drain_net(label) for label in array_drains()), "IREF", "VSS"]))
+    top.instances.append(("bias", bias.name, ["IREF", "VBC", drain_net(csdac8_array.REFERENCE), "VSS", "VDDA"]))
+
+    code = {f"D{bit}": f"D[{bit}]" for bit in range(8)}
+    switches_p = [f"SWP{segment}" for segment in range(model.SEGMENTS)]
+    switches_n = [f"SWN{segment}" for segment in range(model.SEGMENTS)]
+    logic_nets = {**code, "CLK": "CLK", "VDD": "VDDD", "VSS": "VSS"}
+    logic_nets.update({pin: pin for pin in switches_p + switches_n})
+    top.instances.append(("logic", logic.name, [logic_nets[pin] for pin in logic_row.PORTS]))
+
+    for segment, label in enumerate(segment_labels(order)):
+        weight = csdac8_array.UNITS[label]
+        head = head_netlists[weight]
+        nets = {
+            "IOUTP": "IOUTP", "IOUTN": "IOUTN", "NS": drain_net(label), "VBC": "VBC",
+            "SWP": switches_p[segment], "SWN": switches_n[segment], "VSS": "VSS", "VDD": "VDDA",
+        }
+        top.instances.append((f"head{segment}", head.name, [nets[pin] for pin in head.ports]))
+
+    subckts = [array, bias, logic] + [head_netlists[weight] for weight in WEIGHTS] + [top]
+    return subckts, DIRECTIONS
+
+
+def array_drains():
+    return csdac8_array.THERMOMETER + csdac8_array.BINARY + (csdac8_array.REFERENCE,)
+
+
+def array_netlist(name, params, grid, dummy_rings):
+    """Every unit of the map on its group's drain net, the spare and the dummy rings tied off to VSS."""
+    unit = params.unit
+    subckt = Subckt(name, [drain_net(label) for label in array_drains()] + ["VBN", "VSS"])
+    for labels in grid:
+        for label in labels:
+            drain, gate = ("VSS", "VSS") if label == csdac8_array.SPARE else (drain_net(label), "VBN")
+            for _ in range(unit.fingers):
+                subckt.fet("nfet", drain, gate, "VSS", "VSS", unit.w, unit.l)
+    rows, columns = len(grid), len(grid[0])
+    dummies = (rows + 2 * dummy_rings) * (columns + 2 * dummy_rings) - rows * columns
+    for _ in range(dummies * unit.fingers):
+        subckt.fet("nfet", "VSS", "VSS", "VSS", "VSS", unit.w, unit.l)
+    return subckt
+
+
+def head_cells(params):
+    """Name of the head of each weight: a unit cell without sources of that many units."""
+    found = {}
+    for spec in params.cells:
+        if spec.kind == "unit_cell" and not spec.options["sources"]:
+            found.setdefault(spec.options["units"], spec.name)
+    return {weight: found[weight] for weight in WEIGHTS}
+
+
+def cell_options(params, name):
+    return next(spec.options for spec in params.cells if spec.name == name)

@@ -30,6 +30,19 @@ pytest ran 458 cases in 112 s, and the Icarus check takes under a second. In the
 
 The benches of the five runs of `signoff/primitives.toml` take 28 of the 38 minutes. In each of them the logic row's bench, at three corners, and the mirror's start-up transient of 100 us, at three corners, weigh most. Before the logic row came in, the benches of one run took 150 to 210 s. With a first form of the row's hold search, whose windows of 4.5 ns were halved nine times, the default set's benches took 505 s. The rebuild set's benches take longest because its array extracts to about twice as many resistors as the default one.
 
-The DAC comes next, whose benches the plan puts at about 10 minutes on two cores and its simulated faults at 12. That would fill the budget, so before it lands we must win time back. The plan's first cut is a shorter window for the step bench, never fewer corners or samples, and the primitives' runs repeat much that the DAC's own runs will cover.
+A second clean-clone run, of commit 37f25aa under the same conditions, took 38.5 min, of which `make test` took 2302 s and pytest 79 s for 506 cases. Its ring sets' benches took 460 s and 538 s, against 344 s and 341 s before, because we ran other simulations on the machine's other cores at the time.
+
+## The DAC's schematic run
+
+The plan put the DAC's benches at about 10 minutes on two cores and its simulated faults at 12. We measured `signoff run signoff/csdac8.toml -D build=build/csdac8` on the DAC's schematic with six cores, `taskset -c 2-7`. It took 16.6 min and 80 min of CPU.
+
+| Part | CPU time |
+| --- | --- |
+| dc bench at tt, sf, fs and ss_hot_high | 111 s to 126 s a corner |
+| dc bench at ss_hot, ss_cold, ff_hot and ff_cold | 458 s to 578 s a corner |
+| mc bench, 40 samples at tt | 11 s to 17 s a sample |
+| fault narrow_msb, the dc bench again at eight corners | 416 s of the run's time |
+
+On two cores that is about 40 min, which with the 38.5 min above passes the 60 min budget, so CI does not run it yet and `signoff/pending` lists the miss. The cost is the simulator's. In `signoff`'s HSPICE mode ngspice solves every point of a `dc` sweep from a fresh start rather than from the last point, and at four corners every fresh start falls back on gmin stepping (Benches of embra_csdac8, section Simulator behaviour). The plan's first cut, a shorter window for the step bench, has nothing to cut while the step bench is not built. Fewer corners or samples are not a choice.
 
 The lock check had nothing to compare in the clone, because CI never reads the shared lock. We run `signoff lock` in the working project instead, where it passes.

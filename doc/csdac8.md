@@ -1,6 +1,33 @@
 # embra_csdac8
 
-`embra_csdac8` is Embra's 8-bit segmented current-steering DAC. Fifteen thermometer segments of 16 LSB and binary segments of 8, 4, 2 and 1 LSB sink their current into IOUTP or IOUTN, and every segment is built from 1 uA unit sources in one common-centroid array (Embra architecture, sections The DAC and Current sources). This page covers that array.
+`embra_csdac8` is Embra's 8-bit segmented current-steering DAC. Fifteen thermometer segments of 16 LSB and binary segments of 8, 4, 2 and 1 LSB sink their current into IOUTP or IOUTN, and every segment is built from 1 uA unit sources in one common-centroid array (Embra architecture, sections The DAC and Current sources). This page covers the block's schematic and its array.
+
+## Block
+
+`embra build params/csdac8.toml` writes the block from the set's `[block]` table as `build/spice/embra_csdac8.spice`, which holds every subcircuit that the block uses apart from the kit's, and its symbol `build/xschem/embra_csdac8.sym`. The array and the bias also get files of their own, `csdac8_array.spice` and `csdac8_bias.spice`.
+
+| Port | Direction | Use |
+| --- | --- | --- |
+| D[7] to D[0] | in | code, retimed by the latches |
+| CLK | in | latch gate; the latches pass the code while CLK is high |
+| IREF | in | 16 uA reference current sunk into the reference stack |
+| IOUTP, IOUTN | inout | the complementary current outputs |
+| VDDA | supply | bias branch and switch heads |
+| VDDD | supply | logic row |
+| VSS | ground | everything |
+
+The block holds four parts.
+
+| Part | Subcircuit | What it is |
+| --- | --- | --- |
+| source array | `csdac8_array` | 272 unit nfets on the drains NT1 to NT15, NB8, NB4, NB2, NB1 and NR of the map below, gates on VBN, and the spare and a ring of 70 dummy units on VSS |
+| bias | `csdac8_bias` | the `mirror` cell without its reference units, which sit in the array on NR, so that VBN is taken from the array's own units |
+| heads | `head_16` to `head_1` | 19 switch heads, each a cascode of its weight over a switch pair, on its segment's drain net |
+| logic row | `logic_row` | the decoder and the 19 latches, whose segment s drives the head of the s-th segment of the switching order, then B8 to B1 |
+
+IREF is the array's VBN net, so the reference current flows straight into the cascoded reference stack. No element of the block is ideal, and no subcircuit of ours carries `m=`. The `[block]` table names the block, the array shape `[16, 17]`, which must be that of the computed map, one ring of dummy units, and the set's mirror and logic row cells. The set must also hold a head of each weight. A bad table stops `embra build` with one message and writes nothing.
+
+The schematic's benches and their results are in Benches of embra_csdac8.
 
 ## Array map and switching order
 
