@@ -210,25 +210,22 @@ def test_post_fails_without_its_file(tmp_path):
     assert "no such currents file" in result.stderr
 
 
-def test_post_fails_on_a_garbled_row(decks, tmp_path):
-    run_dac(decks, "dc", tmp_path)
-    written = tmp_path / "dc.txt"
-    lines = written.read_text().splitlines()
-    lines[40] = lines[40].replace("e-05", "e-0x", 1)
-    written.write_text("\n".join(lines) + "\n")
-    result = post("dc", tmp_path)
-    assert result.returncode == 2
-    assert "line 41" in result.stderr
+def garble_row_41(lines):
+    return lines[:40] + [lines[40].replace("e-05", "e-0x", 1)] + lines[41:]
 
 
-def test_post_fails_on_a_lost_code(decks, tmp_path):
+def lose_code_99(lines):
+    return lines[:100] + lines[101:]
+
+
+@pytest.mark.parametrize("change, message", [(garble_row_41, "line 41"), (lose_code_99, "without code 99")])
+def test_post_fails_on_a_damaged_file(decks, tmp_path, change, message):
     run_dac(decks, "dc", tmp_path)
     written = tmp_path / "dc.txt"
-    lines = written.read_text().splitlines()
-    written.write_text("\n".join(lines[:100] + lines[101:]) + "\n")
+    written.write_text("\n".join(change(written.read_text().splitlines())) + "\n")
     result = post("dc", tmp_path)
     assert result.returncode == 2
-    assert "without code 99" in result.stderr
+    assert message in result.stderr
 
 
 def test_post_fails_on_other_columns(tmp_path):

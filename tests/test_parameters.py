@@ -104,3 +104,15 @@ def test_block_writes_its_views(tmp_path):
     array = (out / "spice" / "csdac8_array.spice").read_text().splitlines()
     assert sum(line.startswith("XM") for line in array) == 16 * 17 + 70
     assert not [line for line in array if " m=" in line]
+
+
+def test_block_part_with_the_name_of_a_cell_writes_nothing(tmp_path):
+    # A cell named csdac8_bias would be written over by the block's bias.
+    text = (ROOT / "params" / "csdac8.toml").read_text().replace('name = "logic_row"', 'name = "csdac8_bias"').replace('logic = "logic_row"', 'logic = "csdac8_bias"')
+    changed = tmp_path / "clash.toml"
+    changed.write_text(text)
+    out = tmp_path / "out"
+    result = run_embra("build", changed, "--out", out, "--no-magic")
+    assert result.returncode == 2
+    assert "the block's subcircuit csdac8_bias has the name of a cell of the set" in result.stderr
+    assert not out.exists()

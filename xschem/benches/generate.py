@@ -81,7 +81,25 @@ def common(sheet, dac_pins):
         sheet.label(1200 + x, 300 + y, DAC_NETS[pin])
 
 
-def control(sheet, lines):
+def control(sheet, sweep, written):
+    """The sweep, then the code, both output currents and the supply current written for the post script."""
+    lines = [
+        "* The outputs start near the supply, because from 0 V every point at tt fell back on gmin stepping.",
+        ".nodeset v(ioutp)=1.5 v(ioutn)=1.5",
+        "* Bypass skips devices whose terminals did not move, which saves about an eighth of the sweep's time.",
+        ".option bypass=1",
+        ".control",
+        sweep,
+        "let code = v(code)",
+        "let ioutp = i(vioutp)",
+        "let ioutn = i(vioutn)",
+        "let supply = -i(vsupply)",
+        "setscale code",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {written} ioutp ioutn supply",
+        ".endc",
+    ]
     body = "\n".join(lines)
     sheet.place("code_shown.sym", 0, 800, f'name=control only_toplevel=false value="\n{body}\n"')
 
@@ -90,23 +108,7 @@ def dc(dac_pins):
     sheet = Sheet()
     common(sheet, dac_pins)
     sheet.two_pin("vsource.sym", 500, 0, "code", "0", "name=vcode value=0")
-    control(sheet, [
-        "* The outputs start near the supply, because from 0 V the first point fell back on gmin stepping.",
-        ".nodeset v(ioutp)=1.5 v(ioutn)=1.5",
-        "* Bypass skips devices whose terminals did not move, which saves about an eighth of the sweep's time.",
-        ".option bypass=1",
-        ".control",
-        "dc vcode 0 255 1",
-        "let code = v(code)",
-        "let ioutp = i(vioutp)",
-        "let ioutn = i(vioutn)",
-        "let supply = -i(vsupply)",
-        "setscale code",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata dc.txt ioutp ioutn supply",
-        ".endc",
-    ])
+    control(sheet, "dc vcode 0 255 1", "dc.txt")
     return sheet.text()
 
 
@@ -116,22 +118,7 @@ def mc(dac_pins):
     table = ", ".join(f"{index}, {code}" for index, code in enumerate(SHORT_FORM_CODES))
     sheet.two_pin("vsource.sym", 500, 0, "index", "0", "name=vindex value=0")
     sheet.two_pin("bsource.sym", 600, 0, "code", "0", f"name=bcode VAR=V FUNC=\"'pwl(v(index), {table})'\"")
-    control(sheet, [
-        "* The outputs start near the supply, because from 0 V the first point fell back on gmin stepping.",
-        ".nodeset v(ioutp)=1.5 v(ioutn)=1.5",
-        ".option bypass=1",
-        ".control",
-        f"dc vindex 0 {len(SHORT_FORM_CODES) - 1} 1",
-        "let code = v(code)",
-        "let ioutp = i(vioutp)",
-        "let ioutn = i(vioutn)",
-        "let supply = -i(vsupply)",
-        "setscale code",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata mc.txt ioutp ioutn supply",
-        ".endc",
-    ])
+    control(sheet, f"dc vindex 0 {len(SHORT_FORM_CODES) - 1} 1", "mc.txt")
     return sheet.text()
 
 
