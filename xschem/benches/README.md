@@ -25,7 +25,7 @@ The same circuit is swept over the 21 codes that give each segment by difference
 
 ## Results
 
-These come from `signoff run signoff/csdac8.toml -D build=build/csdac8` on the schematic of the DAC set, with the branch's decks, which ended in SIGNOFF FAIL only because of pending rows that the run showed met and that are now removed.
+These come from `make signoff-dac`, which ran `signoff run signoff/csdac8.toml -D build=build/csdac8` on the schematic of the DAC set and ended in SIGNOFF OPEN. Every row that the dc and mc benches judge is met on the schematic, and the rows stay open because the layout is not drawn and the step, compliance and start-up benches are not built yet.
 
 | Corner | INL | DNL | Full-scale error | Supply | Supply excess | Model error |
 | --- | --- | --- | --- | --- | --- | --- |
