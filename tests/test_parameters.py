@@ -116,3 +116,16 @@ def test_block_part_with_the_name_of_a_cell_writes_nothing(tmp_path):
     assert result.returncode == 2
     assert "the block's subcircuit csdac8_bias has the name of a cell of the set" in result.stderr
     assert not out.exists()
+
+
+def test_block_bias_takes_its_reference_units_from_the_array(tmp_path):
+    out = tmp_path / "out"
+    result = run_embra("build", ROOT / "params" / "csdac8.toml", "--out", out, "--no-magic")
+    assert result.returncode == 0, result.stderr
+
+    # The mirror's 16 reference units sit in the array on NR, and the bias keeps the cascode above them.
+    bias = [line.split() for line in (out / "spice" / "csdac8_bias.spice").read_text().splitlines() if line.startswith("XM")]
+    array = [line.split() for line in (out / "spice" / "csdac8_array.spice").read_text().splitlines() if line.startswith("XM")]
+    assert not [words for words in bias if words[1:4] == ["NR", "VBN", "VSS"]]
+    assert len([words for words in bias if words[1:4] == ["VBN", "VBC", "NR"]]) == 16
+    assert len([words for words in array if words[1:4] == ["NR", "VBN", "VSS"]]) == 16

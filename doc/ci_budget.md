@@ -43,6 +43,6 @@ The plan put the DAC's benches at about 10 minutes on two cores and its simulate
 | mc bench, 40 samples at tt | 11 s to 17 s a sample |
 | fault narrow_msb, the dc bench again at eight corners | 416 s of the run's time |
 
-On two cores that is about 40 min, which with the 38.5 min above passes the 60 min budget, so CI does not run it yet and `signoff/pending` lists the miss. The cost is the simulator's. In `signoff`'s HSPICE mode ngspice solves every point of a `dc` sweep from a fresh start rather than from the last point, and at four corners every fresh start falls back on gmin stepping (Benches of embra_csdac8, section Simulator behaviour). The plan's first cut, a shorter window for the step bench, has nothing to cut while the step bench is not built. Fewer corners or samples are not a choice.
+The same run held to two cores, `taskset -c 2-3`, took 31.0 min, 975 s for the benches and 887 s for the fault, and ended in SIGNOFF OPEN. With the 38.5 min above that makes about 70 min against the 60 min budget, so CI does not run it yet and `signoff/pending` lists the miss. The cost is the simulator's. In `signoff`'s HSPICE mode ngspice solves every point of a `dc` sweep from a fresh start rather than from the last point, and at four corners every fresh start falls back on gmin stepping (Benches of embra_csdac8, section Simulator behaviour). The plan's first cut, a shorter window for the step bench, has nothing to cut while the step bench is not built. Fewer corners or samples are not a choice.
 
 The lock check had nothing to compare in the clone, because CI never reads the shared lock. We run `signoff lock` in the working project instead, where it passes.
