@@ -455,10 +455,11 @@ def bench_sweep(path):
 
 
 def check_steering(sweep):
-    """Raise NotSteered unless I(255) reaches 200 uA and IOUTP + IOUTN holds its full scale at every code."""
+    """Raise NotSteered unless I(255) reaches 200 uA and IOUTP + IOUTN holds its full scale at every code.
+
+    Both callers have already required code 255.
+    """
     by_code = {code: row for code, row in zip(sweep.codes.tolist(), 1e6 * sweep.currents)}
-    if CODES - 1 not in by_code:
-        raise ModelError(f"{sweep.path}: no row for code {CODES - 1}")
     full_scale = by_code[CODES - 1][0]
     if full_scale < LEAST_FULL_SCALE_UA:
         raise NotSteered(f"I(255) is {full_scale:.4g} uA, under {LEAST_FULL_SCALE_UA:g} uA, so the code never reached the switches")
