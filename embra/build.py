@@ -58,8 +58,9 @@ def write(params, out, run_magic=True):
     """
     built = views(params)
     block, block_directions = block_views(params)
+    own_files = block[:2] + block[-1:]
     taken = {cell.name for cell, _, _ in built}
-    for subckt in block[:2] + block[-1:]:
+    for subckt in own_files:
         if subckt.name in taken:
             raise BuildError(f"the block's subcircuit {subckt.name} has the name of a cell of the set")
     if run_magic:
@@ -82,7 +83,7 @@ def write(params, out, run_magic=True):
         write_text(os.path.join(folders["xschem"], top.name + ".sym"), netlist.symbol(top, block_directions, primitive=True))
     if run_magic:
         run_all(built, folders["tcl"], gds_dir, rc)
-    return [cell.name for cell, _, _ in built] + [subckt.name for subckt in block[:2] + block[-1:]]
+    return [cell.name for cell, _, _ in built] + [subckt.name for subckt in own_files]
 
 
 def write_text(path, text):
