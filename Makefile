@@ -11,7 +11,7 @@ RING_CORNER_SETS ?= ring_a ring_b
 SWEEP_SETS ?= ring_sweep_least ring_sweep_0p6 ring_sweep_1p0
 RANGE ?= $(BUILD)/range
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES ?= dc mc
+BENCHES ?= dc mc step compliance startup
 
 .PHONY: all rebuild dac benches range test pytest icarus check-ring signoff signoff-dac signoff-range clean
 

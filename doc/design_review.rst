@@ -24,7 +24,7 @@ Findings of the first review
      - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
      - high
      - The 4-unit copy feeding the pfet mirror has no cascode. A start-up row ramps the supply and IREF from zero.
-     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. The DAC's own ``spec:startup`` comes with its schematic.
+     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. On the DAC's schematic, the start-up bench ramps the supply and IREF from zero in 1 us with code 255 held, and ``signoff sim signoff/csdac8.toml compliance startup --schematic -D build=build/csdac8 -j 2`` gave full scale within 0.5 LSB after 5.26 us at tt, 5.07 us at ss_cold and 4.43 us at ff_hot, against 50 us (``xschem/benches/README.md``). The extracted DAC is not built yet.
    * - R3
      - Segments measured alone sit near the supply, so their sum misses I(255) by more than the model agreement allows.
      - medium
@@ -44,7 +44,7 @@ Findings of the first review
      - A short cascode passes compliance at tt but not hot, and the worst corner, ss at 125 C and 1.98 V, was missing.
      - high
      - Weak-inversion units with a longer cascode and the sources near 0.2 V, sized at 125 C at both supplies, and the corner ss_hot_high.
-     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. The DAC's ``spec:compliance`` comes with its schematic.
+     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. On the DAC's schematic, the compliance bench forces both outputs to 0.4 V and 1.2 V, and the same run gave a full-scale shift of at most 0.142 LSB and a segment shift of at most 0.063 %, both at ff_cold, against 0.25 LSB and 0.098 %. The extracted DAC is not built yet.
    * - R7
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high
@@ -59,7 +59,7 @@ Findings of the first review
      - Shorting every cascode says nothing about one, and one shorted MSB cascode moves full scale by less than the total row sees.
      - medium
      - A per-segment compliance row with the total's relative limit of 0.098 %, and faults for one cascode and for all of them.
-     - Not built yet. The DAC's compliance bench and the faults ``shorted_cascode`` and ``shorted_cascode_all`` will cover it.
+     - In part. The row ``segment_compliance`` of ``signoff/csdac8.toml`` takes every segment's shift from code differences on both outputs. The faults ``shorted_cascode`` (one thermometer head) and ``shorted_cascode_all`` (the head primitive) stand in the configuration against both ``segment_compliance`` and ``compliance``. At tt on the schematic one shorted head moved its segment by 2.97 % and full scale by 0.57 LSB, and all of them moved full scale by 7.6 LSB (``xschem/benches/README.md``). ``tests/test_dac_faults.py`` checks what each patch changes in the netlist. The extracted DAC is not built yet.
    * - R10
      - The floorplan's area did not fit the locked area goal.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan found two more cases. Both hold for the plan as written. The second stands as a listed miss in ``signoff/pending`` and as a rule for the step bench that will cover it, and the first as a rule for the compliance bench.
+A second reading of the plan found two more cases. Both hold for the plan as written. The step and compliance benches now carry both rules.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
      - Where it stands
    * - No figure reads IOUTN, so a broken complementary side passes every row.
      - The dc, mc and compliance benches work out each figure from IOUTP against the code and from IOUTN against 255 minus the code, and print the worse of the two. They print no figure when IOUTP + IOUTN is not full scale at every code.
-     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in ``signoff run signoff/csdac8.toml -D build=build/csdac8``. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench is not built yet, and its pending rows carry the rule.
+     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in ``signoff run signoff/csdac8.toml -D build=build/csdac8``. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench takes both shifts on both outputs and prints the worse, and ``test_compliance_of_one_segment_0p2_pct_high`` covers either output.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
-     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench is not built yet, so ``embra:miss:latch_hold_unmeasured`` stays listed.
+     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in ``signoff sim signoff/csdac8.toml step --schematic -D build=build/csdac8 -j 4``, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard.

@@ -490,32 +490,85 @@ def dc_figures(path):
     }
 
 
-def mc_figures(path):
-    """Linearity of all 256 codes of both outputs, from the segment weights of the 21 short-form codes."""
+def short_form_sweep(path):
+    """A bench's sweep of exactly the 21 short-form codes, steered through the whole array."""
     sweep = bench_sweep(path)
     extra = sorted(set(sweep.codes.tolist()) - set(SHORT_FORM_CODES))
     if extra:
         raise ModelError(f"{path}: code {extra[0]} is not one of the short form's {len(SHORT_FORM_CODES)} codes")
     sweep.require(SHORT_FORM_CODES)
     check_steering(sweep)
+    return sweep
+
+
+def mc_figures(path):
+    """Linearity of all 256 codes of both outputs, from the segment weights of the 21 short-form codes."""
+    sweep = short_form_sweep(path)
     fits = [weights_from_currents(sweep.codes, sweep.currents[:, index], side) for index, side in enumerate(SIDES)]
     linearity = worse_of_sides(*(fit.currents() for fit in fits))
     return {"inl_lsb": float(linearity.inl_lsb), "dnl_lsb": float(linearity.dnl_lsb)}
 
 
-BENCHES = {"dc": (dc_figures, "dc.txt"), "mc": (mc_figures, "mc.txt")}
+# Figures of the DAC's compliance bench
+
+COMPLIANCE_FILES = ("compliance_0v4.txt", "compliance_1v2.txt")
+
+
+def segment_name(index):
+    if index < THERMOMETER_SEGMENTS:
+        return f"thermometer segment {index + 1}"
+    return f"binary segment {1 << BINARY_BITS[index - THERMOMETER_SEGMENTS]}"
+
+
+def compliance_sweep(path):
+    """The short-form sweep at one output voltage, whose reason for no figures names its file."""
+    try:
+        return short_form_sweep(path)
+    except NotSteered as reason:
+        raise NotSteered(f"{path}: {reason}") from None
+
+
+def compliance_figures(low_path, high_path):
+    """Shift of the full scale and of each segment as both outputs move from 0.4 V to 1.2 V, the worse output of each."""
+    low = compliance_sweep(low_path)
+    high = compliance_sweep(high_path)
+
+    # IOUTP carries the full scale at code 255 and IOUTN at code 0.
+    full_scale_shifts = []
+    segment_shifts = []
+    for index, (side, code) in enumerate(((IOUTP, CODES - 1), (IOUTN, 0))):
+        low_full_scale, high_full_scale = (float(sweep.currents[sweep.codes == code, index][0]) for sweep in (low, high))
+        full_scale_shifts.append(abs(high_full_scale - low_full_scale) / (low_full_scale / (CODES - 1)))
+
+        low_weights = weights_from_currents(low.codes, low.currents[:, index], side).weights
+        high_weights = weights_from_currents(high.codes, high.currents[:, index], side).weights
+        dead = np.flatnonzero(low_weights <= 0)
+        if len(dead):
+            raise NotSteered(f"{segment_name(dead[0])} of {side.upper()} carries {1e6 * low_weights[dead[0]]:.4g} uA at 0.4 V, so its shift has no scale")
+        segment_shifts.append(np.max(100 * np.abs(high_weights - low_weights) / low_weights))
+    return {"fs_shift_lsb": float(max(full_scale_shifts)), "segment_shift_pct": float(max(segment_shifts))}
+
+
+BENCHES = {
+    "dc": (dc_figures, ("dc.txt",)),
+    "mc": (mc_figures, ("mc.txt",)),
+    "compliance": (compliance_figures, COMPLIANCE_FILES),
+}
 
 
 def main(argv=None):
-    """python3 -m embra.model dc|mc [FILE], as a bench's post script; FILE defaults to the bench's file in $SIGNOFF_DIR."""
+    """python3 -m embra.model dc|mc [FILE] or compliance [LOW HIGH], as a bench's post script.
+
+    The files default to the bench's own in $SIGNOFF_DIR.
+    """
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print(f"usage: python3 -m embra.model {'|'.join(BENCHES)} [FILE]", file=sys.stderr)
+    if not argv or argv[0] not in BENCHES or len(argv) - 1 not in (0, len(BENCHES[argv[0]][1])):
+        print("usage: python3 -m embra.model dc|mc [FILE] or python3 -m embra.model compliance [LOW HIGH]", file=sys.stderr)
         return 2
     figures_of, written = BENCHES[argv[0]]
-    path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), written)
+    paths = argv[1:] or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), name) for name in written]
     try:
-        found = figures_of(path)
+        found = figures_of(*paths)
     except NotSteered as reason:
         print(f"embra.model: no figures: {reason}", file=sys.stderr)
         return 0

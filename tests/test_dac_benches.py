@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -6,17 +7,24 @@ import sys
 
 import pytest
 
+from embra import transient
 from support import CASES, ROOT, run_embra
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SCHEMATICS = ROOT / "xschem" / "benches"
 STANDIN = CASES / "benches" / "csdac8_standin.sp"
-BENCH_NAMES = ("dc", "mc")
+TRANSIENT_STANDIN = CASES / "benches" / "csdac8_transient_standin.sp"
+STANDARD_CELLS = CASES / "benches" / "standard_cells_standin.sp"
+BENCH_NAMES = ("dc", "mc", "step", "compliance", "startup")
+POST_MODULES = {"dc": "embra.model", "mc": "embra.model", "compliance": "embra.model", "step": "embra.transient", "startup": "embra.transient"}
 
 IDEAL = {"gate": 1, "extra_current": 0, "extra_code": 77, "bias_current": "8u", "logic_current": "0.5u"}
 IDEAL.update({f"thermometer_{segment}": 0 for segment in range(1, 16)})
 IDEAL.update({f"share_{segment}": 1 for segment in range(1, 16)})
 IDEAL.update({f"binary_{weight}": 0 for weight in (8, 4, 2, 1)})
+IDEAL.update({f"compliance_{side}_{segment}": 0 for side in "pn" for segment in range(1, 16)})
+
+TRANSIENT = {"tau": "10n", "delay": 0, "transparent": 0, "lsb": "1u", "startup": 0, "start_tau": "5u", "wander": 0}
 
 
 def load_generator():
@@ -28,7 +36,7 @@ def load_generator():
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
-    """The DAC set built without Magic, and both bench schematics netlisted by xschem against its symbol."""
+    """The DAC set built without Magic, and every bench schematic netlisted by xschem against its symbol."""
     folder = tmp_path_factory.mktemp("dac_benches")
     result = run_embra("build", str(ROOT / "params" / "csdac8.toml"), "--out", str(folder / "build"), "--no-magic")
     assert result.returncode == 0, result.stderr
@@ -51,21 +59,21 @@ def decks(tmp_path_factory):
 
 def post(bench, folder, *arguments):
     return subprocess.run(
-        [sys.executable, "-m", "embra.model", bench, *arguments], cwd=folder, capture_output=True, text=True,
-        stdin=subprocess.DEVNULL, timeout=120, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+        [sys.executable, "-m", POST_MODULES.get(bench, "embra.model"), bench, *arguments], cwd=folder, capture_output=True,
+        text=True, stdin=subprocess.DEVNULL, timeout=120, env=dict(os.environ, PYTHONPATH=str(ROOT)),
     )
 
 
-def run_dac(decks, bench, tmp_path, **changes):
-    """The bench's netlisted deck on the stand-in DAC, then its post script; what the script printed."""
-    parameters = dict(IDEAL, **changes)
+def run_deck(decks, bench, tmp_path, parameters, includes):
+    """The bench's netlisted deck on stand-ins, then its post script; what the script printed."""
     lines = ["* bench test", ".param vdd = 1.8"]
     lines += [f".param {name} = {value}" for name, value in parameters.items()]
-    lines.append(f".include {STANDIN}")
+    lines += [f".include {include}" for include in includes]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + decks[bench].read_text())
     simulation = subprocess.run(
         ["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120,
+        env=dict(os.environ, OMP_NUM_THREADS="1"),
     )
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
     result = post(bench, tmp_path)
@@ -76,6 +84,14 @@ def run_dac(decks, bench, tmp_path, **changes):
         if match:
             figures[match[1]] = float(match[2])
     return figures, result
+
+
+def run_dac(decks, bench, tmp_path, **changes):
+    return run_deck(decks, bench, tmp_path, dict(IDEAL, **changes), [STANDIN])
+
+
+def run_transient(decks, bench, tmp_path, **changes):
+    return run_deck(decks, bench, tmp_path, dict(TRANSIENT, **changes), [TRANSIENT_STANDIN, STANDARD_CELLS])
 
 
 # Schematics
@@ -94,11 +110,14 @@ def test_schematics_say_they_are_generated():
 
 
 def test_decks_instantiate_the_dac_once_with_its_ports(decks):
+    # The start-up bench ties D[7:0] and CLK to the ramping supply, so that code 255 is held.
+    pins = {name: ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "clk"] for name in BENCH_NAMES}
+    pins["startup"] = ["vdd"] * 9
     for name in BENCH_NAMES:
         text = decks[name].read_text()
         assert ".subckt embra_csdac8" not in text
         instances = [line.split() for line in text.splitlines() if line.startswith("xdac ")]
-        assert instances == [["xdac", "d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "clk", "iref", "ioutp", "ioutn", "vdda", "vddd", "0", "embra_csdac8"]]
+        assert instances == [["xdac", *pins[name], "iref", "ioutp", "ioutn", "vdda", "vddd", "0", "embra_csdac8"]], name
 
 
 # dc bench
@@ -202,6 +221,100 @@ def test_mc_prints_nothing_when_the_latch_gates_are_held_low(decks, tmp_path):
     assert figures == {}
 
 
+# step bench
+
+def test_step_writes_the_bench_schedule(decks, tmp_path):
+    # Times in ns at the DAC's pins, behind the stand-in buffers.
+    run_transient(decks, "step", tmp_path)
+    waveforms = transient.read_waveforms(tmp_path / "step.txt", transient.STEP_COLUMNS)
+    edges = transient.schedule(waveforms)
+    assert [1e9 * change for change in edges.changes] == pytest.approx([20, 170, 320, 470], abs=0.2)
+    assert [1e9 * rise for rise in edges.rises] == pytest.approx([60, 210, 360, 510], abs=0.2)
+    assert 1e9 * waveforms.time[-1] >= 1e9 * edges.rises[-1] + 200
+
+
+def test_step_of_one_lsb_settles_in_tau_ln_2(decks, tmp_path):
+    # A 1 LSB step through a 10 ns lag is out of half an LSB for 10 ln 2 ns, and its area out of
+    # the band is 10 (1 - ln 2) / 2 LSB ns.
+    figures, _ = run_transient(decks, "step", tmp_path)
+    assert figures["settle_ns"] == pytest.approx(10 * math.log(2), abs=0.02)
+    assert figures["glitch_lsb_ns"] == pytest.approx(10 * (1 - math.log(2)) / 2, abs=0.02)
+
+
+def test_step_counts_from_the_clock_edge_with_a_late_response(decks, tmp_path):
+    # For the 5 ns that the clock takes to reach the latch the output is a whole LSB out.
+    figures, _ = run_transient(decks, "step", tmp_path, delay="5n")
+    assert figures["settle_ns"] == pytest.approx(5 + 10 * math.log(2), abs=0.02)
+    assert figures["glitch_lsb_ns"] == pytest.approx(0.5 * 5 + 10 * (1 - math.log(2)) / 2, abs=0.02)
+
+
+def test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low(decks, tmp_path):
+    figures, result = run_transient(decks, "step", tmp_path, transparent=1)
+    assert figures == {}
+    assert "hold 1 (code 0 held while D goes to 255)" in result.stderr
+
+
+@pytest.mark.parametrize("lsb, printed", [("0.78353u", False), ("0.78824u", True)])
+def test_step_full_scale_limit_of_200_ua(decks, tmp_path, lsb, printed):
+    # 255 LSB of 199.8 and of 201 uA.
+    figures, _ = run_transient(decks, "step", tmp_path, lsb=lsb)
+    assert bool(figures) == printed
+
+
+# compliance bench
+
+def test_compliance_writes_the_21_short_form_codes_at_each_voltage(decks, tmp_path):
+    run_dac(decks, "compliance", tmp_path)
+    for written in ("compliance_0v4.txt", "compliance_1v2.txt"):
+        lines = (tmp_path / written).read_text().splitlines()
+        assert lines[0].split() == ["code", "ioutp", "ioutn", "supply"]
+        assert [round(float(row.split()[0])) for row in lines[1:]] == [0, 1, 2, 4, 8] + list(range(16, 241, 16)) + [255]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_compliance_of_one_segment_0p2_pct_high(decks, tmp_path, side):
+    # 16 uA x 0.002 / 1 uA is 0.032 LSB of full scale.
+    figures, _ = run_dac(decks, "compliance", tmp_path, **{f"compliance_{side}_5": 0.002})
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.001), (0.001, 0.002)])
+def test_compliance_takes_the_worse_of_two_segments_on_either_output(decks, tmp_path, first, second):
+    figures, _ = run_dac(decks, "compliance", tmp_path, compliance_p_3=first, compliance_n_12=second)
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.001), (0.001, 0.002)])
+def test_compliance_takes_the_worse_of_two_segments_on_one_output(decks, tmp_path, first, second):
+    # Both segments add to the full scale, 16 uA x 0.003.
+    figures, _ = run_dac(decks, "compliance", tmp_path, compliance_n_3=first, compliance_n_12=second)
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.048, abs=1e-5)
+
+
+def test_compliance_prints_nothing_when_the_latch_gates_are_held_low(decks, tmp_path):
+    figures, result = run_dac(decks, "compliance", tmp_path, gate=0)
+    assert figures == {}
+    assert "compliance_0v4.txt: I(255)" in result.stderr
+
+
+# start-up bench
+
+def test_startup_settles_in_start_tau_ln_510(decks, tmp_path):
+    # Half an LSB is 1 / 510 of the full scale, which rises as 1 - exp(-t / 5 us).
+    figures, _ = run_transient(decks, "startup", tmp_path, startup=1)
+    assert figures["fs_time_us"] == pytest.approx(5 * math.log(510), abs=0.01)
+
+
+@pytest.mark.parametrize("changes", [{"wander": "1u"}, {"start_tau": "20u"}], ids=["wander", "slow"])
+def test_startup_prints_nothing_when_it_never_settles(decks, tmp_path, changes):
+    figures, result = run_transient(decks, "startup", tmp_path, startup=1, **changes)
+    assert figures == {}
+    assert "never settles" in result.stderr
+
+
 # post script inputs
 
 def test_post_fails_without_its_file(tmp_path):
@@ -236,5 +349,6 @@ def test_post_fails_on_other_columns(tmp_path):
 
 
 def test_post_refuses_an_unknown_bench(tmp_path):
-    result = post("step", tmp_path)
+    result = post("fft", tmp_path)
     assert result.returncode == 2
+    assert result.stderr.startswith("usage: python3 -m embra.model")

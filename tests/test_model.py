@@ -272,3 +272,148 @@ def test_the_model_command_stops_on_a_bad_currents_file(case):
     result = run_embra("model", FILES / case)
     assert result.returncode == 2 and result.stdout == ""
     assert result.stderr.startswith("embra: error: ") and case.split("/")[-1] in result.stderr
+
+
+# Compliance bench
+
+def shifted(changes=()):
+    weights = model.ideal_weights()
+    for index, fraction in changes:
+        weights[index] *= 1 + fraction
+    return weights
+
+
+def compliance_file(path, weights_p, weights_n, codes=model.SHORT_FORM_CODES):
+    """A compliance bench's file of the short-form codes from segment weights in uA."""
+    ioutp = 1e-6 * model.currents(weights_p, 0.0, IOUTP)
+    ioutn = 1e-6 * model.currents(weights_n, 0.0, IOUTN)
+    rows = "".join(f" {code:.8e} {ioutp[code]:.12e} {ioutn[code]:.12e} {24.5e-6:.12e}\n" for code in codes)
+    path.write_text(" code ioutp ioutn supply\n" + rows)
+    return path
+
+
+def compliance(tmp_path, high_p=(), high_n=(), low=None, high=None):
+    """Figures of an ideal array at 0.4 V against one whose segments (index, fraction) are shifted at 1.2 V."""
+    low_path = compliance_file(tmp_path / "compliance_0v4.txt", *(low or (shifted(), shifted())))
+    high_path = compliance_file(tmp_path / "compliance_1v2.txt", *(high or (shifted(high_p), shifted(high_n))))
+    return model.compliance_figures(low_path, high_path)
+
+
+@pytest.mark.parametrize("side", [IOUTP, IOUTN])
+def test_one_segment_0p2_pct_high_at_1v2(tmp_path, side):
+    # 16 uA x 0.002 is 0.032 uA, 0.032 LSB of the 1 uA LSB.
+    shifts = [(4, 0.002)]
+    figures = compliance(tmp_path, shifts if side == IOUTP else (), shifts if side == IOUTN else ())
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.001), (0.001, 0.002)])
+@pytest.mark.parametrize("side", [IOUTP, IOUTN])
+def test_worse_of_two_segments_on_one_output(tmp_path, side, first, second):
+    shifts = [(2, first), (11, second)]
+    figures = compliance(tmp_path, shifts if side == IOUTP else (), shifts if side == IOUTN else ())
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.048, abs=1e-6)
+
+
+@pytest.mark.parametrize("on_ioutp, on_ioutn", [(0.002, 0.001), (0.001, 0.002)])
+def test_worse_of_two_segments_on_both_outputs(tmp_path, on_ioutp, on_ioutn):
+    figures = compliance(tmp_path, [(2, on_ioutp)], [(11, on_ioutn)])
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-6)
+
+
+def test_binary_segment_shift_counts(tmp_path):
+    # Binary segment 1 carries 1 uA, so 0.2 % of it is 0.002 LSB of full scale.
+    figures = compliance(tmp_path, [(18, 0.002)])
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["fs_shift_lsb"] == pytest.approx(0.002, abs=1e-6)
+
+
+@pytest.mark.parametrize("on_ioutp, on_ioutn, expected", [(0.0005, 0.0002, 0.1275), (0.0002, 0.0005, 0.1275)])
+def test_full_scale_shift_takes_the_worse_output(tmp_path, on_ioutp, on_ioutn, expected):
+    every = range(model.SEGMENTS)
+    figures = compliance(tmp_path, [(index, on_ioutp) for index in every], [(index, on_ioutn) for index in every])
+    assert figures["fs_shift_lsb"] == pytest.approx(expected, abs=1e-6)
+    assert figures["segment_shift_pct"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_full_scale_shift_down_counts_as_much_as_up(tmp_path):
+    figures = compliance(tmp_path, [(4, -0.002)])
+    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-6)
+    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("voltage", ["0v4", "1v2"])
+@pytest.mark.parametrize("full_scale_ua, printed", [(199.8, False), (201.0, True)])
+def test_compliance_full_scale_limit_of_200_ua(tmp_path, voltage, full_scale_ua, printed):
+    scaled = (shifted() * full_scale_ua / 255,) * 2
+    arguments = {"low": scaled} if voltage == "0v4" else {"high": scaled}
+    if printed:
+        assert compliance(tmp_path, **arguments)["segment_shift_pct"] >= 0
+    else:
+        with pytest.raises(model.NotSteered, match=rf"compliance_{voltage}\.txt: I\(255\) is 199\.8 uA"):
+            compliance(tmp_path, **arguments)
+
+
+def test_compliance_of_a_dead_segment_has_no_scale(tmp_path):
+    dead = shifted([(2, -1.0)])
+    with pytest.raises(model.NotSteered, match=r"thermometer segment 3 of IOUTP carries 0 uA at 0\.4 V"):
+        compliance(tmp_path, low=(dead, dead), high=(dead, dead))
+
+
+def test_compliance_of_other_codes_fails(tmp_path):
+    low = compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted(), model.SHORT_FORM_CODES + (77,))
+    high = compliance_file(tmp_path / "compliance_1v2.txt", shifted(), shifted())
+    with pytest.raises(ModelError, match=r"compliance_0v4\.txt: code 77 is not one of the short form's 21 codes"):
+        model.compliance_figures(low, high)
+    missing = compliance_file(tmp_path / "compliance_1v2.txt", shifted(), shifted(), model.SHORT_FORM_CODES[:-2] + (255,))
+    with pytest.raises(ModelError, match=r"compliance_1v2\.txt, line 21: the rows end without code 240"):
+        model.compliance_figures(compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted()), missing)
+
+
+def test_compliance_of_other_columns_fails(tmp_path):
+    low = compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted())
+    high = tmp_path / "compliance_1v2.txt"
+    high.write_text(low.read_text().replace("supply", "total"))
+    with pytest.raises(ModelError, match=r"compliance_1v2\.txt: columns 'code ioutp ioutn total'"):
+        model.compliance_figures(low, high)
+
+
+def test_compliance_command_reads_both_files_from_signoff_dir(tmp_path, monkeypatch, capsys):
+    compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted())
+    compliance_file(tmp_path / "compliance_1v2.txt", shifted([(4, 0.002)]), shifted())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main(["compliance"]) == 0
+    assert capsys.readouterr().out == "fs_shift_lsb = 0.032\nsegment_shift_pct = 0.2\n"
+
+
+def test_compliance_command_takes_two_named_files(tmp_path, capsys):
+    low = compliance_file(tmp_path / "low.txt", shifted(), shifted())
+    high = compliance_file(tmp_path / "high.txt", shifted(), shifted([(4, 0.002)]))
+    assert model.main(["compliance", str(low), str(high)]) == 0
+    assert capsys.readouterr().out == "fs_shift_lsb = 0.032\nsegment_shift_pct = 0.2\n"
+
+
+def test_compliance_command_stops_without_its_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main(["compliance"]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"embra.model: error: {tmp_path / 'compliance_0v4.txt'}: no such currents file\n"
+
+
+def test_compliance_command_prints_nothing_when_not_steered(tmp_path, capsys):
+    low = compliance_file(tmp_path / "low.txt", shifted(), shifted())
+    high = compliance_file(tmp_path / "high.txt", shifted() * 0.5, shifted() * 0.5)
+    assert model.main(["compliance", str(low), str(high)]) == 0
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith(f"embra.model: no figures: {high}: I(255) is 127.5 uA")
+
+
+@pytest.mark.parametrize("arguments", [["compliance", "one.txt"], ["dc", "one.txt", "two.txt"], []])
+def test_model_command_refuses_other_arguments(arguments, capsys):
+    assert model.main(arguments) == 2
+    assert capsys.readouterr().err.startswith("usage: python3 -m embra.model dc|mc [FILE] or")
