@@ -127,9 +127,13 @@ def run_magic(cell, tcl_dir, gds_dir, rc):
     text = open(log).read()
     if result.returncode != 0:
         raise BuildError(f"magic failed on {cell.name} (exit {result.returncode}); see {log}")
-    for marker in ("Unrecognized layer", "Error", "couldn't"):
+
+    # Magic's load of a new cell first tries the cell's own .mag, which we removed above.
+    # That one line is expected; any other cell that couldn't be read would be left empty.
+    created = f"Cell {cell.name} couldn't be read"
+    for marker in ("Unrecognized layer", "Error", "couldn't", "can't"):
         for line in text.splitlines():
-            if marker in line and "couldn't be read" not in line:
+            if marker in line and line.strip() != created:
                 raise BuildError(f"magic reported '{line.strip()}' on {cell.name}; see {log}")
     if not os.path.isfile(os.path.join(gds_dir, cell.name + ".gds")):
         raise BuildError(f"magic wrote no GDS for {cell.name}; see {log}")

@@ -3,6 +3,8 @@
 import os
 import re
 import shutil
+import signal
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -23,6 +25,7 @@ CODES = 256
 SUMMARY = re.compile(r"logic-check: static (\d+) codes, hold (\d+) codes, (\d+) mismatches")
 PASSED = f"logic-check: static {CODES} codes, hold {CODES} codes, 0 mismatches"
 MISMATCH = "mismatch "
+WATCHDOG = "logic-check: did not end after "
 
 
 def check(netlist, model=MODEL, bench=BENCH):
@@ -36,10 +39,10 @@ def check(netlist, model=MODEL, bench=BENCH):
             code, stdout, stderr = run(compile_command, folder)
             if code != 0:
                 raise CheckFailed(f"iverilog exited with code {code}: {first_line(stderr + stdout)}")
-            code, stdout, stderr = run([tools["vvp"], "-n", compiled], folder)
+            code, log = simulate([tools["vvp"], "-n", compiled], folder)
     except CheckFailed as error:
         return Verdict(False, str(error))
-    return judge(code, stdout + stderr)
+    return judge(code, log)
 
 
 def judge(returncode, log):
@@ -47,6 +50,9 @@ def judge(returncode, log):
     lines = [line.rstrip() for line in log.splitlines()]
     while lines and not lines[-1]:
         lines.pop()
+    stopped = [line for line in lines if line.startswith(WATCHDOG)]
+    if stopped:
+        return Verdict(False, f"the bench's watchdog stopped the simulation: '{stopped[0]}'")
     if returncode != 0:
         return Verdict(False, f"vvp exited with code {returncode}: {first_line(log)}")
     if not lines:
@@ -92,8 +98,32 @@ def existing(path, what="file"):
     return os.path.abspath(path)
 
 
+def simulate(command, folder):
+    """Run vvp to its end, or to the bench's watchdog line, and return its exit code and log.
+
+    The bench ends after its fixed count of codes, or its watchdog stops it after a count of
+    nanoseconds or of output changes, so the run has no time limit. A loop of zero delay keeps
+    vvp in one time step even after $fatal, so we end vvp's process group on the watchdog's line.
+    """
+    try:
+        vvp = subprocess.Popen(
+            command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, errors="replace", start_new_session=True,
+        )
+    except OSError as error:
+        raise CheckFailed(f"{os.path.basename(command[0])} could not start ({error})") from None
+    lines = []
+    with vvp.stdout:
+        for line in vvp.stdout:
+            lines.append(line)
+            if line.startswith(WATCHDOG):
+                os.killpg(vvp.pid, signal.SIGKILL)
+                break
+    return vvp.wait(), "".join(lines)
+
+
 def run(command, folder):
-    # The bench ends after its fixed count of codes, so the run has no time limit.
+    # The compiler ends by itself, so it has no time limit.
     try:
         return process.run(command, folder, timeout=None)
     except process.ProcessError as error:

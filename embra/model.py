@@ -566,7 +566,13 @@ def main(argv=None):
         print("usage: python3 -m embra.model dc|mc [FILE] or python3 -m embra.model compliance [LOW HIGH]", file=sys.stderr)
         return 2
     figures_of, written = BENCHES[argv[0]]
-    paths = argv[1:] or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), name) for name in written]
+
+    # Without SIGNOFF_DIR a default file would be looked up in the current folder, where an old run's file may sit.
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not argv[1:] and not folder:
+        print(f"embra.model: error: SIGNOFF_DIR is not set and no file is given for {argv[0]}", file=sys.stderr)
+        return 2
+    paths = argv[1:] or [os.path.join(folder, name) for name in written]
     try:
         found = figures_of(*paths)
     except NotSteered as reason:

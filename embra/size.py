@@ -133,18 +133,23 @@ def tune_branch(parameter_set, target, folder):
 
     with ThreadPoolExecutor(sizing.PARALLEL_RUNS) as pool:
         ladder = list(zip(BRANCH_WIDTHS, pool.map(measured, BRANCH_WIDTHS)))
+    readings = ", ".join(f"{width:g} um gives {value:.3f} V" for width, value in ladder)
+
+    # A reading that is no number, or a ladder that does not fall, would bracket the wrong widths.
+    values = [value for _, value in ladder]
+    if not all(sizing.finite(value) for value in values) or any(b >= a for a, b in zip(values, values[1:])):
+        raise SizeError(f"the source voltage does not fall as the branch widens: {readings}")
     for (narrow, high), (wide, low) in zip(ladder, ladder[1:]):
         if high >= target >= low:
             break
     else:
-        raise SizeError(f"no branch width from {BRANCH_WIDTHS[0]} to {BRANCH_WIDTHS[-1]} um puts the sources at {target} V: "
-                        + ", ".join(f"{width:g} um gives {value:.3f} V" for width, value in ladder))
+        raise SizeError(f"no branch width from {BRANCH_WIDTHS[0]} to {BRANCH_WIDTHS[-1]} um puts the sources at {target} V: {readings}")
 
-    # interpolation, then one or two grid steps checked
-    share = (high - target) / (high - low) if high != low else 0.0
+    # interpolation, then the width on the grid checked
+    share = (high - target) / (high - low)
     width = sizing.grid_up(math.exp(math.log(narrow) + share * (math.log(wide) - math.log(narrow))))
     value = measured(width)
-    if abs(value - target) > SOURCE_TOLERANCE:
+    if not sizing.finite(value) or abs(value - target) > SOURCE_TOLERANCE:
         raise SizeError(f"a branch of {width:g} um puts the sources at {value:.3f} V, not within {SOURCE_TOLERANCE} V of {target} V")
     return device("nfet", width, length, fingers), value
 

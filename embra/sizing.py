@@ -420,7 +420,7 @@ def separate(log_ratios, points):
     return solution
 
 
-def pelgrom(areas, sigmas):
+def pelgrom(areas, sigmas, name="coefficient"):
     """A of sigma = A / sqrt(area) and the relative residual at each area.
 
     We fit sigma sqrt(area) to one constant, which is least squares in the relative
@@ -428,8 +428,10 @@ def pelgrom(areas, sigmas):
     """
     scaled = np.asarray(sigmas, dtype=float) * np.sqrt(np.asarray(areas, dtype=float))
     coefficient = float(np.mean(scaled))
-    if coefficient <= 0:
-        return coefficient, tuple(math.nan for _ in scaled)
+
+    # No spread at all means the pairs drew no mismatch, which is no coefficient to write.
+    if not finite(coefficient) or coefficient <= 0:
+        raise SizingError(f"the pairs give {name} = {coefficient:g}, not a positive number, so no fit is written")
     return coefficient, tuple(float(value) for value in scaled / coefficient - 1)
 
 
@@ -470,9 +472,9 @@ def fit(sizes=FIT_SIZES, seeds=FIT_SEEDS, pairs=FIT_PAIRS, conditions=NOMINAL, c
         sigmas.append(np.std(solution, axis=1, ddof=1) / math.sqrt(2))
     sigmas = np.array(sigmas)
     areas = [w * l for w, l in sizes]
-    a_beta, residual_beta = pelgrom(areas, sigmas[:, 0] * 100)
-    a_vth, residual_vth = pelgrom(areas, sigmas[:, 1] * 1000)
-    a_lambda, residual_lambda = pelgrom(areas, sigmas[:, 2])
+    a_beta, residual_beta = pelgrom(areas, sigmas[:, 0] * 100, "a_beta_pct_um")
+    a_vth, residual_vth = pelgrom(areas, sigmas[:, 1] * 1000, "a_vth_mv_um")
+    a_lambda, residual_lambda = pelgrom(areas, sigmas[:, 2], "a_lambda_um_per_v")
 
     size_fits = tuple(
         SizeFit(w, l, seeds[index], pairs, float(sigmas[index, 1] * 1000), float(sigmas[index, 0] * 100),

@@ -274,7 +274,13 @@ def main(argv=None):
         print(f"usage: python3 -m embra.transient {'|'.join(BENCHES)} [FILE]", file=sys.stderr)
         return 2
     figures_of, written = BENCHES[argv[0]]
-    path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), written)
+
+    # Without SIGNOFF_DIR the default file would be looked up in the current folder, where an old run's file may sit.
+    folder = os.environ.get("SIGNOFF_DIR")
+    if len(argv) == 1 and not folder:
+        print(f"embra.transient: error: SIGNOFF_DIR is not set and no file is given for {argv[0]}", file=sys.stderr)
+        return 2
+    path = argv[1] if len(argv) == 2 else os.path.join(folder, written)
     try:
         found = figures_of(path)
     except (NotSteered, NoFigures) as reason:

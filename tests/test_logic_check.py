@@ -113,6 +113,40 @@ def test_runtime_error_fails():
     assert not verdict.passed and "vvp exited with code 1" in verdict.reason
 
 
+def patched_bench(tmp_path, name):
+    """A copy of the bench with one of the deliberate test bugs under tests/cases/verilog applied."""
+    copy = tmp_path / "verilog" / "logic_row_check.v"
+    copy.parent.mkdir()
+    shutil.copy(logic_check.BENCH, copy)
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(CASES / "verilog" / f"{name}.patch")],
+                   cwd=tmp_path, check=True, timeout=60)
+    assert copy.read_text() != logic_check.BENCH.read_text()
+    return copy
+
+
+def test_bench_that_never_ends_is_stopped_by_its_watchdog(tmp_path):
+    verdict = logic_check.check(NETLIST, bench=patched_bench(tmp_path, "endless_bench"))
+    assert not verdict.passed
+    assert verdict.reason == "the bench's watchdog stopped the simulation: 'logic-check: did not end after 100000 ns'"
+
+
+def test_summary_just_inside_the_watchdog_limit_passes(tmp_path):
+    verdict = logic_check.check(NETLIST, bench=patched_bench(tmp_path, "summary_before_limit"))
+    assert verdict.passed, verdict.reason
+
+
+def test_summary_just_past_the_watchdog_limit_fails(tmp_path):
+    verdict = logic_check.check(NETLIST, bench=patched_bench(tmp_path, "summary_after_limit"))
+    assert not verdict.passed
+    assert verdict.reason == "the bench's watchdog stopped the simulation: 'logic-check: did not end after 100000 ns'"
+
+
+def test_netlist_ringing_without_delay_is_stopped_by_the_watchdog():
+    # vvp spins in one time step here even after $fatal, so this ends only because the check ends vvp.
+    line = check_logic(CASES / "verilog" / "ringing_row.v")
+    assert line.startswith("FAIL") and "'logic-check: did not end after 100000 changes of the outputs'" in line
+
+
 @pytest.mark.parametrize("missing, present", [("iverilog", "vvp"), ("vvp", "iverilog")])
 def test_missing_tool_fails(missing, present, tmp_path, monkeypatch):
     tools = tmp_path / "bin"
@@ -152,6 +186,9 @@ def test_parser_passes_the_summary_alone():
     (0, "mismatch hold code 7: netlist SWP 0 SWN 1\n" + PASSED + "\n", "the first being 'mismatch hold code 7"),
     (0, "logic-check: static 256 codes, hold 256 codes, 1 mismatches\n", "1 of 512 codes failed"),
     (1, PASSED + "\n", "vvp exited with code 1"),
+    (1, "logic-check: did not end after 100000 ns\nFATAL: bench.v:76:\n", "watchdog stopped the simulation"),
+    (-9, "logic-check: did not end after 100000 changes of the outputs\n", "watchdog stopped the simulation"),
+    (0, "logic-check: did not end after 100000 ns\n" + PASSED + "\n", "watchdog stopped the simulation"),
 ])
 def test_parser_fails_a_bad_log(code, log, words):
     verdict = logic_check.judge(code, log)

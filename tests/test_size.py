@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import shutil
 
 import pytest
@@ -86,3 +87,72 @@ def test_a_sizing_target_that_is_not_a_number_stops(tmp_path):
     result = run_embra("size", path, "--no-write")
     assert result.returncode == 2
     assert "sizing.sigma_pct = '1.2' is not a positive number" in result.stderr
+
+
+# The branch width
+
+def falling(width):
+    """A hand-written source voltage that falls by 50 mV for each factor e of branch width."""
+    return 0.5 - 0.05 * math.log(width)
+
+
+def respond(monkeypatch, ladder=falling, picked=falling):
+    """Put in place of the bench a response of the branch width, in um: one on the ladder, another off it."""
+    def source_voltage(parameter_set, folder):
+        width = size.cell_of(parameter_set, "mirror").options["branch"].w / 1000
+        return ladder(width) if width in size.BRANCH_WIDTHS else picked(width)
+    monkeypatch.setattr(size, "source_voltage", source_voltage)
+
+
+def test_the_branch_width_is_interpolated_on_log_width_and_put_on_the_grid(monkeypatch, tmp_path):
+    # 0.4 V lies between 4 um (0.431 V) and 8 um (0.396 V), at e**2 = 7.389 um, which the grid takes up to 7.39 um.
+    respond(monkeypatch)
+    branch, value = size.tune_branch(params.load(str(DAC_SET)), 0.4, str(tmp_path))
+    assert (branch.w, branch.l, branch.fingers) == (7390, 20000, 1)
+    assert value == pytest.approx(0.5 - 0.05 * math.log(7.39), abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [0.0099, -0.0099])
+def test_a_picked_width_just_inside_the_tolerance_holds(monkeypatch, tmp_path, offset):
+    respond(monkeypatch, picked=lambda width: falling(width) + offset)
+    branch, value = size.tune_branch(params.load(str(DAC_SET)), 0.4, str(tmp_path))
+    assert branch.w == 7390 and abs(value - 0.4) <= size.SOURCE_TOLERANCE
+
+
+@pytest.mark.parametrize("offset", [0.0101, -0.0101])
+def test_a_picked_width_just_past_the_tolerance_fails(monkeypatch, tmp_path, offset):
+    respond(monkeypatch, picked=lambda width: falling(width) + offset)
+    with pytest.raises(size.SizeError, match="a branch of 7.39 um puts the sources at .* not within 0.01 V of 0.4 V"):
+        size.tune_branch(params.load(str(DAC_SET)), 0.4, str(tmp_path))
+
+
+@pytest.mark.parametrize("target, width", [(falling(1.0), 1000), (falling(32.0), 32000)])
+def test_a_target_at_either_end_of_the_ladder_holds(monkeypatch, tmp_path, target, width):
+    respond(monkeypatch)
+    branch, value = size.tune_branch(params.load(str(DAC_SET)), target, str(tmp_path))
+    assert branch.w == width and value == pytest.approx(target, abs=1e-12)
+
+
+@pytest.mark.parametrize("target", [falling(1.0) + 1e-6, falling(32.0) - 1e-6, math.nan])
+def test_a_target_out_of_the_ladder_fails(monkeypatch, tmp_path, target):
+    respond(monkeypatch)
+    with pytest.raises(size.SizeError, match="no branch width from 1.0 to 32.0 um puts the sources at"):
+        size.tune_branch(params.load(str(DAC_SET)), target, str(tmp_path))
+
+
+@pytest.mark.parametrize("ladder", [
+    lambda width: math.nan if width == 16.0 else falling(width),
+    lambda width: falling(width) + (0.1 if width == 8.0 else 0.0),
+    lambda width: falling(min(width, 8.0)),
+    lambda width: 0.3 + 0.05 * math.log(width),
+])
+def test_a_garbled_or_rising_ladder_fails(monkeypatch, tmp_path, ladder):
+    respond(monkeypatch, ladder=ladder)
+    with pytest.raises(size.SizeError, match="the source voltage does not fall as the branch widens"):
+        size.tune_branch(params.load(str(DAC_SET)), 0.4, str(tmp_path))
+
+
+def test_a_picked_width_that_reads_no_number_fails(monkeypatch, tmp_path):
+    respond(monkeypatch, picked=lambda width: math.nan)
+    with pytest.raises(size.SizeError, match="a branch of 7.39 um puts the sources at nan V"):
+        size.tune_branch(params.load(str(DAC_SET)), 0.4, str(tmp_path))

@@ -226,6 +226,51 @@ def test_pelgrom_fit_and_residuals(areas):
     assert residuals[0] > 0 > residuals[1] == pytest.approx(residuals[2])
 
 
+@pytest.mark.parametrize("spread", [0.0, -1e-12, math.nan])
+def test_pelgrom_fit_without_a_positive_coefficient_stops(spread):
+    with pytest.raises(sizing.SizingError, match="the pairs give a_vth_mv_um = .*, not a positive number"):
+        sizing.pelgrom((4.0, 18.0, 64.0), (spread, spread, spread), "a_vth_mv_um")
+
+
+def test_pelgrom_fit_of_a_tiny_positive_spread_holds():
+    coefficient, residuals = sizing.pelgrom((4.0, 18.0, 64.0), (1e-12 / 2, 1e-12 / math.sqrt(18), 1e-12 / 8))
+    assert coefficient == pytest.approx(1e-12)
+    assert residuals == pytest.approx((0, 0, 0), abs=1e-9)
+
+
+def fake_points(biases, conditions=sizing.NOMINAL):
+    """Operating points of the fit's biases without ngspice, weak ones at a high gm/I."""
+    return [sizing.OperatingPoint(bias.w, bias.l, 0.64 if bias.vgs is None else bias.vgs, bias.vds, 1e-6,
+                                  16.7 if bias.vgs is None else 2.86, 0.05) for bias in biases]
+
+
+def fake_pairs(spread):
+    """Pair currents whose log ratio at every point has a seeded normal spread of this size."""
+    def pair_currents(w, l, points, pairs, seed, conditions=sizing.NOMINAL):
+        ratios = spread * np.random.default_rng(seed).standard_normal((len(points), pairs))
+        return np.stack([np.exp(ratios), np.ones_like(ratios)], axis=2)
+    return pair_currents
+
+
+def test_a_fit_without_mismatch_stops_before_writing(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "operating_points", fake_points)
+    monkeypatch.setattr(sizing, "pair_currents", fake_pairs(0.0))
+    path = tmp_path / "nfet_01v8.toml"
+    with pytest.raises(sizing.SizingError, match="a_beta_pct_um = 0, not a positive number, so no fit is written"):
+        sizing.fit_and_write(path)
+    assert not path.exists()
+
+
+def test_a_fit_of_a_small_mismatch_is_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "operating_points", fake_points)
+    monkeypatch.setattr(sizing, "pair_currents", fake_pairs(1e-4))
+    path = tmp_path / "nfet_01v8.toml"
+    result = sizing.fit_and_write(path)
+    assert all(value > 0 for value in (result.coefficients.a_vth, result.coefficients.a_beta, result.coefficients.a_lambda))
+    assert list(vars(sizing.load_coefficients(path)).values()) == pytest.approx(list(vars(result.coefficients).values()), rel=1e-5)
+    assert "nan" not in path.read_text()
+
+
 @pytest.mark.parametrize("options, words", [
     (dict(seeds=(1001, 1001, 1003)), "seed of its own"),
     (dict(seeds=(1001, 1002)), "one seed for each"),

@@ -345,3 +345,43 @@ def test_post_refuses_other_arguments(tmp_path, arguments):
     result = post(tmp_path, *arguments)
     assert result.returncode == 2
     assert result.stderr.startswith("usage: python3 -m embra.transient step|startup [FILE]")
+
+
+# Default file without SIGNOFF_DIR
+
+STALE = {"step": step_file, "startup": startup_file}
+
+
+@pytest.mark.parametrize("bench", sorted(STALE))
+def test_post_reads_a_named_stale_file_without_signoff_dir(bench, tmp_path, monkeypatch, capsys):
+    STALE[bench](tmp_path / f"{bench}.txt")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert transient.main([bench, f"{bench}.txt"]) == 0
+    assert " = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("signoff_dir", [None, ""])
+@pytest.mark.parametrize("bench", sorted(STALE))
+def test_post_without_signoff_dir_or_file_fails(bench, signoff_dir, tmp_path, monkeypatch, capsys):
+    STALE[bench](tmp_path / f"{bench}.txt")
+    if signoff_dir is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", signoff_dir)
+    monkeypatch.chdir(tmp_path)
+    assert transient.main([bench]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"embra.transient: error: SIGNOFF_DIR is not set and no file is given for {bench}\n"
+
+
+def test_post_command_without_signoff_dir_fails(tmp_path):
+    step_file(tmp_path / "step.txt")
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run(
+        [sys.executable, "-m", "embra.transient", "step"], cwd=tmp_path, capture_output=True, text=True,
+        stdin=subprocess.DEVNULL, timeout=120, env=dict(environment, PYTHONPATH=str(ROOT)),
+    )
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr == "embra.transient: error: SIGNOFF_DIR is not set and no file is given for step\n"

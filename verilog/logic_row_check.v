@@ -62,6 +62,32 @@ module logic_row_check;
 
     logic_row_model model (.D(code), .CLK(clock), .SWP(model_swp), .SWN(model_swn));
 
+    // Watchdog
+    // A run ends at 10,240 ns after 512 changes of the outputs. A bench or netlist that goes
+    // on is stopped at about ten times that time. A loop of zero delay never lets the time
+    // pass, so the outputs' changes are counted as well, against a limit far above the run's.
+    // vvp goes on with such a loop even after $fatal, so the line is flushed at once and
+    // embra.logic_check ends vvp when it reads it.
+    localparam LIMIT_NS = 100000;
+    localparam LIMIT_CHANGES = 100000;
+    integer changes = 0;
+
+    initial begin
+        #LIMIT_NS;
+        $display("logic-check: did not end after %0d ns", LIMIT_NS);
+        $fflush;
+        $fatal(1);
+    end
+
+    always @(swp or swn) begin
+        changes = changes + 1;
+        if (changes == LIMIT_CHANGES) begin
+            $display("logic-check: did not end after %0d changes of the outputs", LIMIT_CHANGES);
+            $fflush;
+            $fatal(1);
+        end
+    end
+
     // A code fails once however many of its comparisons fail, and x or z on any output is a failure.
     task compare(input [8*6:1] mode, input [8*24:1] what, input [18:0] actual_p, input [18:0] actual_n,
                  input [18:0] expected_p, input [18:0] expected_n);
