@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -34,3 +35,11 @@ def run_embra(*arguments, cwd=None, hash_seed="0"):
         [sys.executable, "-m", "embra.cli", *map(str, arguments)],
         capture_output=True, text=True, cwd=cwd, env=environment, timeout=300,
     )
+
+
+def load_script(path, name):
+    """A committed script under tests/cases, imported as a module."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

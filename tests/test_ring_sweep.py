@@ -1,11 +1,7 @@
-import importlib.util
-
 from embra import tech
-from support import CASES
+from support import CASES, load_script
 
-spec = importlib.util.spec_from_file_location("ring_sweep", CASES / "ring_sweep.py")
-ring_sweep = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ring_sweep)
+ring_sweep = load_script(CASES / "ring_sweep.py", "ring_sweep")
 
 
 def test_committed_sweep_is_what_its_generator_writes():
