@@ -46,7 +46,7 @@ def unit_cell(tmp_path, **changes):
 
 
 def cc_array(tmp_path, **changes):
-    parameters = dict(first_limit=1, error1=0, error2=0, error3=0, error4=0)
+    parameters = dict(first_limit=1, first_leak=0, error1=0, error2=0, error3=0, error4=0)
     parameters.update(changes)
     return run_bench("cc_array.sp", ["cc_array_standin.sp"], parameters, tmp_path)
 
@@ -89,6 +89,43 @@ def test_unit_cell_prints_nothing_when_a_segment_misses_the_reference(tmp_path):
     assert "shift_pct" not in figures and "off_pa" not in figures
 
 
+# The benches' 5 % guards are met at 4.9 % and missed at 5.1 %, 0.98 and 1.02 times the limit.
+
+@pytest.mark.parametrize("on_current, printed", [("15.184u", False), ("15.216u", True), ("16.816u", False), ("16.784u", True)])
+def test_unit_cell_guard_of_5_pct_on_both_cells(on_current, printed, tmp_path):
+    figures = unit_cell(tmp_path, on_current=on_current)
+    if printed:
+        assert figures["reference_ua"] == pytest.approx(16, rel=1e-6)
+        assert figures["shift_pct"] == pytest.approx(0, abs=1e-6)
+    else:
+        assert figures == {}
+
+
+@pytest.mark.parametrize("cell, leak", [("positive", "negative_leak"), ("negative", "positive_leak")])
+@pytest.mark.parametrize("excess, printed", [(0.051, False), (0.049, True)])
+def test_unit_cell_guard_of_5_pct_on_the_off_side(cell, leak, excess, printed, tmp_path):
+    # The cell that steers to IOUTP is off on its IOUTN side, so it leaks the stand-in's negative_leak.
+    # A leak of 0.816 uA adds 5.1 % to the cell's 16 uA.
+    figures = unit_cell(tmp_path, **{leak: f"{16 * excess:.4f}u"})
+    if printed:
+        assert figures["off_pa"] == pytest.approx(16e6 * excess, rel=1e-6)
+        assert figures[f"{cell}_off_pa"] == pytest.approx(16e6 * excess, rel=1e-6)
+    else:
+        assert figures == {}
+
+
+@pytest.mark.parametrize("side", ["positive", "negative"])
+@pytest.mark.parametrize("excess, printed", [(0.051, False), (0.049, True)])
+def test_unit_cell_guard_of_5_pct_at_1v2(side, excess, printed, tmp_path):
+    # A slope of excess / 0.8 V leaves the cell exact at 0.4 V and that much high at 1.2 V.
+    figures = unit_cell(tmp_path, **{f"{side}_slope": excess / 0.8})
+    if printed:
+        assert figures[f"{side}_shift_pct"] == pytest.approx(100 * excess, rel=1e-6)
+        assert figures["shift_pct"] == pytest.approx(100 * excess, rel=1e-6)
+    else:
+        assert figures == {}
+
+
 @pytest.mark.parametrize("errors, worst", [
     ((0.5, -0.7, 0.2), 0.7),
     ((-0.7, 0.5, 0.2), 0.7),
@@ -110,6 +147,26 @@ def test_unit_error_keeps_its_sign_against_segment_one(tmp_path):
 def test_cc_array_prints_nothing_when_segment_one_misses_8_ua(tmp_path):
     figures = cc_array(tmp_path, first_limit="4u")
     assert "ratio_pct" not in figures and "unit_error_pct" not in figures
+
+
+@pytest.mark.parametrize("drain_offset, printed", [(0.0102, False), (0.0098, True), (-0.0102, False), (-0.0098, True)])
+def test_cc_array_drain_guard_of_10_mv(drain_offset, printed, tmp_path):
+    # What segment 1 does not take of the 8 uA flows into the 1 GOhm shunt, so D1 sits at 1 GOhm x the shortfall.
+    # A shortfall of 0.2602 nA puts D1 10.2 mV above 0.25 V with the gate railed at 1.8 V, and a segment 1
+    # that leaks 8 uA less 0.2398 nA at a gate of 0 puts it 10.2 mV below. The guard's 1 % on the current
+    # never decides alone, because a shortfall of 1 % would put D1 80 V up.
+    shortfall = (0.25 + drain_offset) / 1e9
+    changes = {"first_limit": f"{8e-6 - shortfall:.10e}"} if drain_offset > 0 else {"first_leak": f"{8e-6 - shortfall:.10e}"}
+    figures = cc_array(tmp_path, **changes)
+    if not printed:
+        assert figures == {}
+    elif drain_offset > 0:
+        assert figures["gate_v"] == pytest.approx(1.8, abs=1e-9)
+        assert figures["ratio_pct"] == pytest.approx(100 * (3 * 8e-6 / (8e-6 - shortfall) - 1), rel=1e-6)
+    else:
+        assert figures["gate_v"] == pytest.approx(0, abs=1e-9)
+        assert figures["ratio_pct"] == pytest.approx(100, rel=1e-6)
+        assert figures["unit_error_pct"] == pytest.approx(-100, rel=1e-6)
 
 
 @pytest.mark.parametrize("on_current, error", [("16.085u", 0.53125), ("15.915u", 0.53125), ("16u", 0)])
@@ -166,6 +223,18 @@ def test_startup_prints_nothing_when_the_segment_misses_iref(tmp_path):
     assert "startup_us" not in figures
 
 
+@pytest.mark.parametrize("on_current, printed", [("15.184u", False), ("15.216u", True), ("16.816u", False), ("16.784u", True)])
+def test_startup_guard_of_5_pct_on_the_segment(on_current, printed, tmp_path):
+    # The segment ends 5.1 % or 4.9 % off IREF of 16 uA, either way.
+    figures = mirror_startup(tmp_path, on_current=on_current)
+    if printed:
+        assert figures["segment_ua"] == pytest.approx(float(on_current[:-1]), rel=1e-6)
+        assert figures["reference_ua"] == pytest.approx(16, rel=1e-6)
+        reads_late_by_at_most_a_step(figures["startup_us"], 2 + 2 * math.log(200))
+    else:
+        assert figures == {}
+
+
 @pytest.mark.parametrize("vbn, headroom", [(0.6, 1.2), (1.61, 0.19), (2.0, -0.2)])
 def test_loop_headroom_is_the_supply_less_vbn(vbn, headroom, tmp_path):
     # 1.61 V is 0.19 V under the supply, just past the range row's 0.2 V; 2 V is VBN pushed past the supply by an open loop.
@@ -213,6 +282,28 @@ def test_heads_take_vbc_from_the_mirror(tmp_path):
 def test_heads_print_nothing_when_a_head_misses_its_sink(tmp_path):
     figures = heads(tmp_path, on_share=0.9)
     assert figures == {}
+
+
+@pytest.mark.parametrize("on_share, printed", [(0.949, False), (0.951, True), (1.051, False), (1.049, True)])
+def test_head_guard_of_5_pct_on_every_head(on_share, printed, tmp_path):
+    figures = heads(tmp_path, on_share=on_share)
+    if printed:
+        assert figures["shift_pct"] == pytest.approx(0, abs=1e-6)
+        assert figures["vbc_v"] == pytest.approx(0.8, abs=1e-6)
+    else:
+        assert figures == {}
+
+
+@pytest.mark.parametrize("weight", [16, 8, 4, 2, 1])
+@pytest.mark.parametrize("excess, printed", [(0.051, False), (0.049, True)])
+def test_head_guard_of_5_pct_on_one_head_at_1v2(weight, excess, printed, tmp_path):
+    # A slope of excess / 0.8 V leaves the head exact at 0.4 V and that much high at 1.2 V.
+    figures = heads(tmp_path, **{f"slope_{weight}": excess / 0.8})
+    if printed:
+        assert figures[f"shift_pct_{weight}"] == pytest.approx(100 * excess, rel=1e-6)
+        assert figures["shift_pct"] == pytest.approx(100 * excess, rel=1e-6)
+    else:
+        assert figures == {}
 
 
 LOGIC = dict(data_delay="10p", clock_delay="10p")

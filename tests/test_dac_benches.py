@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -8,7 +7,7 @@ import sys
 import pytest
 
 from embra import transient
-from support import CASES, ROOT, run_embra
+from support import CASES, ROOT, load_script, run_embra
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SCHEMATICS = ROOT / "xschem" / "benches"
@@ -28,10 +27,7 @@ TRANSIENT = {"tau": "10n", "delay": 0, "transparent": 0, "lsb": "1u", "startup":
 
 
 def load_generator():
-    spec = importlib.util.spec_from_file_location("generate", SCHEMATICS / "generate.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    return generator
+    return load_script(SCHEMATICS / "generate.py", "generate")
 
 
 @pytest.fixture(scope="module")
@@ -58,9 +54,10 @@ def decks(tmp_path_factory):
 
 
 def post(bench, folder, *arguments):
+    """The bench's post script, which reads the deck's files from SIGNOFF_DIR."""
     return subprocess.run(
         [sys.executable, "-m", POST_MODULES.get(bench, "embra.model"), bench, *arguments], cwd=folder, capture_output=True,
-        text=True, stdin=subprocess.DEVNULL, timeout=120, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+        text=True, stdin=subprocess.DEVNULL, timeout=120, env=dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(folder)),
     )
 
 
@@ -219,6 +216,48 @@ def test_mc_takes_ioutn_when_it_is_worse(decks, tmp_path):
 def test_mc_prints_nothing_when_the_latch_gates_are_held_low(decks, tmp_path):
     figures, _ = run_dac(decks, "mc", tmp_path, gate=0)
     assert figures == {}
+
+
+def test_mc_prints_nothing_when_one_ioutn_side_is_tied_off(decks, tmp_path):
+    # IOUTN loses segment 3's 16 uA at code 0, 6.27 % of the 255 uA at code 255.
+    figures, result = run_dac(decks, "mc", tmp_path, share_3=0)
+    assert figures == {}
+    assert "IOUTP + IOUTN at code 0 strays 6.27 % from its 255 uA at code 255" in result.stderr
+
+
+@pytest.mark.parametrize("share, printed", [(0.84, False), (0.845, True)])
+def test_mc_steering_limit_of_1_pct(decks, tmp_path, share, printed):
+    # As in dc, segment 9's IOUTN side is short by 2.56 uA or 2.48 uA, 1.004 % or 0.973 % of 255 uA.
+    # Where it prints, IOUTN steps from code 144 to 143 by 13.52 - 15 uA where 1 LSB is 252.52 / 255 uA.
+    figures, result = run_dac(decks, "mc", tmp_path, share_9=share)
+    if printed:
+        assert figures["dnl_lsb"] == pytest.approx(1 + 1.48 * 255 / 252.52, abs=1e-5)
+    else:
+        assert figures == {}
+        assert "IOUTP + IOUTN at code 0 strays 1 %" in result.stderr
+
+
+@pytest.mark.parametrize("error, printed", [(-0.23, False), (-0.225, True)])
+def test_mc_full_scale_limit_of_200_ua(decks, tmp_path, error, printed):
+    # As in dc, I(255) = 240 x (1 + error) + 15 uA, 199.8 and 201 uA.
+    # Where it prints, the carry from code 15 to 16 steps 12.4 - 15 uA where 1 LSB is 201 / 255 uA.
+    changes = {f"thermometer_{segment}": error for segment in range(1, 16)}
+    figures, result = run_dac(decks, "mc", tmp_path, **changes)
+    if printed:
+        assert figures["dnl_lsb"] == pytest.approx(1 + 2.6 * 255 / 201, abs=1e-5)
+    else:
+        assert figures == {}
+        assert "I(255) is 199.8 uA, under 200 uA" in result.stderr
+
+
+def test_mc_post_fails_on_a_code_outside_the_short_form(decks, tmp_path):
+    run_dac(decks, "mc", tmp_path)
+    written = tmp_path / "mc.txt"
+    lines = written.read_text().splitlines()
+    written.write_text("\n".join(lines + [lines[-1].replace("2.55000000e+02", "7.70000000e+01", 1)]) + "\n")
+    result = post("mc", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "code 77 is not one of the short form's 21 codes" in result.stderr
 
 
 # step bench

@@ -5,18 +5,16 @@ import pytest
 
 from embra import model
 from embra.model import IOUTN, IOUTP, ModelError
-from support import CASES, run_embra
+from support import CASES, load_script, run_embra
 
 FILES = CASES / "model"
 BAD = FILES / "bad"
 
-# The weights and offsets that the fixtures under tests/cases/model were written from, in LSB of 1 uA, read back as -1 uA a LSB.
-KNOWN = model.ideal_weights() + np.array([
-    0.12, -0.08, 0.05, -0.21, 0.17, 0.02, -0.11, 0.09, -0.04, 0.15,
-    -0.19, 0.07, 0.01, -0.06, 0.13, 0.03, -0.02, 0.011, -0.007,
-])
-OFFSETS = {IOUTP: 0.4, IOUTN: 0.25}
-AMPERES = -1e-6
+# The weights and offsets that the fixtures under tests/cases/model were written from.
+CASE_GENERATOR = load_script(FILES / "generate.py", "model_cases")
+KNOWN = CASE_GENERATOR.KNOWN
+OFFSETS = {IOUTP: CASE_GENERATOR.OFFSETS[IOUTP], IOUTN: CASE_GENERATOR.OFFSETS[IOUTN]}
+AMPERES = CASE_GENERATOR.AMPERES
 
 
 def ramp():
@@ -417,3 +415,168 @@ def test_compliance_command_prints_nothing_when_not_steered(tmp_path, capsys):
 def test_model_command_refuses_other_arguments(arguments, capsys):
     assert model.main(arguments) == 2
     assert capsys.readouterr().err.startswith("usage: python3 -m embra.model dc|mc [FILE] or")
+
+
+# Default files without SIGNOFF_DIR
+
+STALE = {
+    "dc": (("dc.txt",), range(256)),
+    "mc": (("mc.txt",), model.SHORT_FORM_CODES),
+    "compliance": (model.COMPLIANCE_FILES, model.SHORT_FORM_CODES),
+}
+
+
+def stale_files(folder, bench):
+    names, codes = STALE[bench]
+    return [str(compliance_file(folder / name, shifted(), shifted(), codes)) for name in names]
+
+
+@pytest.mark.parametrize("bench", sorted(STALE))
+def test_model_command_reads_the_named_stale_files(bench, tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert model.main([bench, *stale_files(tmp_path, bench)]) == 0
+    assert " = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("signoff_dir", [None, ""])
+@pytest.mark.parametrize("bench", sorted(STALE))
+def test_model_command_without_signoff_dir_or_file_fails(bench, signoff_dir, tmp_path, monkeypatch, capsys):
+    stale_files(tmp_path, bench)
+    if signoff_dir is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", signoff_dir)
+    monkeypatch.chdir(tmp_path)
+    assert model.main([bench]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"embra.model: error: SIGNOFF_DIR is not set and no file is given for {bench}\n"
+
+
+# Worse of IOUTP and IOUTN
+
+def sides(ioutp_scale=255.0, ioutn_scale=255.0):
+    """Ideal IOUTP rising to ioutp_scale uA at code 255 and IOUTN falling from ioutn_scale uA at code 0, by code."""
+    return ramp() * ioutp_scale / 255, (255 - ramp()) * ioutn_scale / 255
+
+
+def bench_file(path, ioutp, ioutn, codes=range(256), supply=True):
+    """Currents in uA by code written in A, under the dc bench's header with a supply of IOUTP + 24.5 uA, or bare."""
+    header = " code ioutp ioutn supply\n" if supply else ""
+    rows = []
+    for code in codes:
+        values = [ioutp[code], ioutn[code]] + ([ioutp[code] + 24.5] if supply else [])
+        rows.append(f" {code:.8e}" + "".join(f" {1e-6 * value:.12e}" for value in values) + "\n")
+    path.write_text(header + "".join(rows))
+    return path
+
+
+def segment_8_high(extra):
+    weights = model.ideal_weights()
+    weights[7] += extra
+    return weights
+
+
+@pytest.mark.parametrize("ioutp_extra, ioutn_extra", [(16, 8), (8, 16)])
+def test_fft_figures_take_the_worse_side_in_either_order(tmp_path, ioutp_extra, ioutn_extra):
+    # Segment 8 turns on at code 128, where the sine crosses mid-scale, so h uA more on it adds a square
+    # wave of 0 and h in phase with the tone. Its fundamental is 2h / pi, its third harmonic 2h / 3 pi,
+    # and all its harmonics but the fundamental hold h^2 (1/4 - 2 / pi^2) of power. With the quantiser's
+    # 1/12 LSB^2, h = 16 gives SFDR 32.16 dB, SNDR 28.90 dB and ENOB 4.509, and h = 8 gives 37.85 dB,
+    # 34.51 dB and 5.440. The quantiser's own spurs move these by less than 0.03 dB at h = 16.
+    ioutp = model.currents(segment_8_high(ioutp_extra))
+    ioutn = model.currents(segment_8_high(ioutn_extra), 0.0, IOUTN)
+    figures = model.figures(bench_file(tmp_path / "short_form.txt", ioutp, ioutn, model.SHORT_FORM_CODES, supply=False))
+
+    extra = 16
+    carrier = 127.5 + 2 * extra / math.pi
+    sndr = 10 * math.log10(carrier ** 2 / 2 / (extra ** 2 * (1 / 4 - 2 / math.pi ** 2) + 1 / 12))
+    assert figures["sfdr_db"] == pytest.approx(20 * math.log10(carrier / (2 * extra / (3 * math.pi))), abs=0.05)
+    assert figures["sfdr_db"] == pytest.approx(32.16, abs=0.05)
+    assert figures["sndr_db"] == pytest.approx(sndr, abs=0.05)
+    assert figures["enob"] == pytest.approx((sndr - 1.76) / 6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("ioutp_error, ioutn_error", [(0.06, -0.03), (0.03, -0.06)])
+def test_full_scale_check_takes_the_worse_side_in_either_order(tmp_path, ioutp_error, ioutn_error):
+    # I(255) off by e against a span of 255 + |e| uA reads 255 e / (255 + |e|) LSB, whose magnitude counts.
+    ioutp, ioutn = sides()
+    ioutp[255] += ioutp_error
+    ioutn[255] += ioutn_error
+    figures = model.figures(bench_file(tmp_path / "short_form.txt", ioutp, ioutn, model.SHORT_FORM_CODES, supply=False))
+    assert figures["full_scale_check_lsb"] == pytest.approx(0.06 * 255 / 255.06, abs=1e-9)
+
+
+@pytest.mark.parametrize("figures_of, supply", [(model.figures, False), (model.dc_figures, True)], ids=["model", "dc"])
+@pytest.mark.parametrize("ioutp_extra, ioutn_extra", [(0.1, 0.3), (0.3, 0.1)])
+def test_model_error_takes_the_worse_side_in_either_order(tmp_path, figures_of, supply, ioutp_extra, ioutn_extra):
+    # Code 77 is not one of the 21 codes, so the model of either side misses what it carries there. The LSB is 1 uA.
+    ioutp, ioutn = sides()
+    ioutp[77] += ioutp_extra
+    ioutn[77] += ioutn_extra
+    figures = figures_of(bench_file(tmp_path / "sweep.txt", ioutp, ioutn, supply=supply))
+    assert figures["model_error_lsb"] == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("ioutp_error, ioutn_error", [(0.8, -0.4), (-0.4, 0.8), (-0.8, 0.4), (0.4, -0.8)])
+def test_full_scale_error_takes_the_worse_output_in_either_order(tmp_path, ioutp_error, ioutn_error):
+    # IOUTP at code 255 and IOUTN at code 0 against 255 uA: 0.8 uA is 0.3137 %.
+    ioutp, ioutn = sides(255 + ioutp_error, 255 + ioutn_error)
+    figures = model.dc_figures(bench_file(tmp_path / "dc.txt", ioutp, ioutn))
+    assert figures["fs_error_pct"] == pytest.approx(100 * 0.8 / 255, abs=1e-9)
+    assert figures["fs_error_pct"] == pytest.approx(0.3137, abs=1e-4)
+
+
+@pytest.mark.parametrize("side", [0, 1], ids=[IOUTP, IOUTN])
+@pytest.mark.parametrize("loss, steered", [(2.601, False), (2.499, True)])
+def test_steering_guard_of_1_pct_on_either_output(tmp_path, side, loss, steered):
+    # 2.601 uA and 2.499 uA lost at code 100 are 1.02 % and 0.98 % of the 255 uA at code 255.
+    currents = sides()
+    currents[side][100] -= loss
+    path = bench_file(tmp_path / "dc.txt", *currents)
+    if steered:
+        assert model.dc_figures(path)["fs_error_pct"] == pytest.approx(0, abs=1e-9)
+    else:
+        with pytest.raises(model.NotSteered, match=r"^IOUTP \+ IOUTN at code 100 strays 1\.02 % from its 255 uA at code 255$"):
+            model.dc_figures(path)
+
+
+@pytest.mark.parametrize("ioutp_loss, ioutn_loss, code", [(2.601, 2.499, 100), (2.499, 2.601, 150)])
+def test_steering_guard_finds_the_stray_on_either_output(tmp_path, ioutp_loss, ioutn_loss, code):
+    ioutp, ioutn = sides()
+    ioutp[100] -= ioutp_loss
+    ioutn[150] -= ioutn_loss
+    with pytest.raises(model.NotSteered, match=rf"^IOUTP \+ IOUTN at code {code} strays 1\.02 %"):
+        model.dc_figures(bench_file(tmp_path / "dc.txt", ioutp, ioutn))
+
+
+@pytest.mark.parametrize("leak, steered", [(2.628, False), (2.524, True)])
+def test_steering_total_takes_ioutn_at_code_255(tmp_path, leak, steered):
+    # IOUTN's leak at code 255 raises the total that every code is held to: 2.628 / 257.628 is 1.02 %
+    # and 2.524 / 257.524 is 0.98 %.
+    ioutp, ioutn = sides()
+    ioutn[255] += leak
+    path = bench_file(tmp_path / "dc.txt", ioutp, ioutn)
+    if steered:
+        assert model.dc_figures(path)["fs_error_pct"] == pytest.approx(0, abs=1e-9)
+    else:
+        with pytest.raises(model.NotSteered, match=r"^IOUTP \+ IOUTN at code 0 strays 1\.02 % from its 257\.6 uA at code 255$"):
+            model.dc_figures(path)
+
+
+@pytest.mark.parametrize("full_scale, steered", [(199.8, False), (200.2, True)])
+def test_full_scale_guard_of_200_ua(tmp_path, full_scale, steered):
+    path = bench_file(tmp_path / "dc.txt", *sides(full_scale, full_scale))
+    if steered:
+        assert model.dc_figures(path)["fs_error_pct"] == pytest.approx(100 * 54.8 / 255, abs=1e-9)
+    else:
+        with pytest.raises(model.NotSteered, match=r"^I\(255\) is 199\.8 uA, under 200 uA"):
+            model.dc_figures(path)
+
+
+def test_short_ioutn_full_scale_is_a_stray(tmp_path):
+    # The 200 uA guard reads IOUTP at code 255 alone. IOUTN's 199.8 uA at code 0 is 21.6 % short of the total.
+    path = bench_file(tmp_path / "dc.txt", *sides(255, 199.8))
+    with pytest.raises(model.NotSteered, match=r"^IOUTP \+ IOUTN at code 0 strays 21\.6 % from its 255 uA"):
+        model.dc_figures(path)
