@@ -21,7 +21,8 @@ vd4 drain d4 0
 xarray g d1 d2 d3 d4 0 vdd cc_array
 
 * A start near the answer. Without it the operating point of the extracted array
-* falls back on gmin stepping, which takes a minute a run on the rebuild set.
+* falls back on gmin stepping, which makes a run of the rebuild set about three times as
+* long (benches/README.md, section cc_array).
 .nodeset v(g) = 0.6 v(d1) = {drain} v(d2) = {drain} v(d3) = {drain} v(d4) = {drain}
 
 .control

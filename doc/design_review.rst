@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture's design review lists ten findings, R1 to R10. We keep them here with the run or test that covers each one in this repository. A finding whose part is not built yet names the part that will cover it, and its rows stay in ``signoff/pending`` until then.
+The architecture's design review lists ten findings, R1 to R10, and its review of the revised plan five more, R11 to R15. We keep them here with the run or test that covers each one in this repository. A finding whose part is not built yet names the part that will cover it, and its rows stay in ``signoff/pending`` until then.
 
 Findings of the first review
 ----------------------------
@@ -19,32 +19,32 @@ Findings of the first review
      - Flip-flops have no DC path from D to Q, so a DC sweep of the DAC never loads a code and INL comes out NaN.
      - high
      - Retime with ``sky130_fd_sc_hd__dlxbp_1`` latches that are transparent while CLK is high, sweep codes with one warm-started ``dc`` analysis, and print no figure when I(255) is under 200 uA.
-     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. On the DAC's schematic, ``signoff run signoff/csdac8.toml -D build=build/csdac8`` sweeps all 256 codes with CLK high in one ``dc`` analysis at all eight corners, and its post script prints no figure when I(255) is under 200 uA. ``test_dc_prints_nothing_when_the_latch_gates_are_held_low`` and ``test_dc_full_scale_limit_of_200_ua`` cover the guard. The extracted DAC is not built yet.
+     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. On the DAC's schematic, ``make signoff-dac`` at 5190fc8, which runs ``signoff run signoff/csdac8.toml -D build=build/csdac8``, sweeps all 256 codes with CLK high in one ``dc`` analysis at all eight corners, and its post script prints no figure when I(255) is under 200 uA. ``test_dc_prints_nothing_when_the_latch_gates_are_held_low`` and ``test_dc_full_scale_limit_of_200_ua`` cover the guard. The extracted DAC is not built yet.
    * - R2
      - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
      - high
      - The 4-unit copy feeding the pfet mirror has no cascode. A start-up row ramps the supply and IREF from zero.
-     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. On the DAC's schematic, the start-up bench ramps the supply and IREF from zero in 1 us with code 255 held, and ``signoff sim signoff/csdac8.toml compliance startup --schematic -D build=build/csdac8 -j 2`` gave full scale within 0.5 LSB after 5.26 us at tt, 5.07 us at ss_cold and 4.43 us at ff_hot, against 50 us (``xschem/benches/README.md``). The extracted DAC is not built yet.
+     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. On the DAC's schematic, the start-up bench ramps the supply and IREF from zero in 1 us with code 255 held, and ``make signoff-dac`` at 5190fc8 gave full scale within 0.5 LSB after 4.43 us (ff_hot) to 5.29 us (ss_hot_high) at all eight corners, against 50 us (``xschem/benches/README.md``). The extracted DAC is not built yet.
    * - R3
      - Segments measured alone sit near the supply, so their sum misses I(255) by more than the model agreement allows.
      - medium
      - Segment weights come from code differences, and the agreement row is locked.
-     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, in the 21-code form or the 256-code sweep, on IOUTP and on IOUTN, and gives ``model_error_lsb`` from a 256-code sweep. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. On the DAC's schematic, ``signoff run signoff/csdac8.toml -D build=build/csdac8`` meets ``spec:model_agreement`` at all eight corners with at most 0.00019 LSB at ss_cold, and the mc bench builds all 256 codes from the 21 short-form codes. The extracted DAC is not built yet.
+     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, in the 21-code form or the 256-code sweep, on IOUTP and on IOUTN, and gives ``model_error_lsb`` from a 256-code sweep. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. On the DAC's schematic, ``make signoff-dac`` at 5190fc8 meets ``spec:model_agreement`` at all eight corners with at most 0.00019 LSB at ss_cold, and the mc bench builds all 256 codes from the 21 short-form codes. The extracted DAC is not built yet.
    * - R4
      - A fixed supply limit passes a corner whose full scale is low but whose overhead is high.
      - medium
      - A second row holds the supply current minus the measured I(255) to 60 uA.
-     - In part. On the DAC's schematic, ``signoff run signoff/csdac8.toml -D build=build/csdac8`` meets ``spec:supply_excess`` at all eight corners with at most 24.5 uA at ff_cold, and ``test_dc_segment_2_pct_low`` checks the figure against a hand value. The extracted DAC is not built yet.
+     - In part. On the DAC's schematic, ``make signoff-dac`` at 5190fc8 meets ``spec:supply_excess`` at all eight corners with at most 24.5 uA at ff_cold, and ``test_dc_segment_2_pct_low`` checks the figure against a hand value. The extracted DAC is not built yet.
    * - R5
      - Symbols written straight into the committed folder were compared with themselves, so a stale symbol could stay on main.
      - medium
      - ``embra build`` writes symbols into ``build/xschem/``, and ``[[rebuilt]]`` compares them with the committed ``xschem/``.
-     - The ``rebuilt`` check of both runs of ``signoff run signoff/primitives.toml``, and ``test_renamed_port_fails_rebuilt``, which renames a port of a symbol in a copy and expects the comparison to fail.
+     - In part. The ``rebuilt`` check of every run of ``signoff/primitives.toml`` in ``make test`` (the default, rebuild and DAC sets and the ring sets A and B) compares the primitives' symbols, and ``signoff run signoff/heads.toml -D build=build/csdac8`` compares the heads' and their rings'. ``test_renamed_port_fails_rebuilt`` renames a port of a symbol in a copy and expects the comparison to fail. The DAC's own symbols, ``embra_csdac8``, ``csdac8_array`` and ``csdac8_bias``, are built into ``build/csdac8/xschem/`` but not committed or compared yet, which ``signoff/pending`` lists as ``embra:view:symbol``.
    * - R6
      - A short cascode passes compliance at tt but not hot, and the worst corner, ss at 125 C and 1.98 V, was missing.
      - high
      - Weak-inversion units with a longer cascode and the sources near 0.2 V, sized at 125 C at both supplies, and the corner ss_hot_high.
-     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. On the DAC's schematic, the compliance bench forces both outputs to 0.4 V and 1.2 V, and the same run gave a full-scale shift of at most 0.142 LSB and a segment shift of at most 0.063 %, both at ff_cold, against 0.25 LSB and 0.098 %. The extracted DAC is not built yet.
+     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. On the DAC's schematic, the compliance bench forces both outputs to 0.4 V and 1.2 V, and ``make signoff-dac`` at 5190fc8 gave a full-scale shift of at most 0.142 LSB and a segment shift of at most 0.063 %, both at ff_cold, against 0.25 LSB and 0.098 %. The extracted DAC is not built yet.
    * - R7
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - The layout check looked at the array's ring only, and its centroid tolerance was either too tight or too loose.
      - medium
      - Check every guard-ring instance by cell name, with 5 nm for even groups and half a pitch for odd ones.
-     - Not built yet. Every ring is already a subcell named ``guard_ring_CELL`` so that the check can find it. The layout check and its faults ``ring_gap`` and ``nwell_ring_gap`` will cover it.
+     - Not built yet. Every ring is already a subcell named ``guard_ring_CELL`` so that the check can find it. The layout check and its faults ``ring_gap`` and ``nwell_ring_gap`` will cover it, and ``signoff/pending`` lists them as ``embra:check:layout`` and ``embra:fault:ring_gap``, whose reason names both faults.
    * - R9
      - Shorting every cascode says nothing about one, and one shorted MSB cascode moves full scale by less than the total row sees.
      - medium
@@ -65,6 +65,46 @@ Findings of the first review
      - medium
      - One area figure of 40,000 um2 in the lock, with a region budget in the plan.
      - Not built yet. The DAC layout will report it through the stretch row ``area``.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. None is closed yet, and each is work of the DAC's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The CI budget priced the DAC from its schematic, and the fault copies are built without Magic, so a patch of the layout would never reach the extracted netlist.
+     - high
+     - Time the first extracted netlist as soon as it exists, then the whole block, and build and extract each fault copy as the design is.
+     - Not met. CI does not run the DAC's configuration yet (``embra:miss:csdac8_ci_time``), and its fault copies are built with ``--no-magic`` while the layout is not drawn. ``doc/ci_budget.md`` gives the schematic run on two cores.
+   * - R12
+     - At ss_hot, ss_cold, ff_hot and ff_cold every dc point falls back on gmin stepping.
+     - high
+     - Bring the cost of a point there down before the layout lands, without weakening the design or loosening tolerances.
+     - Not met. The cost of a point at each corner is not recorded yet.
+   * - R13
+     - A whole-block ``rc`` extraction gives the logic row and the array's VSS tens of thousands of resistors.
+     - high
+     - The project's own extracted netlist, with resistance where a row depends on it and capacitance alone on the logic row.
+     - Not built yet. No part of the DAC's layout above the primitives is drawn.
+   * - R14
+     - A legal unit cell set fails LU.2, because its cascode and switch rows get no p-tap.
+     - high
+     - A p-tap strip on VSS beside every n-device row of a head, for every legal set.
+     - Not built yet. The folded heads are not drawn, and ``signoff/pending`` lists the unfolded head as ``embra:miss:head_width``. The set the review reported, kept as ``tests/cases/params/unit_cell_lu2.toml``, gave a unit cell clean in DRC, LU.2 included, and in LVS at 5190fc8 (``embra build`` and ``signoff run`` of a configuration of that one cell with ``--only drc,lvs``), because the guard ring's top and bottom run along the whole 112 um cascode row. Its farthest n-diffusion lies 13.97 um from a tap, so a taller legal stack may still fail, which ``signoff/pending`` lists as ``embra:miss:unit_cell_tap_distance``.
+   * - R15
+     - The area budget added regions without their widths.
+     - medium
+     - Plan in widths and heights, with the array setting the width, and report the figure as it is.
+     - Not built yet. ``embra build`` does not print the regions' boxes yet, and the area stretch row waits for the layout.
 
 Cases of the second review
 --------------------------
@@ -80,7 +120,7 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
      - Where it stands
    * - No figure reads IOUTN, so a broken complementary side passes every row.
      - The dc, mc and compliance benches work out each figure from IOUTP against the code and from IOUTN against 255 minus the code, and print the worse of the two. They print no figure when IOUTP + IOUTN is not full scale at every code.
-     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in ``signoff run signoff/csdac8.toml -D build=build/csdac8``. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench takes both shifts on both outputs and prints the worse, and ``test_compliance_of_one_segment_0p2_pct_high`` covers either output.
+     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in ``make signoff-dac`` at 5190fc8. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench takes both shifts on both outputs and prints the worse, and ``test_compliance_of_one_segment_0p2_pct_high`` covers either output.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
-     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in ``signoff sim signoff/csdac8.toml step --schematic -D build=build/csdac8 -j 4``, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard.
+     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in ``make signoff-dac`` at 5190fc8, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard.

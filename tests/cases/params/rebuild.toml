@@ -2,7 +2,7 @@
 # primitives stay clean in DRC and LVS away from the sizes they were drawn at.
 kit = "sky130A"
 
-# The unit is kept large enough for the 2 % unit sigma of the plan's sizing. The
+# The unit is kept large enough for the 2 % of the primitives' own unit_mismatch row. The
 # cc_array bench at ff_cold gave 2.006 % at a length of 2.5 um and 1.92 % at 3.5 um.
 [unit]
 w = 4.2

@@ -2,7 +2,7 @@
 # changed. Before the corner gaps of the ring's contact strips kept mcon.2, it failed DRC at the ring's corners.
 kit = "sky130A"
 
-# First estimate of the 1 uA unit source, in weak inversion (see the plan's Circuit section).
+# First estimate of the 1 uA unit source, in weak inversion. embra size replaces it in the DAC's set.
 [unit]
 w = 8.0
 l = 6.0

@@ -63,7 +63,7 @@ The mirror is drawn as a wide, low strip, because it stands between the source a
 
 We try many packings and take, of those no wider than the mirror's `width`, one with the fewest shelves, and of those the smallest. A set without `width` asks for 150 um, about the width of the source array, or for the least width that holds the widest row where that is more. A `width` under that least stops the build, and the message gives the least.
 
-These are the mirror's outlines in the GDS that `make all rebuild` writes, whose areas `signoff run signoff/primitives.toml --only drc,lvs,pex` reports as mirror.area_um2 on each set. The default set's diffusion alone takes 2,185 um2, so the plan's 2,600 um2 for the bias strip holds only with smaller devices.
+These are the mirror's outlines in the GDS that `make all rebuild` writes, whose areas `signoff run signoff/primitives.toml --only drc,lvs,pex` reports as mirror.area_um2 on each set. The default set's diffusion alone takes 2,185 um2, which `python3 tests/cases/studies/mirror_diffusion.py build/gds/mirror.gds` reads from the GDS that `make all` writes at commit 5190fc8, so a bias strip much smaller than the default mirror needs smaller devices, as the rebuild set has.
 
 | Set | Width | Height | Area |
 | --- | --- | --- | --- |
@@ -120,7 +120,7 @@ These are the row's outlines in the GDS that `make all rebuild dac range` writes
 
 The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural model, which owes nothing to the plan. `verilog/logic_row.v` is the structural netlist, one kit cell for each placement of the plan with taps and fillers, written by `embra verilog PARAMS --out FILE` from the set's `logic_row` cell. Its first line names the command, and the file is not to be edited. The committed one is written from `params/csdac8.toml`. The netlist has no power pins. In the kit's latch primitive with power pins the table row for VPWR rising with D low is commented out, so in Icarus a latch that powers up transparent with D low stays x. `verilog/logic_row_check.v` is the bench that compares the netlist with the model.
 
-`embra check-logic NETLIST` compiles the netlist in Icarus with the kit's own models (`primitives.v` and `sky130_fd_sc_hd.v`, with FUNCTIONAL and UNIT_DELAY=#1 defined), the behavioural model and the bench, and runs it with vvp. In static mode CLK is held high and each of the 256 codes is applied and compared. In hold mode CLK goes low and D moves to the next code, which must not reach the outputs, and then CLK rises and it must. The codes run 0, 255, 1, 254 and so on, so every code follows a different one. An output that is x or z fails. The check passes only when the simulation prints nothing but its summary, `logic-check: static 256 codes, hold 256 codes, 0 mismatches`. `make icarus` runs it on `verilog/logic_row.v` in under a second, and `make test` includes it. The planted bug `tests/faults/swap_thermometer.patch` swaps the outputs of segments 4 and 5, and its test expects a mismatch.
+`embra check-logic NETLIST` compiles the netlist in Icarus with the kit's own models (`primitives.v` and `sky130_fd_sc_hd.v`, with FUNCTIONAL and UNIT_DELAY=#1 defined), the behavioural model and the bench, and runs it with vvp. In static mode CLK is held high and each of the 256 codes is applied and compared. In hold mode CLK goes low and D moves to the next code, which must not reach the outputs, and then CLK rises and it must. The codes run 0, 255, 1, 254 and so on, so every code follows a different one. An output that is x or z fails. The check passes only when the simulation prints nothing but its summary, `logic-check: static 256 codes, hold 256 codes, 0 mismatches`. The bench stops the run and fails the check when it has not ended after 100,000 ns of simulated time, about ten times the 10,240 ns of a normal run, or after 100,000 changes of the outputs, against the 512 of a normal run. The second count catches a loop with no delay, in which simulated time never moves. `make icarus` runs it on `verilog/logic_row.v` in under a second, and `make test` includes it. The planted bug `tests/faults/swap_thermometer.patch` swaps the outputs of segments 4 and 5, and its test expects a mismatch.
 
 ## Sizing and the behavioural model
 
@@ -153,7 +153,7 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 `signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
-`signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, on its schematic until its layout is drawn. `make signoff-dac` builds the DAC set, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it. Its dc and mc benches, their post script `python3 -m embra.model` and their results are in Benches of embra_csdac8, and the block itself in embra_csdac8, section Block. CI does not run it, for its time, which `signoff/pending` lists as a miss.
+`signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, on its schematic until its layout is drawn. `make signoff-dac` builds the DAC set, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it. Its dc, mc, step, compliance and start-up benches, their post scripts `python3 -m embra.model` and `python3 -m embra.transient`, its three planted faults (five entries, one for each row a fault must fail) and their results are in Benches of embra_csdac8, and the block itself in embra_csdac8, section Block. CI does not run it, for its time, which `signoff/pending` lists as a miss.
 
 `signoff` refuses LVS of a cell whose schematic holds no device, and a standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the standalone ring of every set that has one and on every ring of the sweep.
 

@@ -20,7 +20,7 @@ The rows take the limits of the unit cell: the specification's segment_complianc
 
 ## Common-centroid array
 
-Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so that its drain sits at 0.25 V. The other segments are held at the same drain voltage. The figures are the largest error of segments 2 to 4 against their unit counts, and the error of the 1-unit segment, whose sigma over 40 mismatch samples is the unit mismatch row. Nothing is printed unless segment 1 carries 8 uA within 1 % at its working drain voltage. A `.nodeset` starts the operating point near the answer, because without it the extracted rebuild array fell back on gmin stepping and took about 50 s a run instead of 5 s.
+Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so that its drain sits at 0.25 V. The other segments are held at the same drain voltage. The figures are the largest error of segments 2 to 4 against their unit counts, and the error of the 1-unit segment, whose sigma over 40 mismatch samples is the unit mismatch row. Nothing is printed unless segment 1 carries 8 uA within 1 % at its working drain voltage. The drain's own guard of 10 mV trips first, at about 0.26 nA through the loop's 1 GOhm shunt, so the 1 % check never decides alone, and just inside the drain guard the gate sits at its rail and the bench prints figures that fail `segment_ratio`. `signoff/pending` lists this as `embra:miss:cc_array_guard`. A `.nodeset` starts the operating point near the answer, because without it the extracted rebuild array falls back on gmin stepping. At commit 5190fc8, after `make rebuild`, we ran `signoff sim signoff/primitives.toml cc_array --corner tt --samples 0 -D set=rebuild -D params=rebuild -D build=build/rebuild` on one core with the deck as it is and with a copy of it without the `.nodeset`. In two runs of each, the whole command took 9 to 11 s with the `.nodeset` and 27 to 30 s without it. Of that, the operating point took about 2.5 s and 18 s, and the extraction the rest.
 
 ## Logic row
 
@@ -31,7 +31,7 @@ Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so th
 3. With CLK held high the code steps again, and the slowest drive's delay from the code pins, less the fastest drive's delay from a clock edge, is `setup_ps`. A code that leads CLK by this much reaches every drive with the edge.
 4. CLK falls with a code latched, and the code steps a delay later. `hold_ps` is the least delay at which no drive moves by a tenth of the supply, found by halving a window from -0.25 ns to 1.25 ns seven times, to 12 ps.
 
-Each transient uses ngspice's own step control. Against a fixed step of 5 ps it moved the schematic's crossings by about 1 ps and took half the time. The bench runs at tt, at ss_cold and at ff_cold. On the schematic we ran it at tt, ss_hot, ss_cold, ff_hot and ff_cold, and the row was slowest at ss_cold (675 ps from CLK to the last drive) and fastest at ff_cold (288 ps). The other three corners lie between these on supply and temperature.
+Each transient uses ngspice's own step control. The bench runs at tt, at ss_cold and at ff_cold. On the schematic of the default set we ran it at commit 5190fc8 with `signoff sim signoff/primitives.toml logic_row --schematic --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`, after `make all`. The row was slowest at ss_cold, where `clock_to_output_ps`, the time from CLK to the last drive, was 675 ps, and fastest at ff_cold with 288 ps. The other three corners lie between these on supply and temperature.
 
 The row is extracted with capacitance alone, so the skew leaves out the resistance of the clock track. That track is 153 um of metal 3, 0.33 um wide, which is 26 ohms at the kit's high sheet resistance of 56 mohm per square. It carries 53 fF of wiring in the extracted row and the GATE pins of 19 latches, 33 fF more at 1.76 fF each in the kit's Liberty at tt. Driven from one end it delays the far end by about RC/2, or 1 ps, against the row's 60 ps.
 
@@ -62,7 +62,7 @@ The default and DAC sets draw the same logic row, so its figures agree. The logi
 | ss_cold | 1233 ps | 614 ps | 465 ps | 0.86 ps |
 | ff_cold | 500 ps | 244 ps | 207 ps | 0.92 ps |
 
-The extracted row is slower than its schematic, which took 407 ps from CLK to the last drive at tt, because the extraction adds the wiring inside the kit's cells and the drives' stubs. The skew stays near the 1 ps that the bench's step control can resolve, because the 19 columns are drawn alike.
+The extracted row is slower than its schematic, which took 407 ps from CLK to the last drive at tt in that schematic run at 5190fc8, because the extraction adds the wiring inside the kit's cells and the drives' stubs. The skew stays near the 1 ps that the bench's step control can resolve, because the 19 columns are drawn alike.
 
 The mirror bench also prints the bias voltages. On the DAC set, from the same run, they are these.
 
