@@ -49,7 +49,7 @@ Findings of the first review
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high
      - One warm-started ``dc`` sweep per corner, the 21-code short form for mismatch, and both mismatch rows read from the same 40 runs.
-     - Not met. ``doc/ci_budget.md`` gives the measured time of each CI step. In ``signoff``'s HSPICE mode ngspice solves every ``dc`` point from a fresh start, and at four corners every point falls back on gmin stepping, so the DAC's schematic run took 31 min on two cores and CI leaves it out, listed as ``embra:miss:csdac8_ci_time``.
+     - Not met. ``doc/ci_budget.md`` gives the measured time of each CI step. In ``signoff``'s HSPICE mode ngspice solves every ``dc`` point from a fresh start, and at four corners nearly every point falls back on gmin stepping, so ``make signoff-dac`` at 5190fc8, with its five benches and five fault entries, took 37.5 min on two cores. With the 27.8 min of ``.ci/run`` at 69384ea on two cores that comes to about 65 min against 60, and CI leaves it out, listed as ``embra:miss:csdac8_ci_time``.
    * - R8
      - The layout check looked at the array's ring only, and its centroid tolerance was either too tight or too loose.
      - medium

@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives and the range runs of the mirror and the logic row. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' run and the range runs of the mirror, the logic row and the rings. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 ## Tools
 

@@ -1,48 +1,45 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit 10cc54f, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. The whole run took 38 min.
+CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit 69384ea, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Nothing else ran on those two cores. The whole run took 1665 s, 27.8 min, and ended green.
 
 ## Steps
 
 | Step | Time |
 | --- | --- |
 | install (the package and its test extra) | 5 s |
-| `make test` | 2272 s |
+| `make test` | 1660 s |
 
 The Debian packages that CI installs when they are missing, make and patch, were already on the machine, so that step did not run.
 
 ## Inside `make test`
 
-`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, and the three sets of the ring sweep. The times below are what pytest and `signoff` printed for themselves. `signoff` runs its checks side by side, so they add up to more than its run takes.
+`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives and the heads' run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, and the three sets of the ring sweep. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the Icarus check and `embra check-ring` take what is left.
 
-| Part | Default set | Rebuild set | DAC set | Ring set A | Ring set B |
-| --- | --- | --- | --- | --- | --- |
-| DRC, KLayout and Magic | 8 s | 9 s | 12 s | 11 s | 12 s |
-| LVS | 11 s | 15 s | 12 s | 12 s | 9 s |
-| extraction | 18 s | 17 s | 13 s | 18 s | 16 s |
-| benches | 326 s | 389 s | 295 s | 344 s | 341 s |
+| Part | Time |
+| --- | --- |
+| pytest, 815 cases | 112 s |
+| builds of every set, the Icarus check and `embra check-ring` on 222 rings | about 160 s |
+| `signoff/primitives.toml` on the default, rebuild and DAC sets | 227 s, 266 s and 216 s |
+| `signoff/heads.toml` | 14 s |
+| the mirror's seven range runs | 4 to 9 s each |
+| the logic row's three range runs | 14 to 17 s each |
+| `signoff/primitives.toml` on the ring sets A and B | 226 s and 240 s |
+| the three sets of the ring sweep | 33 to 36 s each |
 
-pytest ran 458 cases in 112 s, and the Icarus check takes under a second. In the range runs of the mirror DRC took 4 to 7 s, extraction 2 to 13 s and the bench 3 to 14 s. Each range run of the logic row took 4 to 7 s in DRC, LVS and extraction and 24 to 31 s in its bench. Each set of the ring sweep, 72 rings, took about 10 s in DRC, 22 s in extraction and its bench, and 23 to 28 s for its planted fault, which rebuilds the set in a copy and runs DRC again.
-
-`embra check-ring` on the sweep's 216 rings took 78 s on two cores in a separate run, at about 0.7 s of CPU a ring.
-
-## Where the time goes
-
-The benches of the five runs of `signoff/primitives.toml` take 28 of the 38 minutes. In each of them the logic row's bench, at three corners, and the mirror's start-up transient of 100 us, at three corners, weigh most. Before the logic row came in, the benches of one run took 150 to 210 s. With a first form of the row's hold search, whose windows of 4.5 ns were halved nine times, the default set's benches took 505 s. The rebuild set's benches take longest because its array extracts to about twice as many resistors as the default one.
-
-A second clean-clone run, of commit 37f25aa under the same conditions, took 38.5 min, of which `make test` took 2302 s and pytest 79 s for 506 cases. Its ring sets' benches took 460 s and 538 s, against 344 s and 341 s before, because we ran other simulations on the machine's other cores at the time.
+The five whole runs of `signoff/primitives.toml` take 1,175 s of the 1,660, and in each of them the benches take nearly all of it.
 
 ## The DAC's schematic run
 
-The plan put the DAC's benches at about 10 minutes on two cores and its simulated faults at 12. We measured `signoff run signoff/csdac8.toml -D build=build/csdac8` on the DAC's schematic with six cores, `taskset -c 2-7`. It took 16.6 min and 80 min of CPU.
+CI does not run `signoff/csdac8.toml` yet. We ran `make signoff-dac` on a fresh clone of commit 5190fc8, held to two cores with `taskset -c 6,7`, with `signoff run signoff/csdac8.toml -D build=build/csdac8 -j 2`. It holds the dc bench's 256-code sweep at eight corners, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. It ended in SIGNOFF OPEN after 2248 s, 37.5 min, of which the benches took 1297 s and the faults 950 s. It used 66 min of CPU.
 
-| Part | CPU time |
-| --- | --- |
-| dc bench at tt, sf, fs and ss_hot_high | 111 s to 126 s a corner |
-| dc bench at ss_hot, ss_cold, ff_hot and ff_cold | 458 s to 578 s a corner |
-| mc bench, 40 samples at tt | 11 s to 17 s a sample |
-| fault narrow_msb, the dc bench again at eight corners | 416 s of the run's time |
+| Bench | CPU time, all corners or samples | A corner |
+| --- | --- | --- |
+| dc | 992 s | 44 to 56 s at tt, sf, fs and ss_hot_high, 174 to 215 s at ss_hot, ss_cold, ff_hot and ff_cold |
+| step | 1132 s | 130 to 163 s |
+| mc | 254 s | 40 samples at tt |
+| compliance | 117 s | 8 to 29 s, longest at ff_cold and ss_cold |
+| startup | 62 s | 6 to 9 s |
 
-The same run held to two cores, `taskset -c 2-3`, took 31.0 min, 975 s for the benches and 887 s for the fault, and ended in SIGNOFF OPEN. With the 38.5 min above that makes about 70 min against the 60 min budget, so CI does not run it yet and `signoff/pending` lists the miss. The cost is the simulator's. In `signoff`'s HSPICE mode ngspice solves every point of a `dc` sweep from a fresh start rather than from the last point, and at four corners every fresh start falls back on gmin stepping (Benches of embra_csdac8, section Simulator behaviour). The plan's first cut, a shorter window for the step bench, has nothing to cut while the step bench is not built. Fewer corners or samples are not a choice.
+The times of a corner are the span from the deck to the last write of the simulator's log in each run folder. The dc bench's four hot and cold corners cost about four times the others, because there nearly every point falls back on gmin stepping (Benches of embra_csdac8, section Simulator behaviour).
 
-The lock check had nothing to compare in the clone, because CI never reads the shared lock. We run `signoff lock` in the working project instead, where it passes.
+Added to the 27.8 min above, the DAC's run would take CI to about 65 min on two cores against the 60 min budget, so CI leaves it out and `signoff/pending` lists the miss as `embra:miss:csdac8_ci_time`. The short form of the dc bench and cheaper points at the hot and cold corners come next. Fewer corners, samples, rows or faults are not a choice.
