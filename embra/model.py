@@ -556,6 +556,18 @@ BENCHES = {
 }
 
 
+def bench_files(bench, given, written):
+    """The files named on the command line, or else the bench's own in $SIGNOFF_DIR."""
+    if given:
+        return list(given)
+
+    # Without SIGNOFF_DIR the default would be the current folder, where an old run's file may sit.
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ModelError(f"SIGNOFF_DIR is not set and no file is given for {bench}")
+    return [os.path.join(folder, name) for name in written]
+
+
 def main(argv=None):
     """python3 -m embra.model dc|mc [FILE] or compliance [LOW HIGH], as a bench's post script.
 
@@ -566,15 +578,8 @@ def main(argv=None):
         print("usage: python3 -m embra.model dc|mc [FILE] or python3 -m embra.model compliance [LOW HIGH]", file=sys.stderr)
         return 2
     figures_of, written = BENCHES[argv[0]]
-
-    # Without SIGNOFF_DIR a default file would be looked up in the current folder, where an old run's file may sit.
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not argv[1:] and not folder:
-        print(f"embra.model: error: SIGNOFF_DIR is not set and no file is given for {argv[0]}", file=sys.stderr)
-        return 2
-    paths = argv[1:] or [os.path.join(folder, name) for name in written]
     try:
-        found = figures_of(*paths)
+        found = figures_of(*bench_files(argv[0], argv[1:], written))
     except NotSteered as reason:
         print(f"embra.model: no figures: {reason}", file=sys.stderr)
         return 0

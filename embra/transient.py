@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from embra.model import CODES, IOUTN, IOUTP, LEAST_FULL_SCALE_UA, ModelError, NotSteered, number_or_none
+from embra.model import CODES, IOUTN, IOUTP, LEAST_FULL_SCALE_UA, ModelError, NotSteered, bench_files, number_or_none
 
 BAND_LSB = 0.5
 LEAST_RUN_AFTER_EDGE_NS = 200.0
@@ -274,15 +274,8 @@ def main(argv=None):
         print(f"usage: python3 -m embra.transient {'|'.join(BENCHES)} [FILE]", file=sys.stderr)
         return 2
     figures_of, written = BENCHES[argv[0]]
-
-    # Without SIGNOFF_DIR the default file would be looked up in the current folder, where an old run's file may sit.
-    folder = os.environ.get("SIGNOFF_DIR")
-    if len(argv) == 1 and not folder:
-        print(f"embra.transient: error: SIGNOFF_DIR is not set and no file is given for {argv[0]}", file=sys.stderr)
-        return 2
-    path = argv[1] if len(argv) == 2 else os.path.join(folder, written)
     try:
-        found = figures_of(path)
+        found = figures_of(*bench_files(argv[0], argv[1:], (written,)))
     except (NotSteered, NoFigures) as reason:
         print(f"embra.transient: no figures: {reason}", file=sys.stderr)
         return 0
