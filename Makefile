@@ -11,9 +11,9 @@ RING_CORNER_SETS ?= ring_a ring_b
 SWEEP_SETS ?= ring_sweep_least ring_sweep_0p6 ring_sweep_1p0
 RANGE ?= $(BUILD)/range
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES ?= dc mc step compliance startup
+BENCHES ?= dc_short dc_release mc step compliance startup
 
-.PHONY: all rebuild dac benches range test pytest icarus check-ring signoff signoff-dac signoff-range clean
+.PHONY: all rebuild dac benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -44,16 +44,28 @@ pytest:
 icarus:
 	embra check-logic verilog/logic_row.v
 
-signoff: all rebuild dac
+signoff: all rebuild dac benches
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
 	signoff run signoff/heads.toml -D build=$(DAC)
-
-# The DAC's own sign-off on its schematic. CI leaves it out for its time, which signoff/pending
-# lists as embra:miss:csdac8_ci_time.
-signoff-dac: dac benches
 	signoff run signoff/csdac8.toml -D build=$(DAC)
+
+# The DAC's own sign-off alone, in the short form unless FORM=release.
+FORM ?= short
+signoff-dac: dac benches
+	signoff run signoff/csdac8.toml -D build=$(DAC) -D form=$(FORM)
+
+# Every configuration in its release form, where nothing may be open. It fails while
+# signoff/pending holds rows.
+release: all rebuild dac benches
+	status=0; \
+	signoff run signoff/primitives.toml --release || status=1; \
+	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD) --release || status=1; \
+	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC) --release || status=1; \
+	signoff run signoff/heads.toml -D build=$(DAC) --release || status=1; \
+	signoff run signoff/csdac8.toml -D build=$(DAC) -D form=release --release || status=1; \
+	exit $$status
 
 signoff-range: range
 	status=0; for set in $(RANGE_SETS); do \

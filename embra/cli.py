@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from embra import build, logic_check, model, params, ring_check, size, sizing, verilog
+from embra.benches.runner import read_currents
 from embra.blocks import csdac8_array
 from embra.geometry import GridError
 
@@ -24,7 +25,7 @@ def main(argv=None):
     logic_command = commands.add_parser("check-logic", help="simulate the logic row's netlist in Icarus against its behavioural model")
     logic_command.add_argument("netlist", help="structural Verilog of the logic row")
     model_command = commands.add_parser("model", help="figures of the behavioural model from a bench's written currents")
-    model_command.add_argument("currents", help="currents of the 21 short-form codes or of all 256, as ngspice's wrdata writes them")
+    model_command.add_argument("currents", help="currents of the 21 weight codes or of all 256, as ngspice's wrdata writes them")
     fit_command = commands.add_parser("fit-mismatch", help="fit the unit nfet's mismatch coefficients from pairs in ngspice")
     fit_command.add_argument("out", help="coefficient file to write, params/mismatch/nfet_01v8.toml in the project")
     size_command = commands.add_parser("size", help="size the unit, the cascode and the VBC branch of the DAC's parameter set")
@@ -68,11 +69,11 @@ def main(argv=None):
 
     if arguments.command == "model":
         try:
-            figures = model.figures(arguments.currents)
+            found = figures(arguments.currents)
         except model.ModelError as error:
             print(f"embra: error: {error}", file=sys.stderr)
             return 2
-        for name, value in figures.items():
+        for name, value in found.items():
             print(f"{name} = {value:.6g}")
         return 0
 
@@ -104,6 +105,44 @@ def main(argv=None):
         return 2
     print(f"embra: built {len(names)} cells into {arguments.out}: {' '.join(names)}")
     return 0
+
+
+def figures(path):
+    """Figures of a bench's written currents: IOUTP in the first current column, IOUTN in the second if present."""
+    sweep = read_currents(path)
+    if sweep.columns > len(model.SIDES):
+        raise model.ModelError(f"{path}: {sweep.columns} current columns, where IOUTP and at most IOUTN are read")
+    sweep.require(model.WEIGHT_CODES)
+    full = sweep.has_every_code()
+
+    # A sweep of more codes than the weight codes is taken for a full sweep, so that a lost code fails.
+    if len(sweep.codes) > len(model.WEIGHT_CODES):
+        sweep.require(range(model.CODES))
+
+    fits = []
+    measured = []
+    for index, side in enumerate(model.SIDES[:sweep.columns]):
+        fit = model.weights_from_currents(sweep.codes, sweep.currents[:, index], side)
+        fits.append(fit)
+        measured.append(sweep.column_by_code(index) if full else fit.currents())
+
+    if len(measured) == 2:
+        linearity = model.worse_of_sides(*measured)
+    else:
+        linearity = model.Worst(model.worst(model.inl_lsb(measured[0])), model.worst(model.dnl_lsb(measured[0])))
+    result = {
+        "inl_lsb": float(linearity.inl_lsb),
+        "dnl_lsb": float(linearity.dnl_lsb),
+        "full_scale_check_lsb": float(model.worst([fit.full_scale_check_lsb for fit in fits])),
+    }
+    if full:
+        result["model_error_lsb"] = max(model.model_error_lsb(sweep.column_by_code(index), fit.side) for index, fit in enumerate(fits))
+
+    spectra = [model.sine_figures(fit.weights, fit.offset, fit.side) for fit in fits]
+    result["sfdr_db"] = min(spectrum["sfdr_db"] for spectrum in spectra)
+    result["sndr_db"] = min(spectrum["sndr_db"] for spectrum in spectra)
+    result["enob"] = min(spectrum["enob"] for spectrum in spectra)
+    return result
 
 
 if __name__ == "__main__":

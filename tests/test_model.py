@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from embra import model
+from embra import cli, model
+from embra.benches import runner
 from embra.model import IOUTN, IOUTP, ModelError
 from support import CASES, load_script, run_embra
 
@@ -92,7 +93,7 @@ def test_linearity_of_flat_short_or_nan_currents_fails(currents, reason):
 # Weights from code differences
 
 @pytest.mark.parametrize("side", [IOUTP, IOUTN])
-@pytest.mark.parametrize("codes", [model.SHORT_FORM_CODES, range(256)], ids=["short form", "full sweep"])
+@pytest.mark.parametrize("codes", [model.WEIGHT_CODES, range(256)], ids=["short form", "full sweep"])
 def test_weights_come_back_from_currents(side, codes):
     currents = model.currents(KNOWN, OFFSETS[side], side)
     codes = list(codes)
@@ -107,14 +108,14 @@ def test_weights_come_back_from_currents(side, codes):
 def test_code_255_checks_the_weights_and_is_not_one(side):
     currents = model.currents(KNOWN, OFFSETS[side], side)
     currents[255] += 0.03
-    fit = model.weights_from_currents(model.SHORT_FORM_CODES, currents[list(model.SHORT_FORM_CODES)], side)
+    fit = model.weights_from_currents(model.WEIGHT_CODES, currents[list(model.WEIGHT_CODES)], side)
     assert fit.weights == pytest.approx(KNOWN, abs=1e-12)
     span = abs(currents[255] - currents[0]) / 255
     assert fit.full_scale_check_lsb == pytest.approx(0.03 / span, abs=1e-12)
 
 
 def test_weights_without_a_short_form_code_fail():
-    codes = [code for code in model.SHORT_FORM_CODES if code != 48]
+    codes = [code for code in model.WEIGHT_CODES if code != 48]
     with pytest.raises(ModelError, match="no current for code 48"):
         model.weights_from_currents(codes, model.currents(KNOWN)[codes])
 
@@ -132,9 +133,9 @@ def test_model_error_is_the_largest_gap_to_the_sweep(side, code):
 # Written currents
 
 def test_short_form_file_gives_the_weights_of_both_sides():
-    sweep = model.read_currents(FILES / "short_form.txt")
+    sweep = runner.read_currents(FILES / "short_form.txt")
     assert sweep.names == ("v-sweep", "i(vioutp)", "i(vioutn)")
-    assert sweep.codes.tolist() == list(model.SHORT_FORM_CODES)
+    assert sweep.codes.tolist() == list(model.WEIGHT_CODES)
     for index, side in enumerate([IOUTP, IOUTN]):
         fit = model.weights_from_currents(sweep.codes, sweep.currents[:, index] / AMPERES, side)
         assert fit.weights == pytest.approx(KNOWN, abs=1e-5)
@@ -142,7 +143,7 @@ def test_short_form_file_gives_the_weights_of_both_sides():
 
 
 def test_short_form_figures_come_from_the_model_of_the_weights():
-    figures = model.figures(FILES / "short_form.txt")
+    figures = cli.figures(FILES / "short_form.txt")
     ioutp = model.currents(KNOWN, OFFSETS[IOUTP], IOUTP)
     ioutn = model.currents(KNOWN, OFFSETS[IOUTN], IOUTN)
     expected = model.worse_of_sides(ioutp, ioutn)
@@ -158,7 +159,7 @@ def test_short_form_figures_come_from_the_model_of_the_weights():
 
 
 def test_full_sweep_figures_come_from_the_sweep():
-    figures = model.figures(FILES / "full_sweep.txt")
+    figures = cli.figures(FILES / "full_sweep.txt")
 
     # The file's IOUTP at code 100 carries 0.02 LSB that no weight explains, and code 170 is written as 170.009.
     ioutp = model.currents(KNOWN, OFFSETS[IOUTP], IOUTP)
@@ -173,7 +174,7 @@ def test_full_sweep_figures_come_from_the_sweep():
 
 def test_missing_currents_file_fails(tmp_path):
     with pytest.raises(ModelError, match=r"absent\.txt: no such currents file"):
-        model.figures(tmp_path / "absent.txt")
+        cli.figures(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -193,7 +194,7 @@ def test_missing_currents_file_fails(tmp_path):
 ])
 def test_short_or_garbled_currents_file_fails(case, message):
     with pytest.raises(ModelError, match=message):
-        model.figures(BAD / case)
+        cli.figures(BAD / case)
 
 
 # Coherent sine
@@ -272,188 +273,6 @@ def test_the_model_command_stops_on_a_bad_currents_file(case):
     assert result.stderr.startswith("embra: error: ") and case.split("/")[-1] in result.stderr
 
 
-# Compliance bench
-
-def shifted(changes=()):
-    weights = model.ideal_weights()
-    for index, fraction in changes:
-        weights[index] *= 1 + fraction
-    return weights
-
-
-def compliance_file(path, weights_p, weights_n, codes=model.SHORT_FORM_CODES):
-    """A compliance bench's file of the short-form codes from segment weights in uA."""
-    ioutp = 1e-6 * model.currents(weights_p, 0.0, IOUTP)
-    ioutn = 1e-6 * model.currents(weights_n, 0.0, IOUTN)
-    rows = "".join(f" {code:.8e} {ioutp[code]:.12e} {ioutn[code]:.12e} {24.5e-6:.12e}\n" for code in codes)
-    path.write_text(" code ioutp ioutn supply\n" + rows)
-    return path
-
-
-def compliance(tmp_path, high_p=(), high_n=(), low=None, high=None):
-    """Figures of an ideal array at 0.4 V against one whose segments (index, fraction) are shifted at 1.2 V."""
-    low_path = compliance_file(tmp_path / "compliance_0v4.txt", *(low or (shifted(), shifted())))
-    high_path = compliance_file(tmp_path / "compliance_1v2.txt", *(high or (shifted(high_p), shifted(high_n))))
-    return model.compliance_figures(low_path, high_path)
-
-
-@pytest.mark.parametrize("side", [IOUTP, IOUTN])
-def test_one_segment_0p2_pct_high_at_1v2(tmp_path, side):
-    # 16 uA x 0.002 is 0.032 uA, 0.032 LSB of the 1 uA LSB.
-    shifts = [(4, 0.002)]
-    figures = compliance(tmp_path, shifts if side == IOUTP else (), shifts if side == IOUTN else ())
-    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
-    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-6)
-
-
-@pytest.mark.parametrize("first, second", [(0.002, 0.001), (0.001, 0.002)])
-@pytest.mark.parametrize("side", [IOUTP, IOUTN])
-def test_worse_of_two_segments_on_one_output(tmp_path, side, first, second):
-    shifts = [(2, first), (11, second)]
-    figures = compliance(tmp_path, shifts if side == IOUTP else (), shifts if side == IOUTN else ())
-    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
-    assert figures["fs_shift_lsb"] == pytest.approx(0.048, abs=1e-6)
-
-
-@pytest.mark.parametrize("on_ioutp, on_ioutn", [(0.002, 0.001), (0.001, 0.002)])
-def test_worse_of_two_segments_on_both_outputs(tmp_path, on_ioutp, on_ioutn):
-    figures = compliance(tmp_path, [(2, on_ioutp)], [(11, on_ioutn)])
-    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
-    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-6)
-
-
-def test_binary_segment_shift_counts(tmp_path):
-    # Binary segment 1 carries 1 uA, so 0.2 % of it is 0.002 LSB of full scale.
-    figures = compliance(tmp_path, [(18, 0.002)])
-    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-5)
-    assert figures["fs_shift_lsb"] == pytest.approx(0.002, abs=1e-6)
-
-
-@pytest.mark.parametrize("on_ioutp, on_ioutn, expected", [(0.0005, 0.0002, 0.1275), (0.0002, 0.0005, 0.1275)])
-def test_full_scale_shift_takes_the_worse_output(tmp_path, on_ioutp, on_ioutn, expected):
-    every = range(model.SEGMENTS)
-    figures = compliance(tmp_path, [(index, on_ioutp) for index in every], [(index, on_ioutn) for index in every])
-    assert figures["fs_shift_lsb"] == pytest.approx(expected, abs=1e-6)
-    assert figures["segment_shift_pct"] == pytest.approx(0.05, abs=1e-6)
-
-
-def test_full_scale_shift_down_counts_as_much_as_up(tmp_path):
-    figures = compliance(tmp_path, [(4, -0.002)])
-    assert figures["fs_shift_lsb"] == pytest.approx(0.032, abs=1e-6)
-    assert figures["segment_shift_pct"] == pytest.approx(0.2, abs=1e-6)
-
-
-@pytest.mark.parametrize("voltage", ["0v4", "1v2"])
-@pytest.mark.parametrize("full_scale_ua, printed", [(199.8, False), (201.0, True)])
-def test_compliance_full_scale_limit_of_200_ua(tmp_path, voltage, full_scale_ua, printed):
-    scaled = (shifted() * full_scale_ua / 255,) * 2
-    arguments = {"low": scaled} if voltage == "0v4" else {"high": scaled}
-    if printed:
-        assert compliance(tmp_path, **arguments)["segment_shift_pct"] >= 0
-    else:
-        with pytest.raises(model.NotSteered, match=rf"compliance_{voltage}\.txt: I\(255\) is 199\.8 uA"):
-            compliance(tmp_path, **arguments)
-
-
-def test_compliance_of_a_dead_segment_has_no_scale(tmp_path):
-    dead = shifted([(2, -1.0)])
-    with pytest.raises(model.NotSteered, match=r"thermometer segment 3 of IOUTP carries 0 uA at 0\.4 V"):
-        compliance(tmp_path, low=(dead, dead), high=(dead, dead))
-
-
-def test_compliance_of_other_codes_fails(tmp_path):
-    low = compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted(), model.SHORT_FORM_CODES + (77,))
-    high = compliance_file(tmp_path / "compliance_1v2.txt", shifted(), shifted())
-    with pytest.raises(ModelError, match=r"compliance_0v4\.txt: code 77 is not one of the short form's 21 codes"):
-        model.compliance_figures(low, high)
-    missing = compliance_file(tmp_path / "compliance_1v2.txt", shifted(), shifted(), model.SHORT_FORM_CODES[:-2] + (255,))
-    with pytest.raises(ModelError, match=r"compliance_1v2\.txt, line 21: the rows end without code 240"):
-        model.compliance_figures(compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted()), missing)
-
-
-def test_compliance_of_other_columns_fails(tmp_path):
-    low = compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted())
-    high = tmp_path / "compliance_1v2.txt"
-    high.write_text(low.read_text().replace("supply", "total"))
-    with pytest.raises(ModelError, match=r"compliance_1v2\.txt: columns 'code ioutp ioutn total'"):
-        model.compliance_figures(low, high)
-
-
-def test_compliance_command_reads_both_files_from_signoff_dir(tmp_path, monkeypatch, capsys):
-    compliance_file(tmp_path / "compliance_0v4.txt", shifted(), shifted())
-    compliance_file(tmp_path / "compliance_1v2.txt", shifted([(4, 0.002)]), shifted())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert model.main(["compliance"]) == 0
-    assert capsys.readouterr().out == "fs_shift_lsb = 0.032\nsegment_shift_pct = 0.2\n"
-
-
-def test_compliance_command_takes_two_named_files(tmp_path, capsys):
-    low = compliance_file(tmp_path / "low.txt", shifted(), shifted())
-    high = compliance_file(tmp_path / "high.txt", shifted(), shifted([(4, 0.002)]))
-    assert model.main(["compliance", str(low), str(high)]) == 0
-    assert capsys.readouterr().out == "fs_shift_lsb = 0.032\nsegment_shift_pct = 0.2\n"
-
-
-def test_compliance_command_stops_without_its_files(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert model.main(["compliance"]) == 2
-    printed = capsys.readouterr()
-    assert printed.out == ""
-    assert printed.err == f"embra.model: error: {tmp_path / 'compliance_0v4.txt'}: no such currents file\n"
-
-
-def test_compliance_command_prints_nothing_when_not_steered(tmp_path, capsys):
-    low = compliance_file(tmp_path / "low.txt", shifted(), shifted())
-    high = compliance_file(tmp_path / "high.txt", shifted() * 0.5, shifted() * 0.5)
-    assert model.main(["compliance", str(low), str(high)]) == 0
-    printed = capsys.readouterr()
-    assert printed.out == ""
-    assert printed.err.startswith(f"embra.model: no figures: {high}: I(255) is 127.5 uA")
-
-
-@pytest.mark.parametrize("arguments", [["compliance", "one.txt"], ["dc", "one.txt", "two.txt"], []])
-def test_model_command_refuses_other_arguments(arguments, capsys):
-    assert model.main(arguments) == 2
-    assert capsys.readouterr().err.startswith("usage: python3 -m embra.model dc|mc [FILE] or")
-
-
-# Default files without SIGNOFF_DIR
-
-STALE = {
-    "dc": (("dc.txt",), range(256)),
-    "mc": (("mc.txt",), model.SHORT_FORM_CODES),
-    "compliance": (model.COMPLIANCE_FILES, model.SHORT_FORM_CODES),
-}
-
-
-def stale_files(folder, bench):
-    names, codes = STALE[bench]
-    return [str(compliance_file(folder / name, shifted(), shifted(), codes)) for name in names]
-
-
-@pytest.mark.parametrize("bench", sorted(STALE))
-def test_model_command_reads_the_named_stale_files(bench, tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.chdir(tmp_path)
-    assert model.main([bench, *stale_files(tmp_path, bench)]) == 0
-    assert " = " in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("signoff_dir", [None, ""])
-@pytest.mark.parametrize("bench", sorted(STALE))
-def test_model_command_without_signoff_dir_or_file_fails(bench, signoff_dir, tmp_path, monkeypatch, capsys):
-    stale_files(tmp_path, bench)
-    if signoff_dir is None:
-        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_DIR", signoff_dir)
-    monkeypatch.chdir(tmp_path)
-    assert model.main([bench]) == 2
-    printed = capsys.readouterr()
-    assert printed.out == ""
-    assert printed.err == f"embra.model: error: SIGNOFF_DIR is not set and no file is given for {bench}\n"
-
-
 # Worse of IOUTP and IOUTN
 
 def sides(ioutp_scale=255.0, ioutn_scale=255.0):
@@ -461,14 +280,9 @@ def sides(ioutp_scale=255.0, ioutn_scale=255.0):
     return ramp() * ioutp_scale / 255, (255 - ramp()) * ioutn_scale / 255
 
 
-def bench_file(path, ioutp, ioutn, codes=range(256), supply=True):
-    """Currents in uA by code written in A, under the dc bench's header with a supply of IOUTP + 24.5 uA, or bare."""
-    header = " code ioutp ioutn supply\n" if supply else ""
-    rows = []
-    for code in codes:
-        values = [ioutp[code], ioutn[code]] + ([ioutp[code] + 24.5] if supply else [])
-        rows.append(f" {code:.8e}" + "".join(f" {1e-6 * value:.12e}" for value in values) + "\n")
-    path.write_text(header + "".join(rows))
+def currents_file(path, ioutp, ioutn, codes=range(256)):
+    """Currents in uA by code, written in A with no header."""
+    path.write_text("".join(f" {code:.8e} {1e-6 * ioutp[code]:.12e} {1e-6 * ioutn[code]:.12e}\n" for code in codes))
     return path
 
 
@@ -487,7 +301,7 @@ def test_fft_figures_take_the_worse_side_in_either_order(tmp_path, ioutp_extra, 
     # 34.51 dB and 5.440. The quantiser's own spurs move these by less than 0.03 dB at h = 16.
     ioutp = model.currents(segment_8_high(ioutp_extra))
     ioutn = model.currents(segment_8_high(ioutn_extra), 0.0, IOUTN)
-    figures = model.figures(bench_file(tmp_path / "short_form.txt", ioutp, ioutn, model.SHORT_FORM_CODES, supply=False))
+    figures = cli.figures(currents_file(tmp_path / "short_form.txt", ioutp, ioutn, model.WEIGHT_CODES))
 
     extra = 16
     carrier = 127.5 + 2 * extra / math.pi
@@ -504,79 +318,15 @@ def test_full_scale_check_takes_the_worse_side_in_either_order(tmp_path, ioutp_e
     ioutp, ioutn = sides()
     ioutp[255] += ioutp_error
     ioutn[255] += ioutn_error
-    figures = model.figures(bench_file(tmp_path / "short_form.txt", ioutp, ioutn, model.SHORT_FORM_CODES, supply=False))
+    figures = cli.figures(currents_file(tmp_path / "short_form.txt", ioutp, ioutn, model.WEIGHT_CODES))
     assert figures["full_scale_check_lsb"] == pytest.approx(0.06 * 255 / 255.06, abs=1e-9)
 
 
-@pytest.mark.parametrize("figures_of, supply", [(model.figures, False), (model.dc_figures, True)], ids=["model", "dc"])
 @pytest.mark.parametrize("ioutp_extra, ioutn_extra", [(0.1, 0.3), (0.3, 0.1)])
-def test_model_error_takes_the_worse_side_in_either_order(tmp_path, figures_of, supply, ioutp_extra, ioutn_extra):
+def test_model_error_takes_the_worse_side_in_either_order(tmp_path, ioutp_extra, ioutn_extra):
     # Code 77 is not one of the 21 codes, so the model of either side misses what it carries there. The LSB is 1 uA.
     ioutp, ioutn = sides()
     ioutp[77] += ioutp_extra
     ioutn[77] += ioutn_extra
-    figures = figures_of(bench_file(tmp_path / "sweep.txt", ioutp, ioutn, supply=supply))
+    figures = cli.figures(currents_file(tmp_path / "sweep.txt", ioutp, ioutn))
     assert figures["model_error_lsb"] == pytest.approx(0.3, abs=1e-9)
-
-
-@pytest.mark.parametrize("ioutp_error, ioutn_error", [(0.8, -0.4), (-0.4, 0.8), (-0.8, 0.4), (0.4, -0.8)])
-def test_full_scale_error_takes_the_worse_output_in_either_order(tmp_path, ioutp_error, ioutn_error):
-    # IOUTP at code 255 and IOUTN at code 0 against 255 uA: 0.8 uA is 0.3137 %.
-    ioutp, ioutn = sides(255 + ioutp_error, 255 + ioutn_error)
-    figures = model.dc_figures(bench_file(tmp_path / "dc.txt", ioutp, ioutn))
-    assert figures["fs_error_pct"] == pytest.approx(100 * 0.8 / 255, abs=1e-9)
-    assert figures["fs_error_pct"] == pytest.approx(0.3137, abs=1e-4)
-
-
-@pytest.mark.parametrize("side", [0, 1], ids=[IOUTP, IOUTN])
-@pytest.mark.parametrize("loss, steered", [(2.601, False), (2.499, True)])
-def test_steering_guard_of_1_pct_on_either_output(tmp_path, side, loss, steered):
-    # 2.601 uA and 2.499 uA lost at code 100 are 1.02 % and 0.98 % of the 255 uA at code 255.
-    currents = sides()
-    currents[side][100] -= loss
-    path = bench_file(tmp_path / "dc.txt", *currents)
-    if steered:
-        assert model.dc_figures(path)["fs_error_pct"] == pytest.approx(0, abs=1e-9)
-    else:
-        with pytest.raises(model.NotSteered, match=r"^IOUTP \+ IOUTN at code 100 strays 1\.02 % from its 255 uA at code 255$"):
-            model.dc_figures(path)
-
-
-@pytest.mark.parametrize("ioutp_loss, ioutn_loss, code", [(2.601, 2.499, 100), (2.499, 2.601, 150)])
-def test_steering_guard_finds_the_stray_on_either_output(tmp_path, ioutp_loss, ioutn_loss, code):
-    ioutp, ioutn = sides()
-    ioutp[100] -= ioutp_loss
-    ioutn[150] -= ioutn_loss
-    with pytest.raises(model.NotSteered, match=rf"^IOUTP \+ IOUTN at code {code} strays 1\.02 %"):
-        model.dc_figures(bench_file(tmp_path / "dc.txt", ioutp, ioutn))
-
-
-@pytest.mark.parametrize("leak, steered", [(2.628, False), (2.524, True)])
-def test_steering_total_takes_ioutn_at_code_255(tmp_path, leak, steered):
-    # IOUTN's leak at code 255 raises the total that every code is held to: 2.628 / 257.628 is 1.02 %
-    # and 2.524 / 257.524 is 0.98 %.
-    ioutp, ioutn = sides()
-    ioutn[255] += leak
-    path = bench_file(tmp_path / "dc.txt", ioutp, ioutn)
-    if steered:
-        assert model.dc_figures(path)["fs_error_pct"] == pytest.approx(0, abs=1e-9)
-    else:
-        with pytest.raises(model.NotSteered, match=r"^IOUTP \+ IOUTN at code 0 strays 1\.02 % from its 257\.6 uA at code 255$"):
-            model.dc_figures(path)
-
-
-@pytest.mark.parametrize("full_scale, steered", [(199.8, False), (200.2, True)])
-def test_full_scale_guard_of_200_ua(tmp_path, full_scale, steered):
-    path = bench_file(tmp_path / "dc.txt", *sides(full_scale, full_scale))
-    if steered:
-        assert model.dc_figures(path)["fs_error_pct"] == pytest.approx(100 * 54.8 / 255, abs=1e-9)
-    else:
-        with pytest.raises(model.NotSteered, match=r"^I\(255\) is 199\.8 uA, under 200 uA"):
-            model.dc_figures(path)
-
-
-def test_short_ioutn_full_scale_is_a_stray(tmp_path):
-    # The 200 uA guard reads IOUTP at code 255 alone. IOUTN's 199.8 uA at code 0 is 21.6 % short of the total.
-    path = bench_file(tmp_path / "dc.txt", *sides(255, 199.8))
-    with pytest.raises(model.NotSteered, match=r"^IOUTP \+ IOUTN at code 0 strays 21\.6 % from its 255 uA"):
-        model.dc_figures(path)

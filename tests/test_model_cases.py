@@ -19,4 +19,4 @@ def test_generator_sums_the_currents_that_the_model_gives(side):
 
 
 def test_generator_writes_the_short_form_of_the_model():
-    assert generate.SHORT_FORM_CODES == model.SHORT_FORM_CODES
+    assert generate.WEIGHT_CODES == model.WEIGHT_CODES

@@ -6,21 +6,21 @@ import sys
 import numpy as np
 import pytest
 
-from embra import transient
-from embra.model import ModelError, NotSteered
-from embra.transient import NoFigures
+from embra.benches import runner, startup, step
+from embra.benches.runner import NoFigures, NotSteered
+from embra.model import ModelError
 from support import ROOT
 
 VDD = 1.8
 LSB = 1e-6
-TAU_NS = 10.0
+TAU_NS = 2.0
 EDGE_NS = 0.1
 
 # The bench's nominal schedule in ns: CLK falls, D changes, CLK rises, and the run ends.
-FALLS = (10.0, 160.0, 310.0, 460.0)
-CHANGES = (20.0, 170.0, 320.0, 470.0)
-RISES = (60.0, 210.0, 360.0, 510.0)
-END = 710.0
+FALLS = (5.0, 65.0, 125.0, 185.0)
+CHANGES = (10.0, 70.0, 130.0, 190.0)
+RISES = (20.0, 80.0, 140.0, 200.0)
+END = 305.0
 LOADED = (255, 0, 127, 128)
 
 
@@ -95,35 +95,35 @@ def glitch(tau):
 # Step bench
 
 def test_step_of_one_lsb_settles_in_tau_ln_2(tmp_path):
-    figures = transient.step_figures(step_file(tmp_path / "step.txt"))
+    figures = step.figures(step_file(tmp_path / "step.txt"))
     assert figures["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
     assert figures["glitch_lsb_ns"] == pytest.approx(glitch(TAU_NS), abs=2e-3)
 
 
 def test_delayed_response_counts_from_the_clock_edge(tmp_path):
     # For the 5 ns of delay the output is a whole LSB out, 0.5 LSB past the band.
-    figures = transient.step_figures(step_file(tmp_path / "step.txt", delay=5.0))
+    figures = step.figures(step_file(tmp_path / "step.txt", delay=5.0))
     assert figures["settle_ns"] == pytest.approx(5.0 + settle(TAU_NS), abs=2e-3)
     assert figures["glitch_lsb_ns"] == pytest.approx(0.5 * 5.0 + glitch(TAU_NS), abs=2e-3)
 
 
 def test_shifted_edge_is_found_from_the_waveform(tmp_path):
     rises = RISES[:-1] + (RISES[-1] + 13.0,)
-    figures = transient.step_figures(step_file(tmp_path / "step.txt", rises=rises, end=END + 13.0))
+    figures = step.figures(step_file(tmp_path / "step.txt", rises=rises, end=END + 13.0))
     assert figures["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
     assert figures["glitch_lsb_ns"] == pytest.approx(glitch(TAU_NS), abs=2e-3)
 
 
-@pytest.mark.parametrize("tau_p, tau_n", [(8.0, 6.0), (6.0, 8.0)])
+@pytest.mark.parametrize("tau_p, tau_n", [(3.0, 2.5), (2.5, 3.0)])
 def test_step_takes_the_slower_output(tmp_path, tau_p, tau_n):
-    figures = transient.step_figures(step_file(tmp_path / "step.txt", tau=tau_p, tau_n=tau_n))
-    assert figures["settle_ns"] == pytest.approx(settle(8.0), abs=2e-3)
-    assert figures["glitch_lsb_ns"] == pytest.approx(glitch(8.0), abs=2e-3)
+    figures = step.figures(step_file(tmp_path / "step.txt", tau=tau_p, tau_n=tau_n))
+    assert figures["settle_ns"] == pytest.approx(settle(3.0), abs=2e-3)
+    assert figures["glitch_lsb_ns"] == pytest.approx(glitch(3.0), abs=2e-3)
 
 
 @pytest.mark.parametrize("delay_p, delay_n", [(4.0, 0.0), (0.0, 4.0)])
 def test_step_takes_the_later_output(tmp_path, delay_p, delay_n):
-    figures = transient.step_figures(step_file(tmp_path / "step.txt", delay=delay_p, delay_n=delay_n))
+    figures = step.figures(step_file(tmp_path / "step.txt", delay=delay_p, delay_n=delay_n))
     assert figures["settle_ns"] == pytest.approx(4.0 + settle(TAU_NS), abs=2e-3)
 
 
@@ -131,22 +131,22 @@ def test_step_takes_the_later_output(tmp_path, delay_p, delay_n):
 @pytest.mark.parametrize("hold", [1, 2, 3, 4])
 @pytest.mark.parametrize("side", ["ioutp", "ioutn"])
 def test_hold_limit_of_half_an_lsb(tmp_path, hold, side, size, printed):
-    path = step_file(tmp_path / "step.txt", tau=5.0, kick=(hold, side, size))
+    path = step_file(tmp_path / "step.txt", kick=(hold, side, size))
     if printed:
-        assert transient.step_figures(path)["settle_ns"] == pytest.approx(settle(5.0), abs=2e-3)
+        assert step.figures(path)["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
     else:
         with pytest.raises(NoFigures, match=rf"hold {hold} \(code {(0, 255, 0, 127)[hold - 1]} held while D goes to {LOADED[hold - 1]}\): {side.upper()} moves 0\.51 LSB"):
-            transient.step_figures(path)
+            step.figures(path)
 
 
 @pytest.mark.parametrize("full_scale_ua, printed", [(199.8, False), (201.0, True)])
 def test_step_full_scale_limit_of_200_ua(tmp_path, full_scale_ua, printed):
     path = step_file(tmp_path / "step.txt", lsb=1e-6 * full_scale_ua / 255)
     if printed:
-        assert transient.step_figures(path)["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
+        assert step.figures(path)["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
     else:
         with pytest.raises(NotSteered, match="never reached the switches"):
-            transient.step_figures(path)
+            step.figures(path)
 
 
 @pytest.mark.parametrize("size, printed", [(0.49, False), (0.51, True)])
@@ -155,47 +155,47 @@ def test_step_guard_of_half_an_lsb(tmp_path, side, size, printed):
     last_step = (size, 1.0) if side == "ioutp" else (1.0, size)
     path = step_file(tmp_path / "step.txt", last_step=last_step)
     if printed:
-        assert transient.step_figures(path)["settle_ns"] >= 0
+        assert step.figures(path)["settle_ns"] >= 0
     else:
         with pytest.raises(NoFigures, match=rf"{side.upper()} moves 0\.49 LSB (up|down) .*code 128 never loaded"):
-            transient.step_figures(path)
+            step.figures(path)
 
 
 def test_step_the_wrong_way_is_no_step(tmp_path):
     with pytest.raises(NoFigures, match="IOUTP moves -1 LSB up"):
-        transient.step_figures(step_file(tmp_path / "step.txt", last_step=(-1.0, 1.0)))
+        step.figures(step_file(tmp_path / "step.txt", last_step=(-1.0, 1.0)))
 
 
-@pytest.mark.parametrize("end, failed", [(RISES[-1] + 199.0, True), (RISES[-1] + 200.5, False)])
-def test_step_file_must_run_200_ns_past_the_last_edge(tmp_path, end, failed):
+@pytest.mark.parametrize("end, failed", [(RISES[-1] + 99.0, True), (RISES[-1] + 100.5, False)])
+def test_step_file_must_run_100_ns_past_the_last_edge(tmp_path, end, failed):
     path = step_file(tmp_path / "step.txt", end=end)
     if failed:
-        with pytest.raises(ModelError, match=r"step\.txt: the file ends 199 ns after the last rising CLK edge"):
-            transient.step_figures(path)
+        with pytest.raises(ModelError, match=r"step\.txt: the file ends 99 ns after the last rising CLK edge"):
+            step.figures(path)
     else:
-        assert transient.step_figures(path)["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
+        assert step.figures(path)["settle_ns"] == pytest.approx(settle(TAU_NS), abs=2e-3)
 
 
 def test_three_d_changes_fail(tmp_path):
     path = step_file(tmp_path / "step.txt")
     lines = path.read_text().splitlines()
-    cut = [line for line in lines[1:] if float(line.split()[0]) < 400e-9]
+    cut = [line for line in lines[1:] if float(line.split()[0]) < 160e-9]
     path.write_text("\n".join(lines[:1] + cut) + "\n")
     with pytest.raises(ModelError, match=r"step\.txt: D\[0\] changes 3 times, where the bench changes it 4 times"):
-        transient.step_figures(path)
+        step.figures(path)
 
 
 def test_d_change_while_clk_is_high_fails(tmp_path):
     changes = CHANGES[:2] + (RISES[2] + 5.0, CHANGES[3])
-    with pytest.raises(ModelError, match="D change 3 at 365 ns comes while CLK is high"):
-        transient.step_figures(step_file(tmp_path / "step.txt", changes=changes))
+    with pytest.raises(ModelError, match="D change 3 at 145 ns comes while CLK is high"):
+        step.figures(step_file(tmp_path / "step.txt", changes=changes))
 
 
 def test_missing_rising_edge_fails(tmp_path):
     # The third rise moved past the fourth D change leaves the third change without its own edge.
     rises = RISES[:2] + (CHANGES[3] + 5.0, RISES[3])
     with pytest.raises(ModelError, match="no rising CLK edge after D change 3"):
-        transient.step_figures(step_file(tmp_path / "step.txt", rises=rises))
+        step.figures(step_file(tmp_path / "step.txt", rises=rises))
 
 
 # Start-up bench
@@ -214,17 +214,17 @@ def startup_file(path, tau=5.0, start=0.0, full_scale=255e-6, end=100.0, bump=No
 
 def test_startup_settles_in_tau_ln_510(tmp_path):
     # Half an LSB is 1 / 510 of the full scale.
-    figures = transient.startup_figures(startup_file(tmp_path / "startup.txt"))
+    figures = startup.figures(startup_file(tmp_path / "startup.txt"))
     assert figures["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
 
 
 def test_startup_counts_from_time_zero(tmp_path):
-    figures = transient.startup_figures(startup_file(tmp_path / "startup.txt", start=3.0))
+    figures = startup.figures(startup_file(tmp_path / "startup.txt", start=3.0))
     assert figures["fs_time_us"] == pytest.approx(3.0 + 5.0 * math.log(510), abs=1e-4)
 
 
 def test_startup_counts_a_late_excursion(tmp_path):
-    figures = transient.startup_figures(startup_file(tmp_path / "startup.txt", bump=(60.0, 2.0)))
+    figures = startup.figures(startup_file(tmp_path / "startup.txt", bump=(60.0, 2.0)))
     assert figures["fs_time_us"] == pytest.approx(60.0 + 0.5 * 0.75, abs=1e-3)
 
 
@@ -232,25 +232,25 @@ def test_startup_counts_a_late_excursion(tmp_path):
 def test_startup_moving_in_the_last_25_us(tmp_path, size, printed):
     path = startup_file(tmp_path / "startup.txt", bump=(80.0, size))
     if printed:
-        assert transient.startup_figures(path)["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
+        assert startup.figures(path)["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
     else:
         with pytest.raises(NoFigures, match=r"IOUTP never settles: it lies 0\.51 LSB from its final value at 80 us"):
-            transient.startup_figures(path)
+            startup.figures(path)
 
 
 def test_startup_that_has_not_settled_by_the_end(tmp_path):
     with pytest.raises(NoFigures, match="never settles"):
-        transient.startup_figures(startup_file(tmp_path / "startup.txt", tau=20.0))
+        startup.figures(startup_file(tmp_path / "startup.txt", tau=20.0))
 
 
 @pytest.mark.parametrize("full_scale_ua, printed", [(199.8, False), (201.0, True)])
 def test_startup_full_scale_limit_of_200_ua(tmp_path, full_scale_ua, printed):
     path = startup_file(tmp_path / "startup.txt", full_scale=1e-6 * full_scale_ua)
     if printed:
-        assert transient.startup_figures(path)["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
+        assert startup.figures(path)["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
     else:
         with pytest.raises(NotSteered, match="under 200 uA"):
-            transient.startup_figures(path)
+            startup.figures(path)
 
 
 @pytest.mark.parametrize("end, failed", [(99.9, True), (100.0 - 1e-7, False)])
@@ -258,9 +258,9 @@ def test_startup_file_must_reach_100_us(tmp_path, end, failed):
     path = startup_file(tmp_path / "startup.txt", end=end)
     if failed:
         with pytest.raises(ModelError, match=r"startup\.txt: the file ends at 99\.9 us, where the bench runs to 100 us"):
-            transient.startup_figures(path)
+            startup.figures(path)
     else:
-        assert transient.startup_figures(path)["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
+        assert startup.figures(path)["fs_time_us"] == pytest.approx(5.0 * math.log(510), abs=1e-4)
 
 
 # Written waveforms
@@ -285,19 +285,19 @@ def test_short_or_garbled_waveform_file_fails(tmp_path, text, message):
     path = tmp_path / "bad.txt"
     path.write_text(text)
     with pytest.raises(ModelError, match=message):
-        transient.read_waveforms(path, ("time", "ioutp", "ioutn"))
+        runner.read_waveforms(path, ("time", "ioutp", "ioutn"))
 
 
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(ModelError, match=r"absent\.txt: no such waveform file"):
-        transient.step_figures(tmp_path / "absent.txt")
+        step.figures(tmp_path / "absent.txt")
 
 
 # Post script
 
-def post(folder, *arguments):
+def post(folder, bench, *arguments):
     return subprocess.run(
-        [sys.executable, "-m", "embra.transient", *arguments], cwd=folder, capture_output=True, text=True,
+        [sys.executable, "-m", f"embra.benches.{bench}", *arguments], cwd=folder, capture_output=True, text=True,
         stdin=subprocess.DEVNULL, timeout=120, env=dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(folder)),
     )
 
@@ -321,13 +321,13 @@ def test_post_prints_nothing_for_an_untrusted_figure(tmp_path):
     step_file(tmp_path / "step.txt", kick=(2, "ioutn", 0.51))
     result = post(tmp_path, "step")
     assert result.returncode == 0 and result.stdout == ""
-    assert result.stderr.startswith("embra.transient: no figures: hold 2")
+    assert result.stderr.startswith("embra.benches.step: no figures: hold 2")
 
 
 def test_post_fails_without_its_file(tmp_path):
     result = post(tmp_path, "startup")
     assert result.returncode == 2 and result.stdout == ""
-    assert result.stderr == f"embra.transient: error: {tmp_path / 'startup.txt'}: no such waveform file\n"
+    assert result.stderr == f"embra.benches.startup: error: {tmp_path / 'startup.txt'}: no such waveform file\n"
 
 
 def test_post_fails_on_a_garbled_file(tmp_path):
@@ -340,48 +340,34 @@ def test_post_fails_on_a_garbled_file(tmp_path):
     assert f"{path}, line 42: " in result.stderr and "is not a number" in result.stderr
 
 
-@pytest.mark.parametrize("arguments", [[], ["dc"], ["step", "a.txt", "b.txt"]])
-def test_post_refuses_other_arguments(tmp_path, arguments):
-    result = post(tmp_path, *arguments)
+@pytest.mark.parametrize("bench", ["step", "startup"])
+def test_post_refuses_two_files(tmp_path, bench):
+    result = post(tmp_path, bench, "a.txt", "b.txt")
     assert result.returncode == 2
-    assert result.stderr.startswith("usage: python3 -m embra.transient step|startup [FILE]")
+    assert result.stderr == f"usage: python3 -m embra.benches.{bench} [FILE]\n"
 
 
 # Default file without SIGNOFF_DIR
 
-STALE = {"step": step_file, "startup": startup_file}
+STALE = {"step": (step, step_file), "startup": (startup, startup_file)}
 
 
 @pytest.mark.parametrize("bench", sorted(STALE))
 def test_post_reads_a_named_stale_file_without_signoff_dir(bench, tmp_path, monkeypatch, capsys):
-    STALE[bench](tmp_path / f"{bench}.txt")
+    module, write_file = STALE[bench]
+    write_file(tmp_path / f"{bench}.txt")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.chdir(tmp_path)
-    assert transient.main([bench, f"{bench}.txt"]) == 0
+    assert module.main([f"{bench}.txt"]) == 0
     assert " = " in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("signoff_dir", [None, ""])
-@pytest.mark.parametrize("bench", sorted(STALE))
-def test_post_without_signoff_dir_or_file_fails(bench, signoff_dir, tmp_path, monkeypatch, capsys):
-    STALE[bench](tmp_path / f"{bench}.txt")
-    if signoff_dir is None:
-        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_DIR", signoff_dir)
-    monkeypatch.chdir(tmp_path)
-    assert transient.main([bench]) == 2
-    printed = capsys.readouterr()
-    assert printed.out == ""
-    assert printed.err == f"embra.transient: error: SIGNOFF_DIR is not set and no file is given for {bench}\n"
 
 
 def test_post_command_without_signoff_dir_fails(tmp_path):
     step_file(tmp_path / "step.txt")
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     result = subprocess.run(
-        [sys.executable, "-m", "embra.transient", "step"], cwd=tmp_path, capture_output=True, text=True,
+        [sys.executable, "-m", "embra.benches.step"], cwd=tmp_path, capture_output=True, text=True,
         stdin=subprocess.DEVNULL, timeout=120, env=dict(environment, PYTHONPATH=str(ROOT)),
     )
     assert result.returncode == 2 and result.stdout == ""
-    assert result.stderr == "embra.transient: error: SIGNOFF_DIR is not set and no file is given for step\n"
+    assert result.stderr == "embra.benches.step: error: SIGNOFF_DIR is not set and no file is given for step\n"

@@ -3,8 +3,9 @@
     python3 tests/cases/model/generate.py
 
 The files hold rows as ngspice wrdata writes them, the code and then the currents of IOUTP and
-IOUTN in A. They cannot name this script in a comment line, because embra.model.read_currents
-takes a first line of words for the column names, so README.md beside them names it.
+IOUTN in A. They cannot name this script in a comment line, because
+embra.benches.runner.read_currents takes a first line of words for the column names, so README.md
+beside them names it.
 """
 
 from pathlib import Path
@@ -15,7 +16,7 @@ FOLDER = Path(__file__).resolve().parent
 CODES = 256
 THERMOMETER_SEGMENTS = 15
 BINARY_BITS = (3, 2, 1, 0)
-SHORT_FORM_CODES = (0, 1, 2, 4, 8) + tuple(range(16, 241, 16)) + (255,)
+WEIGHT_CODES = (0, 1, 2, 4, 8) + tuple(range(16, 241, 16)) + (255,)
 NAMES = ("v-sweep", "i(vioutp)", "i(vioutn)")
 
 # Segment weights and offsets in LSB of 1 uA, written as -1 uA a LSB as the bench reads them.
@@ -70,9 +71,9 @@ def files():
     """Text of each file by its path under this folder."""
     return {
         "full_sweep.txt": full_sweep(range(CODES)),
-        "short_form.txt": short_form(SHORT_FORM_CODES),
+        "short_form.txt": short_form(WEIGHT_CODES),
         "bad/lost_code.txt": full_sweep(code for code in range(CODES) if code != LOST_CODE),
-        "bad/missing_code.txt": short_form(code for code in SHORT_FORM_CODES if code != MISSING_CODE),
+        "bad/missing_code.txt": short_form(code for code in WEIGHT_CODES if code != MISSING_CODE),
     }
 
 

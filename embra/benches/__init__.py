@@ -1,0 +1,1 @@
+"""Post scripts of the DAC's benches, one module a bench."""

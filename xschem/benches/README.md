@@ -11,7 +11,7 @@ Until the layout is drawn the configuration has `layout = ""`, and every row is 
 
 One 1.8 V source feeds both supply pins, each through a 0 V source, the ideal 16 uA IREF and the two 2 kOhm loads. CLK is held high, so every latch is transparent. A code source swept from 0 to 255 in one `dc` analysis is decoded into D[7:0] by eight B-sources. The deck writes the code, the current into each output and the supply current to `dc.txt`.
 
-`python3 -m embra.model dc` reads that file and prints the figures. INL and DNL use the end-point line, from IOUTP against the code and from IOUTN against 255 - code, and the worse of the two is printed. The full-scale error is the worse of IOUTP at code 255 and IOUTN at code 0 against 255 uA. The supply current is what the one source delivers at code 255, and its excess is that less IOUTP at code 255. `model_error_lsb` is the largest gap on either output between the sweep and the behavioural model built from the sweep's own 21 short-form codes.
+`python3 -m embra.benches.dc` reads that file and prints the figures. INL and DNL use the end-point line, from IOUTP against the code and from IOUTN against 255 - code, and the worse of the two is printed. The full-scale error is the worse of IOUTP at code 255 and IOUTN at code 0 against 255 uA. The supply current is what the one source delivers at code 255, and its excess is that less IOUTP at code 255. `model_error_lsb` is the largest gap on either output between the sweep and the behavioural model built from the sweep's own 21 short-form codes.
 
 The script prints nothing when I(255) is under 200 uA, because then the code never reached the switches, or when IOUTP + IOUTN strays more than 1 % at any code from its value at code 255, because then a segment's off side is lost. A missing, garbled or short current file stops it with an error.
 
@@ -23,17 +23,17 @@ The same circuit is swept over the 21 codes that give each segment by difference
 
 The step bench runs a 720 ns transient with the 2 kOhm loads of dc. D[7:0] and CLK come from ideal 50 ps edges through the kit's own standard cells, `sky130_fd_sc_hd__buf_2` on each bit and `sky130_fd_sc_hd__clkbuf_4` on CLK, so the DAC sees real edges and the drive it would get on a chip. CLK starts high with code 0, so the operating point loads code 0. Then four times CLK falls, D changes 10 ns later, and CLK rises 40 ns after that. D goes from 0 to 255, from 255 to 0, from 0 to 127 and from 127 to 128, so the last rising edge, at 510 ns, latches the major carry, a step of 1 LSB. The run ends 210 ns after that edge, because the script needs 200 ns after the buffered edge, which comes a little later. The deck writes the time, CLK and D[0] at the DAC's pins, and both output currents to `step.txt`.
 
-`python3 -m embra.transient step` finds the edges in the waveform, at half of the supply. `settle_ns` runs from the last rising CLK edge until the output stays within 0.5 LSB of its value at the end of the 200 ns window, and `glitch_lsb_ns` is the area by which the output lies outside that band over the window, in LSB ns. Both are the worse of IOUTP and IOUTN. The LSB is the full scale held while D changes from 255 to 0, less the code 0 held before it, over 255.
+`python3 -m embra.benches.step` finds the edges in the waveform, at half of the supply. `settle_ns` runs from the last rising CLK edge until the output stays within 0.5 LSB of its value at the end of the 200 ns window, and `glitch_lsb_ns` is the area by which the output lies outside that band over the window, in LSB ns. Both are the worse of IOUTP and IOUTN. The LSB is the full scale held while D changes from 255 to 0, less the code 0 held before it, over 255.
 
 The script prints nothing unless the latches held while CLK was low. From each change of D until CLK next rises, both outputs must stay within 0.5 LSB of their value at the change. It also prints nothing when the full scale is under 200 uA, or when either output moved by less than 0.5 LSB in its own sense at the last edge, because then code 128 was never loaded.
 
 ## compliance
 
-CLK is held high, and both outputs are forced from one source, first to 0.4 V and then to 1.2 V, each through its 0 V source. At each voltage the 21 codes of mc are swept, and the deck writes `compliance_0v4.txt` and `compliance_1v2.txt`. `python3 -m embra.model compliance` takes the full scale and the 19 segment weights of each output at each voltage, the weights from code differences as in mc. `fs_shift_lsb` is the change of full scale in LSB of the 0.4 V run, and `segment_shift_pct` the largest change of one segment relative to its own current at 0.4 V. Both are taken on IOUTP against the code and on IOUTN against 255 minus the code, and the worse is printed. The script prints nothing when either file fails the steering guard of dc.
+CLK is held high, and both outputs are forced from one source, first to 0.4 V and then to 1.2 V, each through its 0 V source. At each voltage the 21 codes of mc are swept, and the deck writes `compliance_0v4.txt` and `compliance_1v2.txt`. `python3 -m embra.benches.compliance` takes the full scale and the 19 segment weights of each output at each voltage, the weights from code differences as in mc. `fs_shift_lsb` is the change of full scale in LSB of the 0.4 V run, and `segment_shift_pct` the largest change of one segment relative to its own current at 0.4 V. Both are taken on IOUTP against the code and on IOUTN against 255 minus the code, and the worse is printed. The script prints nothing when either file fails the steering guard of dc.
 
 ## startup
 
-The supply ramps from 0 to its corner's value in 1 us, and IREF ramps with it from a B-source that, like the mirror that feeds it on a chip, cannot pull its pin above the supply. D[7:0] and CLK are tied to the supply, so the DAC holds code 255 once its latches have power. The transient runs 100 us with Gear's method and steps of at most 0.5 us, as the mirror's start-up bench does, and writes `startup.txt`. `python3 -m embra.transient startup` prints `fs_time_us`, the time from the start of the ramp until IOUTP stays within 0.5 LSB of its final value, with the LSB taken as that final value over 255. It prints nothing when the final value is under 200 uA, or when IOUTP still leaves the band in the last 25 us, because then it has not settled.
+The supply ramps from 0 to its corner's value in 1 us, and IREF ramps with it from a B-source that, like the mirror that feeds it on a chip, cannot pull its pin above the supply. D[7:0] and CLK are tied to the supply, so the DAC holds code 255 once its latches have power. The transient runs 100 us with Gear's method and steps of at most 0.5 us, as the mirror's start-up bench does, and writes `startup.txt`. `python3 -m embra.benches.startup` prints `fs_time_us`, the time from the start of the ramp until IOUTP stays within 0.5 LSB of its final value, with the LSB taken as that final value over 255. It prints nothing when the final value is under 200 uA, or when IOUTP still leaves the band in the last 25 us, because then it has not settled.
 
 ## Faults
 

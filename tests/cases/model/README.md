@@ -1,6 +1,6 @@
 # Currents files of the model's tests
 
-These files hold currents as ngspice wrdata writes them, and `tests/test_model.py` reads them through `embra.model`. Each row holds a code and then the currents of IOUTP and IOUTN in A, at -1 uA a LSB.
+These files hold currents as ngspice wrdata writes them, and `tests/test_model.py` reads them through `embra.cli` and `embra.benches.runner`. Each row holds a code and then the currents of IOUTP and IOUTN in A, at -1 uA a LSB.
 
 ## Generated files
 
