@@ -19,22 +19,22 @@ Findings of the first review
      - Flip-flops have no DC path from D to Q, so a DC sweep of the DAC never loads a code and INL comes out NaN.
      - high
      - Retime with ``sky130_fd_sc_hd__dlxbp_1`` latches that are transparent while CLK is high, sweep codes with one warm-started ``dc`` analysis, and print no figure when I(255) is under 200 uA.
-     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. On the DAC's schematic, ``make signoff-dac`` at 5190fc8, which runs ``signoff run signoff/csdac8.toml -D build=build/csdac8``, sweeps all 256 codes with CLK high in one ``dc`` analysis at all eight corners, and its post script prints no figure when I(255) is under 200 uA. ``test_dc_prints_nothing_when_the_latch_gates_are_held_low`` and ``test_dc_full_scale_limit_of_200_ua`` cover the guard. The extracted DAC is not built yet.
+     - In part. The logic row retimes every segment with a ``dlxbp_1`` latch. The row ``logic_static`` of ``signoff/primitives.toml`` holds CLK high and shows, on the extracted row at tt, ss_cold and ff_cold, every switch drive at its rail for codes 0, 127, 128 and 255, from operating points alone. ``make icarus`` checks all 256 codes in static mode on the structural netlist. On the DAC's schematic, the DAC's sign-off run at 091a2b7 (``signoff run signoff/csdac8.toml -D build=build/csdac8``, as ``make test`` runs it) sweeps the dc bench's 44 short-form codes with CLK high in one ``dc`` analysis at all eight corners, and the release form sweeps all 256. Both forms' post script prints no figure when I(255) is under 200 uA. ``test_dc_prints_nothing_when_the_latch_gates_are_held_low`` and ``test_dc_full_scale_limit_of_200_ua`` cover the guard in both forms. The extracted DAC is not built yet.
    * - R2
      - A copy stack cascoded by VBC cannot start, because VBC is 0 V at power-on.
      - high
      - The 4-unit copy feeding the pfet mirror has no cascode. A start-up row ramps the supply and IREF from zero.
-     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. On the DAC's schematic, the start-up bench ramps the supply and IREF from zero in 1 us with code 255 held, and ``make signoff-dac`` at 5190fc8 gave full scale within 0.5 LSB after 4.43 us (ff_hot) to 5.29 us (ss_hot_high) at all eight corners, against 50 us (``xschem/benches/README.md``). The extracted DAC is not built yet.
+     - In part. The mirror's copy has no cascode. The row ``bias_startup`` of ``signoff/primitives.toml`` ramps the supply and IREF from zero in 1 us on the extracted mirror, loaded by sixteen segments, at tt, ss_cold and ff_hot, on all three parameter sets, and holds VBN, VBC and a segment's current to 0.5 % within 25 us. ``benches/README.md`` gives the results. On the DAC's schematic, the start-up bench ramps the supply and IREF from zero in 1 us with code 255 held, and the DAC's sign-off run at 091a2b7 gave full scale within 0.5 LSB after 4.43 us (ff_hot) to 5.29 us (ss_hot_high) at all eight corners, against 50 us (``xschem/benches/README.md``). The extracted DAC is not built yet.
    * - R3
      - Segments measured alone sit near the supply, so their sum misses I(255) by more than the model agreement allows.
      - medium
      - Segment weights come from code differences, and the agreement row is locked.
-     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, in the 21-code form or the 256-code sweep, on IOUTP and on IOUTN, and gives ``model_error_lsb`` from a 256-code sweep. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. On the DAC's schematic, ``make signoff-dac`` at 5190fc8 meets ``spec:model_agreement`` at all eight corners with at most 0.00019 LSB at ss_cold, and the mc bench builds all 256 codes from the 21 short-form codes. The extracted DAC is not built yet.
+     - In part. ``embra.model`` takes the 19 segment weights from code differences of a bench's written currents, from the 21 weight codes or the 256-code sweep, on IOUTP and on IOUTN. The dc bench's short form compares the model of its weights with 23 spot codes that no weight uses, and its release form with all 256 codes. ``tests/test_model.py`` checks the weights recovered from currents made from known unequal weights on both sides. On the DAC's schematic, the DAC's sign-off run at 091a2b7 meets ``spec:model_agreement`` at all eight corners with at most 0.00018 LSB at ss_cold, and the mc bench builds all 256 codes from the 21 weight codes. The extracted DAC is not built yet.
    * - R4
      - A fixed supply limit passes a corner whose full scale is low but whose overhead is high.
      - medium
      - A second row holds the supply current minus the measured I(255) to 60 uA.
-     - In part. On the DAC's schematic, ``make signoff-dac`` at 5190fc8 meets ``spec:supply_excess`` at all eight corners with at most 24.5 uA at ff_cold, and ``test_dc_segment_2_pct_low`` checks the figure against a hand value. The extracted DAC is not built yet.
+     - In part. On the DAC's schematic, the DAC's sign-off run at 091a2b7 meets ``spec:supply_excess`` at all eight corners with at most 24.5 uA at ff_cold, and ``test_dc_segment_2_pct_low`` checks the figure against a hand value. The extracted DAC is not built yet.
    * - R5
      - Symbols written straight into the committed folder were compared with themselves, so a stale symbol could stay on main.
      - medium
@@ -44,12 +44,12 @@ Findings of the first review
      - A short cascode passes compliance at tt but not hot, and the worst corner, ss at 125 C and 1.98 V, was missing.
      - high
      - Weak-inversion units with a longer cascode and the sources near 0.2 V, sized at 125 C at both supplies, and the corner ss_hot_high.
-     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. On the DAC's schematic, the compliance bench forces both outputs to 0.4 V and 1.2 V, and ``make signoff-dac`` at 5190fc8 gave a full-scale shift of at most 0.142 LSB and a segment shift of at most 0.063 %, both at ff_cold, against 0.25 LSB and 0.098 %. The extracted DAC is not built yet.
+     - In part. The sizing's own hot-corner check: ``embra size params/csdac8.toml`` runs a 16-unit segment biased by the real mirror at ss_hot, ss_hot_high and ff_hot for each cascode candidate, and chose a 6.13/4.6 um unit under a 6.13/3 um cascode a unit of weight (``doc/sizing.md``). The row ``segment_compliance`` of ``signoff/primitives.toml`` holds the extracted segment, with the mirror's VBN and VBC, to 0.098 % at all eight corners of the specification on the default, rebuild and DAC sets. On the DAC's schematic, the compliance bench forces both outputs to 0.4 V and 1.2 V, and the DAC's sign-off run at 091a2b7 gave a full-scale shift of at most 0.142 LSB and a segment shift of at most 0.063 %, both at ff_cold, against 0.25 LSB and 0.098 %. The extracted DAC is not built yet.
    * - R7
      - CI time was estimated at 95 to 150 minutes on 2 cores.
      - high
      - One warm-started ``dc`` sweep per corner, the 21-code short form for mismatch, and both mismatch rows read from the same 40 runs.
-     - Not met. ``doc/ci_budget.md`` gives the measured time of each CI step. In ``signoff``'s HSPICE mode ngspice solves every ``dc`` point from a fresh start, and at four corners nearly every point falls back on gmin stepping, so ``make signoff-dac`` at 5190fc8, with its five benches and five fault entries, took 37.5 min on two cores. With the 27.8 min of ``.ci/run`` at 69384ea on two cores that comes to about 65 min against 60, and CI leaves it out, listed as ``embra:miss:csdac8_ci_time``.
+     - Met on the schematic. ``make test`` runs the DAC's configuration since 091a2b7, with the dc bench's 44-code short form and a 305 ns step deck, and a clean-clone ``.ci/run`` of 091a2b7 held to two cores took 46.4 min, of which the DAC's run took 16.2 min (``doc/ci_budget.md``). Both mismatch rows read the same 40 runs of the mc bench. The sweep cannot be warm-started in ``signoff``'s HSPICE mode, which R12 takes up. The extracted DAC will cost more per point, which R11 and the issue that lays out the whole DAC (issue 18) take up.
    * - R8
      - The layout check looked at the array's ring only, and its centroid tolerance was either too tight or too loose.
      - medium
@@ -69,7 +69,7 @@ Findings of the first review
 Findings of the review of the revised plan
 ------------------------------------------
 
-The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. None is closed yet, and each is work of the DAC's layout.
+The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R11 and R12 are met in part on the schematic, and the rest wait for the DAC's layout, whose issues are named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -84,27 +84,27 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - The CI budget priced the DAC from its schematic, and the fault copies are built without Magic, so a patch of the layout would never reach the extracted netlist.
      - high
      - Time the first extracted netlist as soon as it exists, then the whole block, and build and extract each fault copy as the design is.
-     - Not met. CI does not run the DAC's configuration yet (``embra:miss:csdac8_ci_time``), and its fault copies are built with ``--no-magic`` while the layout is not drawn. ``doc/ci_budget.md`` gives the schematic run on two cores.
+     - In part. Since 091a2b7 ``make test`` runs ``signoff/csdac8.toml`` on the DAC's schematic, with the short forms of the dc and step benches, and ``doc/ci_budget.md`` gives the time of every part of a clean-clone ``.ci/run`` held to two cores. The extracted DAC is not timed, because no layout of it is drawn, and its fault copies are still built with ``--no-magic``. The issue that lays out the whole DAC (issue 18) times its extracted run and builds the fault copies with Magic.
    * - R12
      - At ss_hot, ss_cold, ff_hot and ff_cold every dc point falls back on gmin stepping.
      - high
      - Bring the cost of a point there down before the layout lands, without weakening the design or loosening tolerances.
-     - Not met. The cost of a point at each corner is not recorded yet.
+     - In part. Since 091a2b7 the dc, mc and compliance decks go straight to gmin stepping below 0 C and above 100 C, where every point's first Newton attempt fails in the kit's cells of the logic row. ``doc/ci_budget.md``, section The cost of a dc point at the hot and cold corners, gives the time of a point at each corner before and after, 0.47 of it at ss_hot, 0.37 at ff_hot and 0.47 at ff_cold, with the currents unchanged to 38 pA. At ss_cold it is 0.57 to 0.62, above half, and six other attempts there gave no more, so ``signoff/pending`` lists ``embra:miss:dc_point_ss_cold``.
    * - R13
      - A whole-block ``rc`` extraction gives the logic row and the array's VSS tens of thousands of resistors.
      - high
      - The project's own extracted netlist, with resistance where a row depends on it and capacitance alone on the logic row.
-     - Not built yet. No part of the DAC's layout above the primitives is drawn.
+     - Not built yet. No part of the DAC's layout above the primitives is drawn. The issue that lays out the whole DAC (issue 18) writes this netlist and times a step corner at ss_cold on two cores.
    * - R14
      - A legal unit cell set fails LU.2, because its cascode and switch rows get no p-tap.
      - high
      - A p-tap strip on VSS beside every n-device row of a head, for every legal set.
-     - Not built yet. The folded heads are not drawn, and ``signoff/pending`` lists the unfolded head as ``embra:miss:head_width``. The set the review reported, kept as ``tests/cases/params/unit_cell_lu2.toml``, gave a unit cell clean in DRC, LU.2 included, and in LVS at 5190fc8 (``embra build`` and ``signoff run`` of a configuration of that one cell with ``--only drc,lvs``), because the guard ring's top and bottom run along the whole 112 um cascode row. Its farthest n-diffusion lies 13.97 um from a tap, so a taller legal stack may still fail, which ``signoff/pending`` lists as ``embra:miss:unit_cell_tap_distance``.
+     - Not built yet. The folded heads are not drawn, and ``signoff/pending`` lists the unfolded head as ``embra:miss:head_width``. The issue that folds and taps the switch row's heads (issue 17) draws the tap strips. The set the review reported, kept as ``tests/cases/params/unit_cell_lu2.toml``, gave a unit cell clean in DRC, LU.2 included, and in LVS at 5190fc8 (``embra build`` and ``signoff run`` of a configuration of that one cell with ``--only drc,lvs``), because the guard ring's top and bottom run along the whole 112 um cascode row. Its farthest n-diffusion lies 13.97 um from a tap, so a taller legal stack may still fail, which ``signoff/pending`` lists as ``embra:miss:unit_cell_tap_distance``.
    * - R15
      - The area budget added regions without their widths.
      - medium
      - Plan in widths and heights, with the array setting the width, and report the figure as it is.
-     - Not built yet. ``embra build`` does not print the regions' boxes yet, and the area stretch row waits for the layout.
+     - Not built yet. ``embra build`` does not print the regions' boxes yet, and the area stretch row waits for the layout. The issue that draws the source array whole (issue 16) sets the block's width, and the issue that lays out the whole DAC (issue 18) prints each region's box and measures the area row.
 
 Cases of the second review
 --------------------------
@@ -120,7 +120,7 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
      - Where it stands
    * - No figure reads IOUTN, so a broken complementary side passes every row.
      - The dc, mc and compliance benches work out each figure from IOUTP against the code and from IOUTN against 255 minus the code, and print the worse of the two. They print no figure when IOUTP + IOUTN is not full scale at every code.
-     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in ``make signoff-dac`` at 5190fc8. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench takes both shifts on both outputs and prints the worse, and ``test_compliance_of_one_segment_0p2_pct_high`` covers either output.
+     - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in the DAC's sign-off run at 091a2b7. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_short_form_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench takes both shifts on both outputs and prints the worse, and ``test_compliance_of_one_segment_0p2_pct_high`` covers either output.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
-     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in ``make signoff-dac`` at 5190fc8, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard.
+     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in the DAC's sign-off run at 091a2b7, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard.

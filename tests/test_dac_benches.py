@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from embra.benches import runner, step
+from embra import model
+from embra.benches import dc, runner, step
 from support import CASES, ROOT, load_script, run_embra
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -101,6 +102,13 @@ def test_committed_schematics_are_the_generators(decks):
     pins = generator.pins(decks["symbol"].read_text())
     for name, bench in generator.BENCHES.items():
         assert (SCHEMATICS / f"{name}.sch").read_text() == bench(pins), name
+
+
+def test_generator_sweeps_the_codes_that_the_scripts_read():
+    generator = load_generator()
+    assert generator.WEIGHT_CODES == model.WEIGHT_CODES
+    assert generator.SHORT_FORM_CODES == dc.SHORT_FORM_CODES
+    assert len(set(dc.SHORT_FORM_CODES)) == 44
 
 
 def test_schematics_say_they_are_generated():

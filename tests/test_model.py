@@ -93,7 +93,7 @@ def test_linearity_of_flat_short_or_nan_currents_fails(currents, reason):
 # Weights from code differences
 
 @pytest.mark.parametrize("side", [IOUTP, IOUTN])
-@pytest.mark.parametrize("codes", [model.WEIGHT_CODES, range(256)], ids=["short form", "full sweep"])
+@pytest.mark.parametrize("codes", [model.WEIGHT_CODES, range(256)], ids=["weight codes", "full sweep"])
 def test_weights_come_back_from_currents(side, codes):
     currents = model.currents(KNOWN, OFFSETS[side], side)
     codes = list(codes)

@@ -68,9 +68,6 @@ def main(argv=None):
             print(USAGE, file=sys.stderr)
             return 2
         form, argv = argv[1], argv[2:]
-    if form not in FORMS:
-        print(f"embra.benches.dc: error: form '{form}' is neither {' nor '.join(FORMS)}", file=sys.stderr)
-        return 2
     return runner.run("dc", lambda path: figures(path, form), FILES, argv, usage_line=USAGE)
 
 

@@ -152,7 +152,8 @@ def written_sweep(written):
 
 # In ngspice's HSPICE mode every point of a dc sweep starts again from nothing. Away from room
 # temperature Newton's first attempt from there runs out of iterations in the kit's standard cells
-# of the logic row, so those corners go straight to gmin stepping, which halves a point's time.
+# of the logic row, so those corners go straight to gmin stepping, which saves from two fifths to
+# nearly two thirds of a point's time there.
 GMIN_STEPPING_FIRST = ["if $temp < 0 or $temp > 100", "option noopiter", "end"]
 
 

@@ -28,7 +28,7 @@ OFFSETS = {"ioutp": 0.4, "ioutn": 0.25}
 AMPERES = -1e-6
 
 # IOUTP of the full sweep carries 0.02 LSB at code 100 that no weight explains, and code 170 is
-# written 0.009 off, inside the 0.01 that a code may stray. IOUTP of the short form carries 0.03 LSB
+# written 0.009 off, inside the 0.01 that a code may stray. IOUTP of the weight codes carries 0.03 LSB
 # more at code 255 than the weights give, and code 48 is written just under its whole number.
 FULL_SWEEP_EXTRA = {100: 0.02}
 FULL_SWEEP_WRITTEN = {170: 170.009}

@@ -9,7 +9,9 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' run and the range runs of the mirror, the logic row and the rings. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' run, the DAC's run on its schematic and the range runs of the mirror, the logic row and the rings. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+
+`make release` runs every configuration under `signoff/` in its release form with `signoff run ... --release`, where an open item fails. The DAC's dc bench then sweeps all 256 codes. It fails while `signoff/pending` holds rows, and so it fails today.
 
 ## Tools
 
@@ -128,7 +130,7 @@ The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural 
 | --- | --- |
 | `embra fit-mismatch FILE` | fits the unit nfet's mismatch coefficients from pairs simulated in ngspice, and writes them (`params/mismatch/nfet_01v8.toml`) |
 | `embra size PARAMS` | chooses the unit for the set's target sigma, then the cascode and the mirror's branch device from a segment simulated at 125 C, and writes them into the set |
-| `embra model CURRENTS` | reads a bench's written currents (the 21 short-form codes or all 256) and prints INL, DNL, the model error and the FFT figures |
+| `embra model CURRENTS` | reads a bench's written currents (the 21 weight codes or all 256) and prints INL, DNL, the model error and the FFT figures |
 | `embra array-map PARAMS` | computes the map of the DAC's unit source array and its thermometer segments' turn-on order, checks every centroid, and prints both with their INL and DNL under linear and quadratic gradients |
 
 `doc/sizing.md` explains the mismatch model, after the thesis, section III.4.5.2, and gives the run that sized `params/csdac8.toml`. The behavioural model, `embra.model`, takes the 19 segment weights from code differences, never from segments measured alone. The array's map and the thermometer segments' turn-on order are in embra_csdac8, section Array map and switching order.
@@ -153,7 +155,7 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 `signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
-`signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, on its schematic until its layout is drawn. `make signoff-dac` builds the DAC set, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it. Its dc, mc, step, compliance and start-up benches, their post scripts in `embra.benches`, its three planted faults (five entries, one for each row a fault must fail) and their results are in Benches of embra_csdac8, and the block itself in embra_csdac8, section Block. CI does not run it, for its time, which `signoff/pending` lists as a miss.
+`signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, on its schematic until its layout is drawn. `make signoff-dac` builds the DAC set, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it, and `make test` runs it too. Its dc bench has a short form, which CI runs, and a release form, chosen with `-D form=release` (`make signoff-dac FORM=release`). Its dc, mc, step, compliance and start-up benches, their post scripts in `embra.benches`, its three planted faults (five entries, one for each row a fault must fail) and their results are in Benches of embra_csdac8, and the block itself in embra_csdac8, section Block. `doc/ci_budget.md` gives the time of each part of CI on two cores.
 
 `signoff` refuses LVS of a cell whose schematic holds no device, and a standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the standalone ring of every set that has one and on every ring of the sweep.
 

@@ -1,45 +1,76 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit 69384ea, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Nothing else ran on those two cores. The whole run took 1665 s, 27.8 min, and ended green.
+CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit 091a2b7, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Other simulations ran on the machine's other cores. The whole run took 2,785 s, 46.4 min, and ended green.
 
 ## Steps
 
 | Step | Time |
 | --- | --- |
 | install (the package and its test extra) | 5 s |
-| `make test` | 1660 s |
+| `make test` | 2,780 s |
 
 The Debian packages that CI installs when they are missing, make and patch, were already on the machine, so that step did not run.
 
 ## Inside `make test`
 
-`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives and the heads' run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, and the three sets of the ring sweep. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the Icarus check and `embra check-ring` take what is left.
+`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' run and the DAC's run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, and the three sets of the ring sweep. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
 
 | Part | Time |
 | --- | --- |
-| pytest, 815 cases | 112 s |
-| builds of every set, the Icarus check and `embra check-ring` on 222 rings | about 160 s |
-| `signoff/primitives.toml` on the default, rebuild and DAC sets | 227 s, 266 s and 216 s |
-| `signoff/heads.toml` | 14 s |
-| the mirror's seven range runs | 4 to 9 s each |
-| the logic row's three range runs | 14 to 17 s each |
-| `signoff/primitives.toml` on the ring sets A and B | 226 s and 240 s |
-| the three sets of the ring sweep | 33 to 36 s each |
+| pytest, 841 cases | 152 s |
+| builds of every set, the DAC's bench decks, the Icarus check and `embra check-ring` on 222 rings | about 156 s |
+| `signoff/primitives.toml` on the default, rebuild and DAC sets | 260 s, 318 s and 259 s |
+| `signoff/heads.toml` | 13 s |
+| `signoff/csdac8.toml`, the DAC on its schematic | 972 s |
+| the mirror's seven range runs | 4 to 12 s each |
+| the logic row's three range runs | 15 to 21 s each |
+| `signoff/primitives.toml` on the ring sets A and B | 217 s and 209 s |
+| the three sets of the ring sweep | 37 to 39 s each |
 
-The five whole runs of `signoff/primitives.toml` take 1,175 s of the 1,660, and in each of them the benches take nearly all of it.
+## The DAC's run
 
-## The DAC's schematic run
+The DAC's run holds the dc bench's short form, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench's short form (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. In CI it took 972 s, of which the faults took 345 s. The time of a run is the span from its deck to the last write of the simulator's log in its folder, so the figures below are CPU time on one core each.
 
-CI does not run `signoff/csdac8.toml` yet. We ran `make signoff-dac` on a fresh clone of commit 5190fc8, held to two cores with `taskset -c 6,7`, with `signoff run signoff/csdac8.toml -D build=build/csdac8 -j 2`. It holds the dc bench's 256-code sweep at eight corners, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. It ended in SIGNOFF OPEN after 2248 s, 37.5 min, of which the benches took 1297 s and the faults 950 s. It used 66 min of CPU.
+| Bench | All corners or samples | A corner, or a sample | At 5190fc8, before the short forms |
+| --- | --- | --- | --- |
+| dc | 154 s | 10 to 17 s at tt, sf, fs, ss_hot and ss_hot_high, 22 to 33 s at ff_hot, ss_cold and ff_cold | 992 s |
+| step | 572 s | 62 to 83 s | 1,132 s |
+| mc | 317 s | 6 to 10 s | 254 s |
+| compliance | 113 s | 9 to 23 s | 117 s |
+| startup | 61 s | 6 to 9 s | 62 s |
 
-| Bench | CPU time, all corners or samples | A corner |
-| --- | --- | --- |
-| dc | 992 s | 44 to 56 s at tt, sf, fs and ss_hot_high, 174 to 215 s at ss_hot, ss_cold, ff_hot and ff_cold |
-| step | 1132 s | 130 to 163 s |
-| mc | 254 s | 40 samples at tt |
-| compliance | 117 s | 8 to 29 s, longest at ff_cold and ss_cold |
-| startup | 62 s | 6 to 9 s |
+The dc bench went from 256 codes to 44 and from the first Newton attempt to gmin stepping at the hot and cold corners, and the step bench from 720 ns to 305 ns. Benches of embra_csdac8, sections Short and release forms and Step deck, show that neither cut moved a figure. The column at 5190fc8 is from `make signoff-dac` on two cores, before this change, in CPU time measured the same way. The mc bench's deck did not change, so its difference is the spread between two runs on differently loaded machines.
 
-The times of a corner are the span from the deck to the last write of the simulator's log in each run folder. The dc bench's four hot and cold corners cost about four times the others, because there nearly every point falls back on gmin stepping (Benches of embra_csdac8, section Simulator behaviour).
+The release form, `make signoff-dac FORM=release`, sweeps all 256 codes. It is not part of CI. With six cores its dc bench took 46 s (fs) to 153 s (ss_cold) a corner and its faults 728 s, against 167 s in the short form on the same six cores.
 
-Added to the 27.8 min above, the DAC's run would take CI to about 65 min on two cores against the 60 min budget, so CI leaves it out and `signoff/pending` lists the miss as `embra:miss:csdac8_ci_time`. The short form of the dc bench and cheaper points at the hot and cold corners come next. Fewer corners, samples, rows or faults are not a choice.
+## The cost of a dc point at the hot and cold corners
+
+In the HSPICE mode that `signoff` sets, every point of a `dc` sweep is a fresh operating point, and at ss_hot, ss_cold, ff_hot and ff_cold Newton's first attempt at it runs out of iterations in the kit's standard cells of the logic row before gmin stepping takes over (Benches of embra_csdac8, section Simulator behaviour). Since commit 091a2b7 the dc, mc and compliance decks go straight to gmin stepping below 0 C and above 100 C.
+
+We timed the dc deck of commit d1e27ef with its sweep cut to codes 120 to 135, as written and with `.option noopiter`, by the analysis time that ngspice's `rusage all` reports, which leaves out the 3 to 4 s of loading. Each run had one core, with other simulations on the machine's other cores. Each time is the mean of two runs, for one point, and the iterations are those of all 16 points.
+
+| Corner | Before | `option noopiter` | Ratio | Newton iterations before and after |
+| --- | --- | --- | --- | --- |
+| tt | 0.18 s | 0.45 s | 2.45 | 594 and 2,291 |
+| sf | 0.22 s | 0.32 s | 1.49 | 621 and 1,907 |
+| fs | 0.20 s | 0.60 s | 3.02 | 618 and 3,073 |
+| ss_hot_high | 0.21 s | 0.28 s | 1.38 | 627 and 1,440 |
+| ss_hot | 0.76 s | 0.36 s | 0.47 | 3,067 and 1,602 |
+| ss_cold | 0.82 s | 0.51 s | 0.62 | 4,327 and 2,711 |
+| ff_hot | 0.79 s | 0.30 s | 0.37 | 3,115 and 1,499 |
+| ff_cold | 0.87 s | 0.41 s | 0.47 | 3,643 and 1,940 |
+
+The option pays only where the first attempt fails, so the decks set it by temperature. That takes in ss_hot_high, where it costs 0.07 s a point, because a deck cannot tell ss_hot_high from ff_hot, which share their supply and temperature. At ss_cold the time of a point came down to 0.62 of what it was. Three more runs there, each pair at once on two cores, gave 7.1 s against 13.8 s, 9.5 s against 15.4 s and 7.9 s against 13.2 s for the 16 points, 0.57 on the mean, and the iterations alone come to 0.63. So ss_cold misses the goal of half, and `signoff/pending` lists it as `embra:miss:dc_point_ss_cold`.
+
+These attempts at ss_cold gave no more, each on codes 120 to 135.
+
+| Attempt | Result at ss_cold |
+| --- | --- |
+| node sets of VBN and VBC at their operating point, 0.59 V and 0.83 V | every point still fell back on gmin stepping, 4,343 iterations |
+| node sets of the logic row's CLKB and HI at the supply and LO at 0 V | 9 of 16 points fell back, 3,533 iterations, no faster |
+| `option noopiter` with `gminfactor` 30, 100 or 1000 | 3,342, 1,525 and 4,892 iterations, while ff_cold took 3,158, 2,294 and 5,551 against 1,940 with the default, so no factor helps at every corner |
+| `option noopiter` with `gminsteps=0`, source stepping alone | source stepping failed, and ngspice fell back on a transient operating point |
+| `option itl1=1000`, timed before this work and not run again | the fallback gone at 15 of 16 points, but 20.8 s against 13.9 s |
+| `option noopiter` without the outputs' node set | 2,695 iterations against 2,711, no change |
+
+A deck with the logic row replaced by ideal drives converged without gmin stepping in 17 iterations a point, which leaves the kit's cells as the cause. A warm-started sweep would remove it, and that needs the HSPICE mode off, which is `signoff`'s setting, not the deck's.

@@ -9,13 +9,13 @@ These files hold currents as ngspice wrdata writes them, and `tests/test_model.p
 | File | Rows |
 | --- | --- |
 | `full_sweep.txt` | All 256 codes with no header. IOUTP carries 0.02 LSB more at code 100 than the weights give, and code 170 is written as 170.009. |
-| `short_form.txt` | The 21 codes of the short form under a header. IOUTP carries 0.03 LSB more at code 255, and code 48 is written as 47.9999999. |
+| `short_form.txt` | The 21 weight codes under a header. IOUTP carries 0.03 LSB more at code 255, and code 48 is written as 47.9999999. |
 | `bad/lost_code.txt` | The full sweep without code 77. |
-| `bad/missing_code.txt` | The short form without code 48. |
+| `bad/missing_code.txt` | The 21 weight codes without code 48. |
 
 ## Hand-written files
 
-The other files under `bad/` are written by hand. Each is a few rows of the short form with one fault that the model must stop on.
+The other files under `bad/` are written by hand. Each is a few rows of the weight codes with one fault that the model must stop on.
 
 | File | Fault |
 | --- | --- |
