@@ -3,7 +3,7 @@
 import sys
 
 from embra.benches import runner
-from embra.model import CODES, IOUTN, IOUTP, SIDES, WEIGHT_CODES, ModelError, model_error_lsb, weights_from_currents, worse_of_sides
+from embra.model import CODES, IOUTN, IOUTP, WEIGHT_CODES, ModelError, model_error_lsb, worse_of_sides
 
 FILES = ("dc.txt",)
 NOMINAL_FULL_SCALE_UA = 255.0
@@ -22,13 +22,8 @@ def figures(path, form):
     """
     if form not in FORMS:
         raise ModelError(f"form '{form}' is neither {' nor '.join(FORMS)}")
-    sweep = runner.bench_sweep(path)
     codes = SHORT_FORM_CODES if form == "short" else tuple(range(CODES))
-    extra = sorted(set(sweep.codes.tolist()) - set(codes))
-    if extra:
-        raise ModelError(f"{path}: code {extra[0]} is not one of the {form} form's {len(codes)} codes")
-    sweep.require(codes)
-    runner.check_steering(sweep)
+    sweep = runner.coded_sweep(path, codes, f"{form} form's {len(codes)} codes")
 
     by_code = {code: row for code, row in zip(sweep.codes.tolist(), sweep.currents)}
     ioutp_full_scale = by_code[CODES - 1][0]
@@ -43,7 +38,7 @@ def figures(path, form):
         linearity = worse_of_sides(ioutp, ioutn)
         model_error = max(model_error_lsb(ioutp, IOUTP), model_error_lsb(ioutn, IOUTN))
     else:
-        fits = [weights_from_currents(sweep.codes, sweep.currents[:, index], side) for index, side in enumerate(SIDES)]
+        fits = runner.weight_fits(sweep)
         linearity = worse_of_sides(*(fit.currents() for fit in fits))
         model_error = max(spot_error_lsb(sweep, index, fit) for index, fit in enumerate(fits))
     return {"inl_lsb": float(linearity.inl_lsb), "dnl_lsb": float(linearity.dnl_lsb), **found, "model_error_lsb": float(model_error)}

@@ -3,15 +3,14 @@
 import sys
 
 from embra.benches import runner
-from embra.model import SIDES, weights_from_currents, worse_of_sides
+from embra.model import worse_of_sides
 
 FILES = ("mc.txt",)
 
 
 def figures(path):
     """Linearity of all 256 codes of both outputs, from the segment weights of the 21 weight codes."""
-    sweep = runner.weight_sweep(path)
-    fits = [weights_from_currents(sweep.codes, sweep.currents[:, index], side) for index, side in enumerate(SIDES)]
+    fits = runner.weight_fits(runner.weight_sweep(path))
     linearity = worse_of_sides(*(fit.currents() for fit in fits))
     return {"inl_lsb": float(linearity.inl_lsb), "dnl_lsb": float(linearity.dnl_lsb)}
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from embra.model import CODE_TOLERANCE, CODES, IOUTN, IOUTP, WEIGHT_CODES, ModelError, whole_code
+from embra.model import CODE_TOLERANCE, CODES, IOUTN, IOUTP, SIDES, WEIGHT_CODES, ModelError, weights_from_currents, whole_code
 
 BENCH_COLUMNS = ("code", IOUTP, IOUTN, "supply")
 LEAST_FULL_SCALE_UA = 200.0
@@ -159,15 +159,24 @@ def check_steering(sweep):
             raise NotSteered(f"IOUTP + IOUTN at code {code} strays {100 * stray:.3g} % from its {total:.4g} uA at code 255")
 
 
-def weight_sweep(path):
-    """A bench's sweep of exactly the 21 weight codes, steered through the whole array."""
+def coded_sweep(path, codes, named):
+    """A bench's sweep of exactly the given codes, steered through the whole array."""
     sweep = bench_sweep(path)
-    extra = sorted(set(sweep.codes.tolist()) - set(WEIGHT_CODES))
+    extra = sorted(set(sweep.codes.tolist()) - set(codes))
     if extra:
-        raise ModelError(f"{path}: code {extra[0]} is not one of the {len(WEIGHT_CODES)} weight codes")
-    sweep.require(WEIGHT_CODES)
+        raise ModelError(f"{path}: code {extra[0]} is not one of the {named}")
+    sweep.require(codes)
     check_steering(sweep)
     return sweep
+
+
+def weight_sweep(path):
+    return coded_sweep(path, WEIGHT_CODES, f"{len(WEIGHT_CODES)} weight codes")
+
+
+def weight_fits(sweep):
+    """The segment weights of IOUTP and of IOUTN from a sweep that holds the weight codes."""
+    return [weights_from_currents(sweep.codes, sweep.currents[:, index], side) for index, side in enumerate(SIDES)]
 
 
 # Written waveforms
