@@ -9,11 +9,12 @@ RANGE_SETS ?= mirror_least mirror_long mirror_many mirror_wide mirror_narrow mir
 LOGIC_SETS ?= logic_least logic_two_taps logic_widest
 RING_CORNER_SETS ?= ring_a ring_b
 SWEEP_SETS ?= ring_sweep_least ring_sweep_0p6 ring_sweep_1p0
+ARRAY_SETS ?= array_least array_fingers
 RANGE ?= $(BUILD)/range
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES ?= dc_short dc_release mc step compliance startup
 
-.PHONY: all rebuild dac benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
+.PHONY: all rebuild dac array-extraction benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -23,6 +24,11 @@ rebuild:
 
 dac:
 	embra build $(DAC_PARAMS) --out $(DAC)
+
+# The source array's own extraction with resistance, which signoff/csdac8_array.toml names as its extracted netlist.
+array-extraction: dac
+	$(PYTHON) -m embra.extraction $(DAC)/gds/csdac8_array.gds csdac8_array $(DAC)/spice/csdac8_array.spice \
+		$(DAC)/extracted/csdac8_array.spice --work $(DAC)/extraction
 
 # xschem finds the DAC's symbol in the DAC's build, which `make dac` writes. It may exit 0
 # without a netlist, so each deck is checked.
@@ -36,7 +42,7 @@ benches:
 	done
 
 range:
-	for set in $(RANGE_SETS) $(LOGIC_SETS) $(RING_CORNER_SETS) $(SWEEP_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
+	for set in $(RANGE_SETS) $(LOGIC_SETS) $(RING_CORNER_SETS) $(SWEEP_SETS) $(ARRAY_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,11 +50,12 @@ pytest:
 icarus:
 	embra check-logic verilog/logic_row.v
 
-signoff: all rebuild dac benches
+signoff: all rebuild dac array-extraction benches
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
 	signoff run signoff/heads.toml -D build=$(DAC)
+	signoff run signoff/csdac8_array.toml -D build=$(DAC)
 	signoff run signoff/csdac8.toml -D build=$(DAC)
 
 # The DAC's own sign-off alone, in the short form unless FORM=release.
@@ -58,12 +65,13 @@ signoff-dac: dac benches
 
 # Every configuration in its release form, where nothing may be open. It fails while
 # signoff/pending holds rows.
-release: all rebuild dac benches
+release: all rebuild dac array-extraction benches
 	status=0; \
 	signoff run signoff/primitives.toml --release || status=1; \
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD) --release || status=1; \
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC) --release || status=1; \
 	signoff run signoff/heads.toml -D build=$(DAC) --release || status=1; \
+	signoff run signoff/csdac8_array.toml -D build=$(DAC) --release || status=1; \
 	signoff run signoff/csdac8.toml -D build=$(DAC) -D form=release --release || status=1; \
 	exit $$status
 
@@ -79,6 +87,9 @@ signoff-range: range
 	done; \
 	for set in $(SWEEP_SETS); do \
 		signoff run tests/cases/signoff/ring_sweep.toml -D set=$$set -D build=$(RANGE)/$$set || status=1; \
+	done; \
+	for set in $(ARRAY_SETS); do \
+		signoff run tests/cases/signoff/array_range.toml -D set=$$set -D build=$(RANGE)/$$set --only drc,lvs,pex || status=1; \
 	done; exit $$status
 
 # Every standalone ring, the sweep's too, since the check stands in for their LVS.

@@ -44,20 +44,21 @@ def views(params):
 
 
 def block_views(params):
-    """The set's block as its subcircuits, the block's last, or nothing when the set has no block."""
+    """The set's block as its subcircuits, the block's last, its pin directions and its drawn cells, or nothing when the set has no block."""
     if params.block is None:
-        return [], {}
+        return [], {}, []
     return csdac8.build(params)
 
 
-def write(params, out, run_magic=True):
+def write(params, out, run_magic=True, boxes=None):
     """Write Tcl, SPICE and symbols for every cell, then run Magic to write .mag and GDS.
 
     A block is written as one SPICE file that holds every subcircuit it uses apart from
-    the kit's, and its array and bias each get a file of their own as well.
+    the kit's, and its array and bias each get a file of their own as well. The box of each
+    of the block's drawn cells goes into boxes, where given.
     """
     built = views(params)
-    block, block_directions = block_views(params)
+    block, block_directions, block_cells = block_views(params)
     own_files = block[:2] + block[-1:]
     taken = {cell.name for cell, _, _ in built}
     for subckt in own_files:
@@ -69,6 +70,12 @@ def write(params, out, run_magic=True):
     for folder in folders.values():
         os.makedirs(folder, exist_ok=True)
     gds_dir = os.path.abspath(folders["gds"])
+    for cell in block_cells:
+        if cell.name in taken:
+            raise BuildError(f"the block's cell {cell.name} has the name of a cell of the set")
+        write_text(os.path.join(folders["tcl"], cell.name + ".tcl"), geometry.magic_tcl(cell))
+        if boxes is not None:
+            boxes[cell.name] = cell.bbox()
     for cell, subckt, directions in built:
         write_text(os.path.join(folders["tcl"], cell.name + ".tcl"), geometry.magic_tcl(cell))
         write_text(os.path.join(folders["spice"], cell.name + ".spice"), netlist.spice(subckt))
@@ -82,8 +89,9 @@ def write(params, out, run_magic=True):
         write_text(os.path.join(folders["spice"], top.name + ".spice"), text)
         write_text(os.path.join(folders["xschem"], top.name + ".sym"), netlist.symbol(top, block_directions, primitive=True))
     if run_magic:
-        run_all(built, folders["tcl"], gds_dir, rc)
-    return [cell.name for cell, _, _ in built] + [subckt.name for subckt in own_files]
+        run_all(built + [(cell, None, {}) for cell in block_cells], folders["tcl"], gds_dir, rc)
+    names = [cell.name for cell, _, _ in built] + [subckt.name for subckt in own_files]
+    return names + [cell.name for cell in block_cells if cell.name not in names]
 
 
 def write_text(path, text):

@@ -6,6 +6,7 @@ import sys
 from embra import build, logic_check, model, params, ring_check, size, sizing, verilog
 from embra.benches.runner import read_currents
 from embra.blocks import csdac8_array
+from embra.cells.cc_array import ArrayError
 from embra.geometry import GridError
 
 
@@ -97,13 +98,17 @@ def main(argv=None):
         print(verdict.line(arguments.cell))
         return 0 if verdict.passed else 1
 
+    boxes = {}
     try:
         parameter_set = params.load(arguments.params)
-        names = build.write(parameter_set, arguments.out, run_magic=not arguments.no_magic)
-    except (params.ParameterError, GridError, build.BuildError) as error:
+        names = build.write(parameter_set, arguments.out, run_magic=not arguments.no_magic, boxes=boxes)
+    except (params.ParameterError, GridError, build.BuildError, ArrayError) as error:
         print(f"embra: error: {error}", file=sys.stderr)
         return 2
     print(f"embra: built {len(names)} cells into {arguments.out}: {' '.join(names)}")
+    for name, box in boxes.items():
+        if not name.startswith("guard_ring"):
+            print(f"embra: {name} box {box.width / 1000:.2f} um x {box.height / 1000:.2f} um, {box.width * box.height / 1e6:,.0f} um2")
     return 0
 
 

@@ -22,6 +22,8 @@ PARAMETER_SETS = {
     "logic_widest": CASES / "params" / "logic_widest.toml",
     "ring_a": CASES / "params" / "ring_a.toml",
     "ring_b": CASES / "params" / "ring_b.toml",
+    "array_least": CASES / "params" / "array_least.toml",
+    "array_fingers": CASES / "params" / "array_fingers.toml",
 }
 
 # The sets that hold a standalone guard ring.

@@ -2,7 +2,7 @@
 
 from embra import model
 from embra.blocks import csdac8_array
-from embra.cells import logic_row, mirror, unit_cell
+from embra.cells import cc_array, logic_row, mirror, unit_cell
 from embra.netlist import Subckt
 
 CODE = [f"D[{bit}]" for bit in range(7, -1, -1)]
@@ -23,13 +23,14 @@ def segment_labels(order):
 
 
 def build(params):
-    """Subcircuits of the set's block, the block's last, with the block's pin directions."""
+    """Subcircuits of the set's block, the block's last, with the block's pin directions and the cells drawn so far, subcells first."""
     block = params.block
     heads = head_cells(params)
     grid = csdac8_array.array_map()
     order = csdac8_array.switching_order(grid)
 
     array = array_netlist(ARRAY, params, grid, block.options["dummy_rings"])
+    array_cell, array_subcells = array_layout(params, grid, order, block.options["dummy_rings"])
     bias = mirror.bias_netlist(BIAS, params, cell_options(params, block.options["bias"]))
     logic = logic_row.netlist(block.options["logic"], logic_row.plan(cell_options(params, block.options["logic"])["pitch"]))
     head_netlists = {weight: unit_cell.build(name, params, weight, None, sources=False)[1] for weight, name in heads.items()}
@@ -55,11 +56,29 @@ def build(params):
         top.instances.append((f"head{segment}", head.name, [nets[pin] for pin in head.ports]))
 
     subckts = [array, bias, logic] + [head_netlists[weight] for weight in WEIGHTS] + [top]
-    return subckts, DIRECTIONS
+    return subckts, DIRECTIONS, [cell for cell, _ in array_subcells] + [array_cell]
 
 
 def array_drains():
     return csdac8_array.THERMOMETER + csdac8_array.BINARY + (csdac8_array.REFERENCE,)
+
+
+def array_plan(order, dummy_rings):
+    """The array's nets in cc_array's numbering, with the drain pins on the bottom edge in the order of the heads below and the reference last."""
+    numbers = {label: number for number, label in enumerate(csdac8_array.LABELS[:-1], 1)}
+    drains = tuple((numbers[label], drain_net(label)) for label in array_drains())
+    heads = segment_labels(order) + [csdac8_array.REFERENCE]
+    ports = tuple(drain_net(label) for label in array_drains()) + ("VBN", "VSS")
+    return cc_array.Plan(gate="VBN", drains=drains, order=tuple(numbers[label] for label in heads),
+                         ports=ports, pins="bottom", ring="p", dummy_rings=dummy_rings)
+
+
+def array_layout(params, grid, order, dummy_rings):
+    """The array drawn by cc_array from the map, with the subcells it places."""
+    numbers = csdac8_array.segment_numbers(grid)
+    counts = {number: csdac8_array.UNITS[label] for label, number in zip(csdac8_array.LABELS[:-1], range(1, 21))}
+    cell, _, subcells = cc_array.build(ARRAY, params, numbers, counts, array_plan(order, dummy_rings))
+    return cell, subcells
 
 
 def array_netlist(name, params, grid, dummy_rings):

@@ -1,4 +1,4 @@
-"""Guard rings: the double ring around a cell, and the n-well ring around its pfets.
+"""Guard rings: the double ring around a cell, the p+ ring alone, and the n-well ring around pfets.
 
 The double ring is a p+ tap ring in the substrate with an n+ tap ring in an n-well
 around it. The n-well ring is an n+ tap ring in an n-well that also fills its inside.
@@ -86,23 +86,36 @@ def build(name, inner_width, inner_height, ring):
     return cell, Subckt(name, list(PORTS))
 
 
-def around(parent, content, ring, name):
-    """Place a ring around a parent's content and return the inner box it surrounds."""
+def around(parent, content, ring, name, p_alone=False):
+    """Place a ring around a parent's content and return the inner box it surrounds, with the ring's cell and netlist.
+
+    The ring is the double ring, or with p_alone the p+ ring on VSS alone.
+    """
     inner = inner_box(content, ring)
-    ring_cell, ring_netlist = build(name, inner.width, inner.height, ring)
+    if p_alone:
+        ring_cell, ring_netlist = single_ring(name, inner.width, inner.height, ring, "VSS")
+    else:
+        ring_cell, ring_netlist = build(name, inner.width, inner.height, ring)
     parent.place(ring_cell, "ring", inner.x0, inner.y0)
     return inner, ring_cell, ring_netlist
 
 
-def nwell_ring(name, inner_width, inner_height, ring):
-    """An n+ tap ring in an n-well that fills it, around an inner box whose lower left corner is the origin."""
-    cell = Cell(name, ports=["VDD"])
+def single_ring(name, inner_width, inner_height, ring, net):
+    """A p+ tap ring on VSS, or an n+ tap ring on VDD in an n-well that fills it, around an inner box whose lower left corner is the origin."""
+    cell = Cell(name, ports=[net])
     inner = Box(0, 0, inner_width, inner_height)
-    cell.add(tech.NWELL, inner.grow(ring.width + tech.NWELL_OVER_NTAP))
-    tap_ring(cell, inner, 0, ring.width, tech.NTAP, tech.NTAP_CONTACT)
+    if net == "VDD":
+        cell.add(tech.NWELL, inner.grow(ring.width + tech.NWELL_OVER_NTAP))
+        tap_ring(cell, inner, 0, ring.width, tech.NTAP, tech.NTAP_CONTACT)
+    else:
+        tap_ring(cell, inner, 0, ring.width, tech.PTAP, tech.PTAP_CONTACT)
     bottom = ring_boxes(inner, 0, ring.width)[0]
-    cell.label("VDD", tech.MET1, centred(*bottom.centre, 2 * ring.width, ring.width), port=True)
-    return cell, Subckt(name, ["VDD"])
+    cell.label(net, tech.MET1, centred(*bottom.centre, 2 * ring.width, ring.width), port=True)
+    return cell, Subckt(name, [net])
+
+
+def nwell_ring(name, inner_width, inner_height, ring):
+    return single_ring(name, inner_width, inner_height, ring, "VDD")
 
 
 def nwell_around(parent, content, ring, name):

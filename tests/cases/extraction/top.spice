@@ -1,0 +1,4 @@
+* the schematic of the hand-written case
+.subckt top B A VSS
+XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends top

@@ -1,0 +1,106 @@
+# The DAC's set with the least unit and the least guard ring, to show that the source
+# array stays clean in DRC and LVS at the bottom of its ranges:
+#   signoff run tests/cases/signoff/array_range.toml -D set=array_least -D build=build/range/array_least
+kit = "sky130A"
+
+[unit]
+w = 0.42
+l = 0.15
+fingers = 1
+
+[cascode]
+w = 6.13
+l = 3.0
+fingers = 1
+
+[switch]
+w = 2.0
+l = 0.3
+fingers = 1
+
+[guard_ring]
+width = 0.29
+clearance = 0.3
+
+[[cell]]
+name = "guard_ring"
+kind = "guard_ring"
+inner = [10.0, 6.0]
+
+# One thermometer segment: 16 units under one cascode, with its switch pair.
+[[cell]]
+name = "unit_cell"
+kind = "unit_cell"
+units = 16
+rows = 2
+
+# The switch row's heads, one for each weight: a cascode of the weight's fingers over a
+# switch pair, whose source NS comes from the unit source array.
+[[cell]]
+name = "head_16"
+kind = "unit_cell"
+sources = false
+units = 16
+
+[[cell]]
+name = "head_8"
+kind = "unit_cell"
+sources = false
+units = 8
+
+[[cell]]
+name = "head_4"
+kind = "unit_cell"
+sources = false
+units = 4
+
+[[cell]]
+name = "head_2"
+kind = "unit_cell"
+sources = false
+units = 2
+
+[[cell]]
+name = "head_1"
+kind = "unit_cell"
+sources = false
+units = 1
+
+# The binary segments of 8, 4, 2 and 1 units with a spare (0), each centred on the array's middle.
+[[cell]]
+name = "cc_array"
+kind = "cc_array"
+map = [
+  [2, 1, 1, 2],
+  [1, 3, 4, 1],
+  [1, 0, 3, 1],
+  [2, 1, 1, 2],
+]
+counts = {1 = 8, 2 = 4, 3 = 2, 4 = 1}
+
+# Bias: reference stack of 16 units taking IREF = 16 uA, a copy of 4 units, and the VBC branch.
+[[cell]]
+name = "mirror"
+kind = "mirror"
+reference = 16
+copy = 4
+rows = 2
+pfet = { w = 4.0, l = 1.0, fingers = 4 }
+branch = { w = 8.43, l = 20.0, fingers = 1 }
+decoupling = { w = 8.0, l = 8.0, fingers = 2 }
+
+# The decoder and the retiming latches, one column for each segment.
+[[cell]]
+name = "logic_row"
+kind = "logic_row"
+pitch = 8.28
+
+# The DAC: 16 rows of 17 units in one ring of dummy units, the mirror above as its bias with the
+# reference stack's sources moved into the array, the heads above, and the logic row.
+[block]
+name = "embra_csdac8"
+kind = "csdac8"
+array = [16, 17]
+dummy_rings = 1
+bias = "mirror"
+logic = "logic_row"

@@ -1,0 +1,17 @@
+# The DAC's source array on the parameter sets that push its unit and ring to the ends of
+# their ranges. It has no bench, because the bench's rows hold only for the DAC's own unit,
+# so it runs in DRC, LVS and extraction alone and ends SIGNOFF PARTIAL:
+#   signoff run tests/cases/signoff/array_range.toml -D set=array_least -D build=build/range/array_least --only drc,lvs,pex
+kind = "analog"
+kit = "sky130"
+name = "array-range-$set"
+
+[vars]
+set = "array_least"
+build = "build/range/array_least"
+
+[library]
+cells = ["csdac8_array"]
+layout = "$build/gds/{cell}.gds"
+schematic = "$build/spice/{cell}.spice"
+
