@@ -84,7 +84,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - The CI budget priced the DAC from its schematic, and the fault copies are built without Magic, so a patch of the layout would never reach the extracted netlist.
      - high
      - Time the first extracted netlist as soon as it exists, then the whole block, and build and extract each fault copy as the design is.
-     - In part. Since 091a2b7 ``make test`` runs ``signoff/csdac8.toml`` on the DAC's schematic, with the short forms of the dc and step benches, and ``doc/ci_budget.md`` gives the time of every part of a clean-clone ``.ci/run`` held to two cores. The extracted DAC is not timed, because no layout of it is drawn, and its fault copies are still built with ``--no-magic``. The issue that lays out the whole DAC (issue 18) times its extracted run and builds the fault copies with Magic.
+     - In part. Since 091a2b7 ``make test`` runs ``signoff/csdac8.toml`` on the DAC's schematic, with the short forms of the dc and step benches, and ``doc/ci_budget.md`` gives the time of every part of a clean-clone ``.ci/run`` held to two cores. The first extracted netlist of the DAC's kind, the source array's, is timed on two cores in ``doc/ci_budget.md``, section The source array's run, at tt and ss_cold, and ``make test`` runs it. The whole DAC is not extracted yet, because its other regions are not drawn, and its fault copies are still built with ``--no-magic``. The issue that lays out the whole DAC (issue 18) times its extracted run and builds the fault copies with Magic.
    * - R12
      - At ss_hot, ss_cold, ff_hot and ff_cold every dc point falls back on gmin stepping.
      - high
@@ -94,7 +94,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - A whole-block ``rc`` extraction gives the logic row and the array's VSS tens of thousands of resistors.
      - high
      - The project's own extracted netlist, with resistance where a row depends on it and capacitance alone on the logic row.
-     - Not built yet. No part of the DAC's layout above the primitives is drawn. The issue that lays out the whole DAC (issue 18) writes this netlist and times a step corner at ss_cold on two cores.
+     - In part. ``embra.extraction`` writes the source array's own netlist from Magic's run, 3,192 resistors against the 118,096 of ``signoff``'s extraction, and ``signoff/csdac8_array.toml`` names it in ``extracted``. Its line currents agree with the whole extraction's within 0.0013 % (embra_csdac8, section Own extraction). The rest of the DAC, with capacitance alone on the logic row, and a timed step corner at ss_cold wait for the issue that lays out the whole DAC (issue 18).
    * - R14
      - A legal unit cell set fails LU.2, because its cascode and switch rows get no p-tap.
      - high
@@ -104,7 +104,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - The area budget added regions without their widths.
      - medium
      - Plan in widths and heights, with the array setting the width, and report the figure as it is.
-     - Not built yet. ``embra build`` does not print the regions' boxes yet, and the area stretch row waits for the layout. The issue that draws the source array whole (issue 16) sets the block's width, and the issue that lays out the whole DAC (issue 18) prints each region's box and measures the area row.
+     - In part. ``embra build`` prints the source array's box, 134.84 by 139.81 um, 18,852 um2, which sets the block's width (embra_csdac8, section Source array layout). The other regions are not drawn, so the area stretch row waits for the issue that lays out the whole DAC (issue 18), which prints each region's box.
 
 Cases of the second review
 --------------------------

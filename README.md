@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' run, the DAC's run on its schematic and the range runs of the mirror, the logic row and the rings. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' run, the source array's extracted run, the DAC's run on its schematic and the range runs of the mirror, the logic row, the rings and the source array. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 `make release` runs every configuration under `signoff/` in its release form with `signoff run ... --release`, where an open item fails. The DAC's dc bench then sweeps all 256 codes. It fails while `signoff/pending` holds rows, and so it fails today.
 
@@ -32,7 +32,7 @@ The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `si
 | `guard_ring` | a p+ tap ring in the substrate and an n+ tap ring in an n-well around an inner box, with li and metal 1 over the whole ring and contacts along every side | VSS, VDD |
 | `unit_cell` | k unit nfets in parallel under one cascode, and a differential switch pair | IOUTP, IOUTN, VBN, VBC, SWP, SWN, VSS, VDD |
 | `unit_cell` with `sources = false` | a head of the switch row: a cascode of k units' fingers over a differential switch pair, whose source NS comes from the unit source array | IOUTP, IOUTN, NS, VBC, SWP, SWN, VSS, VDD |
-| `cc_array` | a common-centroid array of unit nfets from a segment map, with a full ring of dummy units | G, D1 to Dn, VSS, VDD |
+| `cc_array` | a common-centroid array of unit nfets from a segment map, with a full ring of dummy units and a VSS mesh on metal 1 and metal 2 | G, D1 to Dn, VSS, VDD |
 | `mirror` | the DAC's bias: a cascoded reference stack that sets VBN from IREF, a copy into a pfet mirror that feeds a diode-connected VBC branch, and a MOS capacitor on each bias line | VBN, VBC, VSS, VDD |
 | `logic_row` | the DAC's decoder and its 19 retiming latches, in two rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
 
@@ -47,6 +47,8 @@ A unit cell without its sources draws no unit rows, and `units` sets only its ca
 | `head_1` | 1 | 14.10 um | 18.99 um | 268 um2 |
 
 Every cell that holds devices of our own sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. Each side of a ring carries one contact strip along its middle. The strips of the left and right sides stop 0.19 um short of those of the top and bottom, the mcon spacing, because Magic centres the cuts in each strip and a cut may reach either end of it. With the licon spacing of 0.17 um there, rings of some sizes failed DRC at their corners. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
+
+`cc_array` draws every row with a p-tap bar under its source bars, run into the ring at both ends, and a metal 3 track for G along the row's gate strips, with a via stack on each unit's strip. The drain tracks of the row's segments run below G, one for each segment, and each unit's drain strap drops to its track on a metal 2 stub in the gap to its right. The gap to each unit's left holds a metal 2 VSS strap that runs the whole height of the array with a via onto every row bar, so the row bars and the straps form a mesh. Over the outer ring of dummy units and the ring's left, bottom and top sides lies a solid metal 2 frame on vias to both. The frame's sides keep 0.28 um from the nearest drain stub, the spacing that metal 2 wider than 3 um needs (met2.3b). The tracks end on metal 2 spines at the right, inside the ring, where the ports are labelled. The DAC's source array is drawn by the same code with its own net names and a p+ ring alone, and its spines run down through the ring to pins on the bottom edge (embra_csdac8, section Source array layout).
 
 In `mirror`, IREF is sourced into VBN from outside. The reference stack is `reference` units over a cascode with the cascode's fingers for each unit, and VBN is taken from the cascode's drain. A copy of `copy` units with no cascode sinks the current of a 1:1 pfet mirror, whose output feeds VBC through a diode-connected cascode device over the branch's source device. The inner nets are NR (reference sources), PD (the pfet gates) and NB (branch).
 
@@ -149,11 +151,13 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 
 Device lengths run from the kit's least length to 20 um, where the kit's ngspice models end.
 
-`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`). The sets `tests/cases/params/logic_*.toml` take the logic row to its least pitch (`logic_least`), to a pitch that needs a middle tap in every column (`logic_two_taps`) and to its widest pitch (`logic_widest`). The sets `ring_a` and `ring_b` are the default set with another ring width, clearance and standalone inner box, 0.6 um, 0.65 um and 12.35 by 4.4 um, and 1.0 um, 0.3 um and 2.27 by 19.795 um. The sweep sets `ring_sweep_least`, `ring_sweep_0p6` and `ring_sweep_1p0`, which `tests/cases/ring_sweep.py` writes, each hold 72 standalone rings of one width (the least, 0.29 um, then 0.6 um and 1.0 um) at the least clearance, whose sides grow 5 nm at a time through 0.36 um, the pitch of the contact cuts.
+`params/primitives.toml` is the default set. `params/csdac8.toml` is the DAC's set, whose unit, cascode and branch sizes `embra size` wrote. `tests/cases/params/rebuild.toml` changes every size. CI signs off all three. The sets `tests/cases/params/mirror_*.toml` take the mirror to the ends of its range: least sizes with one reference unit, 20 um lengths, many fingers and rows, and devices wider than one row inside a wide ring. Three more take its `width` to its ends and through the channel's cases: the many-finger mirror at its least width (`mirror_narrow`), the default mirror in one shelf 1,000 um wide (`mirror_flat`), and a 100 um strip with the pfet block in an upper shelf and a shelf that takes a channel of its own (`mirror_split`). The sets `tests/cases/params/logic_*.toml` take the logic row to its least pitch (`logic_least`), to a pitch that needs a middle tap in every column (`logic_two_taps`) and to its widest pitch (`logic_widest`). The sets `ring_a` and `ring_b` are the default set with another ring width, clearance and standalone inner box, 0.6 um, 0.65 um and 12.35 by 4.4 um, and 1.0 um, 0.3 um and 2.27 by 19.795 um. The sweep sets `ring_sweep_least`, `ring_sweep_0p6` and `ring_sweep_1p0`, which `tests/cases/ring_sweep.py` writes, each hold 72 standalone rings of one width (the least, 0.29 um, then 0.6 um and 1.0 um) at the least clearance, whose sides grow 5 nm at a time through 0.36 um, the pitch of the contact cuts. The sets `array_least` and `array_fingers` are the DAC's set with another unit and ring, the least unit of 0.42 by 0.15 um with the least ring of 0.29 um and 0.3 um, and a unit of three 3 by 1 um fingers with a ring of 0.7 um and 0.8 um, so that the source array is drawn away from the DAC's unit.
 
 ## Sign-off
 
 `signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
+
+`signoff/csdac8_array.toml` signs off the DAC's source array, `csdac8_array`, as a block of its own, extracted with resistance, with `-D build=build/csdac8`. Its netlist is our own extraction, which `make array-extraction` writes with `python3 -m embra.extraction`, Magic's network with its resistors reduced to what the devices need (embra_csdac8, section Own extraction). Its bench biases the array with the DAC's bias cell and reads the 19 segment currents at the eight corners and in 40 mismatch samples (embra_csdac8, section Source array sign-off). `tests/cases/signoff/array_range.toml` runs the array of each array range set through DRC, LVS and extraction with `--only drc,lvs,pex`, because the bench's rows hold for the DAC's unit alone, so those runs end SIGNOFF PARTIAL.
 
 `signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, on its schematic until its layout is drawn. `make signoff-dac` builds the DAC set, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it, and `make test` runs it too. Its dc bench has a short form, which CI runs, and a release form, chosen with `-D form=release` (`make signoff-dac FORM=release`). Its dc, mc, step, compliance and start-up benches, their post scripts in `embra.benches`, its three planted faults (five entries, one for each row a fault must fail) and their results are in Benches of embra_csdac8, and the block itself in embra_csdac8, section Block. `doc/ci_budget.md` gives the time of each part of CI on two cores.
 

@@ -43,6 +43,26 @@ The dc bench went from 256 codes to 44 and from the first Newton attempt to gmin
 
 The release form, `make signoff-dac FORM=release`, sweeps all 256 codes. It is not part of CI. With six cores its dc bench took 46 s (fs) to 153 s (ss_cold) a corner and its faults 728 s, against 167 s in the short form on the same six cores.
 
+## The source array's run
+
+The source array's configuration, `signoff/csdac8_array.toml`, is the first run on an extracted netlist of the DAC's kind. We timed it at commit 5aa1d95, held to two cores with `taskset -c 0,1`, with other work on the machine's other cores, on the own extraction that CI uses. The whole extraction's column is a run of the same layout and bench just before that commit, with `extracted` taken out of the configuration, so that the bench ran on `signoff`'s whole extraction.
+
+| Netlist | Devices | Resistors | Capacitors |
+| --- | --- | --- | --- |
+| `signoff`'s whole extraction | 342 | 118,096 | 919 |
+| own extraction, `embra.extraction` | 342 | 3,192 | 885 |
+
+| Step | Own extraction | Whole extraction |
+| --- | --- | --- |
+| `make dac array-extraction`, the DAC's build with Magic and the own extraction | 27 s | |
+| `signoff run signoff/csdac8_array.toml -j 2` | 48 s | 315 s |
+| of which DRC, LVS and extraction | 12 s, 7 s and 7 s | 13 s, 7 s and 29 s |
+| of which the bench, 8 corners and 40 samples | 47 s | 313 s |
+| one run of the bench at tt | 4 s | 10 s |
+| one run of the bench at ss_cold | 2 s | 11 s |
+
+A run of the bench is one operating point of the array and its bias. The time of a run is the span from its header to its raw file in its folder. The bench sets ngspice's KLU solver. With the default solver one run on the whole extraction took 98 s, so its 48 runs would have needed about 40 minutes of the two cores.
+
 ## The cost of a dc point at the hot and cold corners
 
 In the HSPICE mode that `signoff` sets, every point of a `dc` sweep is a fresh operating point, and at ss_hot, ss_cold, ff_hot and ff_cold Newton's first attempt at it runs out of iterations in the kit's standard cells of the logic row before gmin stepping takes over (Benches of embra_csdac8, section Simulator behaviour). Since commit 091a2b7 the dc, mc and compliance decks go straight to gmin stepping below 0 C and above 100 C.

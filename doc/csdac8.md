@@ -27,7 +27,7 @@ The block holds four parts.
 
 IREF is the array's VBN net, so the reference current flows straight into the cascoded reference stack. No element of the block is ideal, and no subcircuit of ours carries `m=`. The `[block]` table names the block, the array shape `[16, 17]`, which must be that of the computed map, one ring of dummy units, and the set's mirror and logic row cells. The set must also hold a head of each weight. A bad table stops `embra build` with one message and writes nothing.
 
-The schematic's benches and their results are in Benches of embra_csdac8.
+The schematic's benches and their results are in Benches of embra_csdac8. The source array is the first part that is drawn, and it is signed off on its own (sections Source array layout and Source array sign-off).
 
 ## Array map and switching order
 
@@ -92,3 +92,84 @@ The command that gives the map, the order, the centroid check and the table is
 It exits with 1 when a centroid lies outside its tolerance.
 
 On the computed map what INL remains comes from the binary segments. B2 and B1 must sit in the middle column, where x is zero, and the search balances their shortfall in x squared against B8 and B4. On the row-by-row map the searched order cuts INL by more than three times but leaves DNL where it was, because the worst step is that of the top row's segment alone, which no order changes.
+
+## Source array layout
+
+`embra build params/csdac8.toml` draws the array as `csdac8_array` with `cc_array`, whose track plan and VSS mesh the README describes, and prints its box. The DAC's array differs from the primitive in three ways. Its nets are the block's, VBN on every unit's gate and NT1 to NT15, NB8 to NB1 and NR on the drains. Its ring is the p+ ring alone, `guard_ring_csdac8_array`, because the array holds nfets only and the bias strip below it has its own n-well ring. Its spines leave the ring downwards and end in pins on the bottom edge, VBN first, then the drain lines in the order of the heads that will sit below them (the thermometer segments in turn-on order, then NB8, NB4, NB2 and NB1), and NR last, for the bias strip. The one VSS pin is a metal 2 label on the bottom side of the ring, under the middle of the array, where the block will join the logic row's ground.
+
+| Pin | Layer | Place |
+| --- | --- | --- |
+| VSS | metal 2 | bottom side of the ring, under the array's middle |
+| VBN | metal 2 | bottom edge, first spine |
+| NT2, NT13, NT6, NT11, NT15, NT4, NT8, NT1, NT7, NT9, NT5, NT10, NT14, NT12, NT3 | metal 2 | bottom edge, the next 15 spines |
+| NB8, NB4, NB2, NB1 | metal 2 | bottom edge, the next 4 spines |
+| NR | metal 2 | bottom edge, last spine |
+
+The array is 134.84 um wide and 139.81 um high, 18,852 um2, as `embra build` prints it, against the 137.2 by 142.0 um that Embra architecture, section Area, gives for the first drawing with the double ring. `signoff` measures 18,921 um2, the area of the cell's bounding box in the GDS. This is the array drawn from the GDS that `make dac` writes, with the drawn layers alone.
+
+![csdac8_array](pictures/csdac8_array.png)
+
+    python3 -m embra.picture build/csdac8/gds/csdac8_array.gds csdac8_array doc/pictures/csdac8_array.png --width 640
+
+The two range sets `array_least` and `array_fingers` draw the same array from the least unit and from a unit of three fingers, and `make test` runs both through DRC, LVS and extraction.
+
+## Source array sign-off
+
+`signoff/csdac8_array.toml` signs off the array as a block of its own, with DRC, LVS, extraction with resistance and one bench at the eight corners of the DAC's specification. `make dac array-extraction` builds the DAC's set and writes the array's own extraction, and `signoff run signoff/csdac8_array.toml -D build=build/csdac8` runs it. `make test` runs both.
+
+### Bench
+
+The bench, `python3 -m embra.benches.array`, is a command that writes its own deck for each corner and each mismatch sample. It feeds 16 uA of IREF into VBN of the DAC's bias cell, `csdac8_bias`, whose reference cascode carries it into NR, so the array's 16 reference units set VBN for the whole array as they will in the block. The bias is not drawn yet, so the deck includes its schematic from the DAC's build. Each of the 19 segment drain lines is held at V(NR) through a voltage-controlled source and a 0 V ammeter. Every head's cascode carries its segment's current at the same density as the reference cascode carries IREF, so in the DAC each drain line sits where the reference cascode holds NR. That is 0.199 V at tt, between 0.163 V at ss_cold and 0.250 V at ss_hot_high. One operating point gives the 19 segment currents and the reference current.
+
+| Figure | What it is |
+| --- | --- |
+| `array.segment_error_pct` | the largest error of a segment's current against its unit count, the unit being the 255 segment units' mean current |
+| `array.inl_lsb`, `array.dnl_lsb` | the worst INL and DNL of all 256 codes of either output, which `embra.model` predicts from the 19 segment currents in the logic row's order |
+| `array.vss_drop_mv` | the largest voltage of any unit source node above the VSS pin |
+| `array.reference_error_pct` | the mean unit current against IREF/16, printed without a row |
+
+The rows are the configuration's own. A segment error of 0.5 % in a 16-unit segment is 0.08 LSB, under the 0.1 LSB that the array may spend of the DAC's INL. The mismatch rows take the DAC's own 0.5 LSB on INL and DNL in each of 40 samples at tt. The drop row's 0.43 mV is the drop that takes a weak-inversion unit 1.2 % low, at about 2.8 % per mV, which is the unit's own mismatch sigma.
+
+### Results
+
+These are the figures of `signoff run signoff/csdac8_array.toml -D build=build/csdac8` on two cores, on the own extraction, at commit 5aa1d95, after `make dac array-extraction`. The run ended SIGNOFF PASS.
+
+| Row | Limit | Worst | Where |
+| --- | --- | --- | --- |
+| segment_error | at most 0.5 % | 0.0473 % | ff_cold |
+| inl | at most 0.1 LSB | 0.00210 LSB | ff_cold |
+| dnl | at most 0.1 LSB | 0.00158 LSB | ff_cold |
+| inl_mc | at most 0.5 LSB | 0.304 LSB | tt, sample 27 |
+| dnl_mc | at most 0.5 LSB | 0.211 LSB | tt, sample 24 |
+| vss_drop | at most 0.43 mV | 0.227 mV | ss_hot |
+
+| Corner | V(NR) | Segment error | INL | DNL | VSS drop |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.199 V | 0.0405 % | 0.00181 LSB | 0.00139 LSB | 0.2267 mV |
+| ss_hot | 0.246 V | 0.0328 % | 0.00147 LSB | 0.00115 LSB | 0.2267 mV |
+| ss_hot_high | 0.250 V | 0.0329 % | 0.00147 LSB | 0.00116 LSB | 0.2267 mV |
+| ss_cold | 0.163 V | 0.0466 % | 0.00207 LSB | 0.00154 LSB | 0.2267 mV |
+| ff_hot | 0.250 V | 0.0331 % | 0.00148 LSB | 0.00117 LSB | 0.2267 mV |
+| ff_cold | 0.167 V | 0.0473 % | 0.00210 LSB | 0.00158 LSB | 0.2267 mV |
+| sf | 0.199 V | 0.0405 % | 0.00181 LSB | 0.00139 LSB | 0.2267 mV |
+| fs | 0.200 V | 0.0405 % | 0.00181 LSB | 0.00140 LSB | 0.2267 mV |
+
+The mesh and the map leave the array's own INL under a hundredth of its budget. At every corner the largest segment error is B1's, 0.033 % to 0.047 % low. B1 is one unit beside the array's centre, where the mesh lifts a source most, so it runs below the mean unit, which sees the mesh's average lift. The next largest, T12 and B4, stay near 0.01 %. The VSS drop is the same at every corner, because the extracted wire resistance is Magic's typical value at every corner and every unit carries 1 uA. The res corners therefore do not reach the mesh, which `signoff/pending` lists as `embra:miss:array_wire_corners`. Most of the 0.227 mV is common to every unit and to the reference units, which sit on the same mesh, so VBN follows it.
+
+We checked the drop figure against a second calculation, a linear solve of Magic's whole VSS network from `signoff extract signoff/csdac8_array.toml csdac8_array` with 1 uA into each of the 271 unit sources and the VSS pin held at 0 V. It gave 0.2267 mV at the highest source, against 0.2266 mV from the bench on the same netlist at tt. The INL and DNL that the model predicts from printed segment currents are checked against a hand calculation in `tests/test_array_bench.py`.
+
+### The substrate node
+
+Magic names the substrate node after VSS, the net that the taps touch, and the question was whether that node joins every tap bar to the pin and hides the mesh's drop. It does not. In the whole extraction each device's bulk lands on one of 19 nodes of the tap network, one a column, and these sit 0.10 to 0.11 mV above the pin in the linear solve above, not at the pin. The taps are joined only through their own wires, so the drop in the table is the mesh's own and needs no second figure with the taps left out.
+
+### Own extraction
+
+Magic's extraction with resistance writes a resistor for every tile of every wire and every contact cut. Of the whole array's 118,096 resistors in `signoff extract`'s netlist, 116,663 are on VSS, and its operating point took ngspice's default solver over a minute. `python3 -m embra.extraction` writes our own netlist, which the configuration names in `extracted`. It flattens the cell with KLayout, runs the same Magic script as `signoff`, and then reduces the network. It first removes every inner node whose removal adds no resistor, which is exact. It then solves each net for a unit current at each device pin, joins neighbouring nodes whose potentials lie within 1 % of the net's largest, fits the resistors between the groups to the currents that flowed between them, and repeats the exact step. Every capacitor is kept on a node of its own net. Magic's extraction with resistance counts each piece's coupling capacitance again in its capacitance to the substrate, so the command takes each net's substrate capacitance from Magic's plain extraction instead. `signoff` matches the netlist against the schematic and finds the capacitance that it needs. The command prints the counts.
+
+| Netlist | Resistors | Capacitors | Total capacitance | Devices |
+| --- | --- | --- | --- | --- |
+| `signoff extract` | 118,096 | 919 | | 342 |
+| Magic's run in `embra.extraction` | 96,455 | 9,695 | 8,992 fF | 342 |
+| own extraction | 3,192 | 885 | 4,015 fF | 342 |
+
+We ran the bench on both netlists with the layout and bench of 5aa1d95, the whole extraction through `signoff run` with `extracted` taken out of the configuration, and the own one through `signoff sim signoff/csdac8_array.toml array --corner tt,ss_cold` and `signoff run`. Each of the 20 line currents agrees within 0.0010 % at tt and 0.0013 % at ss_cold, against the 0.01 % that we asked of it. Over the 40 mismatch samples of the two `signoff run`s, INL and DNL agree within 0.00005 LSB and every line current within 0.0013 %. With ngspice's KLU solver, which the bench sets, one operating point took 1.30 s of analysis at tt and 0.87 s at ss_cold on the whole extraction, and 0.072 s and 0.057 s on the own one, on one core. A run of ngspice, loading included, took 11.3 s and 1.1 s. `doc/ci_budget.md` gives the times of the whole run.
