@@ -54,7 +54,7 @@ def test_the_drawn_array_has_the_schematic_ports(dac, grid, drawn):
 
 def test_the_drawn_array_holds_the_schematic_devices(dac, grid, order):
     numbers = csdac8_array.segment_numbers(grid)
-    counts = {number: csdac8_array.UNITS[label] for number, label in enumerate(csdac8_array.LABELS[:-1], 1)}
+    counts = {csdac8_array.NUMBERS[label]: csdac8_array.UNITS[label] for label in csdac8.array_drains()}
     _, netlist, _ = cc_array.build(csdac8.ARRAY, dac, numbers, counts, csdac8.array_plan(order, 1))
     schematic = csdac8.array_netlist(csdac8.ARRAY, dac, grid, 1)
     assert device_lines(netlist) == device_lines(schematic)

@@ -65,7 +65,7 @@ def array_drains():
 
 def array_plan(order, dummy_rings):
     """The array's nets in cc_array's numbering, with the drain pins on the bottom edge in the order of the heads below and the reference last."""
-    numbers = {label: number for number, label in enumerate(csdac8_array.LABELS[:-1], 1)}
+    numbers = csdac8_array.NUMBERS
     drains = tuple((numbers[label], drain_net(label)) for label in array_drains())
     heads = segment_labels(order) + [csdac8_array.REFERENCE]
     ports = tuple(drain_net(label) for label in array_drains()) + ("VBN", "VSS")
@@ -75,9 +75,8 @@ def array_plan(order, dummy_rings):
 
 def array_layout(params, grid, order, dummy_rings):
     """The array drawn by cc_array from the map, with the subcells it places."""
-    numbers = csdac8_array.segment_numbers(grid)
-    counts = {number: csdac8_array.UNITS[label] for label, number in zip(csdac8_array.LABELS[:-1], range(1, 21))}
-    cell, _, subcells = cc_array.build(ARRAY, params, numbers, counts, array_plan(order, dummy_rings))
+    counts = {csdac8_array.NUMBERS[label]: csdac8_array.UNITS[label] for label in array_drains()}
+    cell, _, subcells = cc_array.build(ARRAY, params, csdac8_array.segment_numbers(grid), counts, array_plan(order, dummy_rings))
     return cell, subcells
 
 

@@ -20,6 +20,7 @@ REFERENCE = "R"
 SPARE = "S"
 LABELS = THERMOMETER + BINARY + (REFERENCE, SPARE)
 UNITS = {**dict.fromkeys(THERMOMETER, 16), **{label: int(label[1:]) for label in BINARY}, REFERENCE: 16, SPARE: 1}
+NUMBERS = {**{label: index for index, label in enumerate(LABELS[:-1], 1)}, SPARE: 0}
 EVEN_TOLERANCE_NM = 5
 
 # Gradient terms as powers of x and y. The order search weighs the linear and quadratic terms
@@ -177,8 +178,7 @@ def check_grid(grid):
 
 def segment_numbers(grid):
     """The map in cc_array's numbering: T1 to T15 as 1 to 15, B8 to B1 as 16 to 19, the reference as 20 and the spare as 0."""
-    numbers = {label: index for index, label in enumerate(LABELS[:-1], 1)} | {SPARE: 0}
-    return tuple(tuple(numbers[label] for label in labels) for labels in check_grid(grid))
+    return tuple(tuple(NUMBERS[label] for label in labels) for labels in check_grid(grid))
 
 
 # Centroids

@@ -31,7 +31,8 @@ class Plan:
     drains maps each segment to its drain net, order lists the segments of the spines from
     left to right, and pins is "right" for labels on the spines or "bottom" for spines run
     down through the ring to labels on the bottom edge. ring is "double" for the p+ ring
-    inside an n-well ring on VDD, or "p" for the p+ ring alone.
+    inside an n-well ring on VDD, or "p" for the p+ ring alone. dummy_rings counts the rings
+    of dummy units around the map.
     """
     gate: str = "G"
     drains: tuple = ()
