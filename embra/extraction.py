@@ -245,7 +245,7 @@ def mend_substrate(network, substrate_farads):
     """
     substrate = substrate_farads.get("substrate")
     if substrate is None:
-        return {}
+        raise ExtractionError("Magic's plain extraction names no substrate node, so the substrate capacitance cannot be mended")
     found = defaultdict(float)
     for a, b, farads in network.capacitors:
         nets = {network.net_of[a], network.net_of[b]}
@@ -644,11 +644,10 @@ def extract(folder, cell, schematic, out, tolerance=TOLERANCE, report=print):
 
     resistors, capacitors, farads = summary(network)
     report(f"Magic:   {resistors} resistors, {capacitors} capacitors, {farads * 1e15:.2f} fF, {len(network.devices)} devices")
-    if (folder / "flat.ext").is_file():
-        scale = mend_substrate(network, read_substrate_farads(folder / "flat.ext", labels))
-        farads = sum(value for a, b, value in network.capacitors if a != b)
-        if any(abs(value - 1) > 1e-9 for value in scale.values()):
-            report(f"mended:  {farads * 1e15:.2f} fF once each piece's coupling is no longer counted in its substrate capacitance")
+    scale = mend_substrate(network, read_substrate_farads(folder / "flat.ext", labels))
+    farads = sum(value for a, b, value in network.capacitors if a != b)
+    if any(abs(value - 1) > 1e-9 for value in scale.values()):
+        report(f"mended:  {farads * 1e15:.2f} fF once each piece's coupling is no longer counted in its substrate capacitance")
 
     errors = reduce(network, tolerance)
     resistors, capacitors, farads = write(network, out, name, ports, "reduced from Magic's resistance extraction by embra.extraction")

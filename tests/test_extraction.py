@@ -126,7 +126,8 @@ def test_doubled_coupling_is_taken_out_of_the_substrate_capacitance(tmp_path):
 
 
 def test_labels_are_numbered_and_subcell_labels_dropped(tmp_path):
-    db = pytest.importorskip("klayout.db")
+    from klayout import db
+
     layout = db.Layout()
     layout.dbu = 0.001
     metal = layout.layer(68, 20)
@@ -153,3 +154,19 @@ def test_the_command_line_documents_itself(capsys):
         extraction.main(["--help"])
 
     assert "python3 -m embra.extraction" in capsys.readouterr().out
+
+
+def test_a_missing_plain_extraction_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    (folder / "flat.ext").unlink()
+
+    with pytest.raises(extraction.ExtractionError, match="flat.ext"):
+        reduced(folder, tmp_path / "top.spice")
+
+
+def test_a_plain_extraction_without_a_substrate_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    (folder / "flat.ext").write_text('node "label0x" 300 3000 0 0 m2\n')
+
+    with pytest.raises(extraction.ExtractionError, match="no substrate node"):
+        reduced(folder, tmp_path / "top.spice")
