@@ -1,35 +1,39 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit 091a2b7, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Other simulations ran on the machine's other cores. The whole run took 2,785 s, 46.4 min, and ended green.
+CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit abb3da9, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Other work ran on the machine's other cores, among it a second clean-clone CI run on six. The whole run took 2,936 s, 48.9 min, and ended green.
 
 ## Steps
 
 | Step | Time |
 | --- | --- |
 | install (the package and its test extra) | 5 s |
-| `make test` | 2,780 s |
+| `make test` | 2,931 s |
 
 The Debian packages that CI installs when they are missing, make and patch, were already on the machine, so that step did not run.
 
 ## Inside `make test`
 
-`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' run and the DAC's run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, and the three sets of the ring sweep. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
+`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' run, the source array's run and the DAC's run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, the three sets of the ring sweep and the source array's two sets. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the source array's own extraction, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
 
 | Part | Time |
 | --- | --- |
-| pytest, 841 cases | 152 s |
-| builds of every set, the DAC's bench decks, the Icarus check and `embra check-ring` on 222 rings | about 156 s |
-| `signoff/primitives.toml` on the default, rebuild and DAC sets | 260 s, 318 s and 259 s |
-| `signoff/heads.toml` | 13 s |
-| `signoff/csdac8.toml`, the DAC on its schematic | 972 s |
-| the mirror's seven range runs | 4 to 12 s each |
-| the logic row's three range runs | 15 to 21 s each |
-| `signoff/primitives.toml` on the ring sets A and B | 217 s and 209 s |
-| the three sets of the ring sweep | 37 to 39 s each |
+| pytest, 935 cases | 147 s |
+| builds of every set, the array's own extraction, the DAC's bench decks, the Icarus check and `embra check-ring` on 222 rings | about 195 s |
+| `signoff/primitives.toml` on the default, rebuild and DAC sets | 206 s, 344 s and 238 s |
+| `signoff/heads.toml` | 14 s |
+| `signoff/csdac8_array.toml`, the source array on its own extraction | 47 s |
+| `signoff/csdac8.toml`, the DAC on its schematic | 1,012 s |
+| the mirror's seven range runs | 4 to 13 s each |
+| the logic row's three range runs | 17 to 25 s each |
+| `signoff/primitives.toml` on the ring sets A and B | 231 s and 257 s |
+| the three sets of the ring sweep | 37 to 40 s each |
+| the source array's two range sets, DRC, LVS and extraction | 5 s and 12 s |
+
+The run at 091a2b7 took 2,785 s. The source array's runs, its extraction and its two range builds add about 90 s of the 151 s, and the rest comes from runs that were there before, whose times moved by up to 48 s each on the shared machine. That leaves 11 min of the budget for the DAC's extracted regions still to come.
 
 ## The DAC's run
 
-The DAC's run holds the dc bench's short form, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench's short form (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. In CI it took 972 s, of which the faults took 345 s. The time of a run is the span from its deck to the last write of the simulator's log in its folder, so the figures below are CPU time on one core each.
+The DAC's run holds the dc bench's short form, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench's short form (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. In CI at 091a2b7 it took 972 s, of which the faults took 345 s, and 1,012 s at abb3da9, of which the faults took 404 s. The time of a run is the span from its deck to the last write of the simulator's log in its folder, so the figures below are CPU time on one core each.
 
 | Bench | All corners or samples | A corner, or a sample | At 5190fc8, before the short forms |
 | --- | --- | --- | --- |
@@ -59,6 +63,7 @@ The source array's configuration, `signoff/csdac8_array.toml`, is the first run 
 | of which DRC, LVS and extraction | 12 s, 7 s and 7 s | 13 s, 7 s and 29 s |
 | of which the bench, 8 corners and 40 samples | 47 s | 313 s |
 | one run of the bench at tt | 4 s | 10 s |
+| the run in CI at abb3da9, two cores | 47 s | |
 | one run of the bench at ss_cold | 2 s | 11 s |
 
 A run of the bench is one operating point of the array and its bias. The time of a run is the span from its header to its raw file in its folder. The bench sets ngspice's KLU solver. With the default solver one run on the whole extraction took 98 s, so its 48 runs would have needed about 40 minutes of the two cores.
