@@ -11,9 +11,7 @@ groups to the currents that flowed between them. Last we run the exact removal a
 
 import argparse
 import heapq
-import os
 import re
-import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -21,6 +19,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from embra import build
 
 TOLERANCE = 1e-2
 DENSE_NODES = 2500
@@ -608,12 +608,10 @@ def flatten(gds, cell, folder):
 
 def run_magic(gds, cell, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    root = os.environ.get("PDK_ROOT")
-    rcfile = Path(root or "", "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    if not root or not rcfile.is_file():
-        raise ExtractionError(f"Magic's start-up file {rcfile} is missing; is PDK_ROOT set?")
-    if shutil.which("magic") is None:
-        raise ExtractionError("magic is not on PATH")
+    try:
+        rcfile = build.magicrc()
+    except build.BuildError as error:
+        raise ExtractionError(str(error)) from None
     flatten(gds, cell, folder)
     (folder / "extract.tcl").write_text(MAGIC_SCRIPT)
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],

@@ -175,11 +175,7 @@ def run_text(deck, expect, program=NGSPICE, folder=None):
 def run_in(executable, deck, folder):
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck)
-
-    # ngspice reads .spiceinit from the folder it runs in before the one in HOME.
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
-
+    write_spice_init(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     # The iteration counts bound the run; the wall limit is only a last resort.
@@ -189,12 +185,26 @@ def run_in(executable, deck, folder):
         except process.ProcessError as error:
             raise SimulationError(str(error)) from None
 
+    reason = failure(returncode, stdout, stderr)
+    if reason:
+        raise SimulationError(reason)
+    return stdout
+
+
+def write_spice_init(folder):
+    """ngspice reads .spiceinit from the folder it runs in before the one in HOME."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICE_INIT)
+
+
+def failure(returncode, stdout, stderr):
+    """Why a finished ngspice run failed, or None."""
     if returncode != 0:
-        raise SimulationError(f"ngspice ended with exit {returncode}: {first_failure(stderr + stdout)}")
+        return f"ngspice ended with exit {returncode}: {first_failure(stderr + stdout)}"
     for line in (stderr + "\n" + stdout).splitlines():
         if FAILURE.search(line):
-            raise SimulationError(f"ngspice reported '{line.strip()}'")
-    return stdout
+            return f"ngspice reported '{line.strip()}'"
+    return None
 
 
 def first_failure(text):

@@ -11,11 +11,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from embra import model
+from embra import model, sizing
 from embra.benches.runner import NoFigures
 from embra.blocks import csdac8, csdac8_array
 from embra.model import ModelError
-from embra.sizing import FAILURE, SPICE_INIT
 
 DEFAULT_BUILD = "build/csdac8"
 DECK = "array.sp"
@@ -97,10 +96,7 @@ def run(folder, lines, program=NGSPICE):
         raise SimulationFailed(f"{program} is not on PATH")
     with open(os.path.join(folder, DECK), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-
-    # ngspice reads .spiceinit from the folder it runs in before the one in HOME.
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICE_INIT)
+    sizing.write_spice_init(folder)
 
     # An old raw file must not stand in for a run that wrote none.
     raw = os.path.join(folder, RAW)
@@ -113,11 +109,9 @@ def run(folder, lines, program=NGSPICE):
     with open(os.path.join(folder, LOG), "w") as handle:
         handle.write(result.stdout + result.stderr)
 
-    if result.returncode != 0:
-        raise SimulationFailed(f"ngspice ended with exit {result.returncode}; see {LOG}")
-    for line in (result.stdout + "\n" + result.stderr).splitlines():
-        if FAILURE.search(line):
-            raise SimulationFailed(f"ngspice reported '{line.strip()}'; see {LOG}")
+    reason = sizing.failure(result.returncode, result.stdout, result.stderr)
+    if reason:
+        raise SimulationFailed(f"{reason}; see {LOG}")
     if not os.path.isfile(raw):
         raise SimulationFailed(f"ngspice wrote no {RAW}; see {LOG}")
     return raw
