@@ -46,7 +46,7 @@ def views(params):
 def block_views(params):
     """The set's block as its subcircuits, the block's last, its pin directions and its drawn cells, or nothing when the set has no block."""
     if params.block is None:
-        return [], {}, []
+        return [], {}, [], []
     return csdac8.build(params)
 
 
@@ -54,12 +54,13 @@ def write(params, out, run_magic=True, boxes=None):
     """Write Tcl, SPICE and symbols for every cell, then run Magic to write .mag and GDS.
 
     A block is written as one SPICE file that holds every subcircuit it uses apart from
-    the kit's, and its array and bias each get a file of their own as well. The box of each
+    the kit's, and its array and bias each get a file of their own as well, as does a drawn
+    part that the block does not place yet. The box of each
     of the block's drawn cells goes into boxes, where given.
     """
     built = views(params)
-    block, block_directions, block_cells = block_views(params)
-    own_files = block[:2] + block[-1:]
+    block, block_directions, block_cells, separate = block_views(params)
+    own_files = block[:2] + separate + block[-1:]
     taken = {cell.name for cell, _, _ in built}
     for subckt in own_files:
         if subckt.name in taken:
@@ -82,7 +83,7 @@ def write(params, out, run_magic=True, boxes=None):
         write_text(os.path.join(folders["xschem"], cell.name + ".sym"), netlist.symbol(subckt, directions))
     if block:
         top = block[-1]
-        for subckt in block[:2]:
+        for subckt in block[:2] + separate:
             write_text(os.path.join(folders["spice"], subckt.name + ".spice"), netlist.spice(subckt))
             write_text(os.path.join(folders["xschem"], subckt.name + ".sym"), netlist.symbol(subckt))
         text = "".join(netlist.spice(subckt) + "\n" for subckt in block)

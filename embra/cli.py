@@ -7,6 +7,7 @@ from embra import build, logic_check, model, params, ring_check, size, sizing, v
 from embra.benches.runner import read_currents
 from embra.blocks import csdac8_array
 from embra.cells.cc_array import ArrayError
+from embra.cells.head import HeadError
 from embra.geometry import GridError
 
 
@@ -102,7 +103,7 @@ def main(argv=None):
     try:
         parameter_set = params.load(arguments.params)
         names = build.write(parameter_set, arguments.out, run_magic=not arguments.no_magic, boxes=boxes)
-    except (params.ParameterError, GridError, build.BuildError, ArrayError) as error:
+    except (params.ParameterError, GridError, build.BuildError, ArrayError, HeadError) as error:
         print(f"embra: error: {error}", file=sys.stderr)
         return 2
     print(f"embra: built {len(names)} cells into {arguments.out}: {' '.join(names)}")

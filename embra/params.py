@@ -65,7 +65,7 @@ DEVICE_KEYS = {"w", "l", "fingers"}
 RING_KEYS = {"width", "clearance"}
 CELL_KEYS = {
     "guard_ring": {"name", "kind", "inner"},
-    "unit_cell": {"name", "kind", "units", "rows", "sources"},
+    "unit_cell": {"name", "kind", "units", "rows", "sources", "fold"},
     "cc_array": {"name", "kind", "map", "counts"},
     "mirror": {"name", "kind", "reference", "copy", "rows", "pfet", "branch", "decoupling", "width"},
     "logic_row": {"name", "kind", "pitch"},
@@ -128,7 +128,22 @@ def parse(data, source="parameters"):
             fail(f"cell name '{name}' is used twice")
     sizing = sizing_targets(table_of(data, "sizing", fail), fail) if "sizing" in data else None
     block = block_spec(table_of(data, "block", fail), specs, fail) if "block" in data else None
-    return Params(source, kit, unit, cascode, switch, ring, tuple(specs), sizing, block)
+    result = Params(source, kit, unit, cascode, switch, ring, tuple(specs), sizing, block)
+    tap_rows(result, fail)
+    return result
+
+
+def tap_rows(params, fail):
+    """Rule LU.2 for the rows of every unit cell and head, which the block's switch row draws too."""
+    # embra.cells imports this module, so the head is imported here.
+    from embra.cells import head
+
+    heads = [spec for spec in params.cells if spec.kind == "unit_cell"]
+    if not heads:
+        return
+    problem = head.check_taps(params, any(spec.options["sources"] for spec in heads))
+    if problem:
+        fail(problem)
 
 
 def block_spec(table, specs, fail):
@@ -213,6 +228,7 @@ def cell_spec(table, index, fail):
             fail(f"{where}: rows must be left out with sources = false, because a head draws no unit-source rows")
         else:
             options["rows"] = None
+        options["fold"] = whole(table, "fold", where, fail, least=1) if "fold" in table else None
     elif kind == "mirror":
         options["reference"] = whole(table, "reference", where, fail, least=1)
         options["copy"] = whole(table, "copy", where, fail, least=1)

@@ -2,7 +2,7 @@
 
 from embra import model
 from embra.blocks import csdac8_array
-from embra.cells import cc_array, logic_row, mirror, unit_cell
+from embra.cells import cc_array, head, logic_row, mirror, unit_cell
 from embra.netlist import Subckt
 
 CODE = [f"D[{bit}]" for bit in range(7, -1, -1)]
@@ -11,6 +11,7 @@ DIRECTIONS = {**dict.fromkeys(CODE + ["CLK", "IREF"], "in"), "IOUTP": "inout", "
 WEIGHTS = (16, 8, 4, 2, 1)
 ARRAY = "csdac8_array"
 BIAS = "csdac8_bias"
+SWITCH_ROW = "csdac8_switch_row"
 
 
 def drain_net(label):
@@ -23,7 +24,8 @@ def segment_labels(order):
 
 
 def build(params):
-    """Subcircuits of the set's block, the block's last, with the block's pin directions and the cells drawn so far, subcells first."""
+    """Subcircuits of the set's block, the block's last, with the block's pin directions, the cells drawn so far,
+    subcells first, and the netlists of drawn cells that the block does not place yet."""
     block = params.block
     heads = head_cells(params)
     grid = csdac8_array.array_map()
@@ -33,7 +35,8 @@ def build(params):
     array_cell, array_subcells = array_layout(params, grid, order, block.options["dummy_rings"])
     bias = mirror.bias_netlist(BIAS, params, cell_options(params, block.options["bias"]))
     logic = logic_row.netlist(block.options["logic"], logic_row.plan(cell_options(params, block.options["logic"])["pitch"]))
-    head_netlists = {weight: unit_cell.build(name, params, weight, None, sources=False)[1] for weight, name in heads.items()}
+    head_netlists = {weight: unit_cell.build(name, params, weight, None, sources=False, fold=cell_options(params, name)["fold"])[1]
+                     for weight, name in heads.items()}
 
     top = Subckt(block.name, list(PORTS))
     top.instances.append(("array", array.name, [*(drain_net(label) for label in array_drains()), "IREF", "VSS"]))
@@ -48,15 +51,36 @@ def build(params):
 
     for segment, label in enumerate(segment_labels(order)):
         weight = csdac8_array.UNITS[label]
-        head = head_netlists[weight]
+        head_netlist = head_netlists[weight]
         nets = {
             "IOUTP": "IOUTP", "IOUTN": "IOUTN", "NS": drain_net(label), "VBC": "VBC",
             "SWP": switches_p[segment], "SWN": switches_n[segment], "VSS": "VSS", "VDD": "VDDA",
         }
-        top.instances.append((f"head{segment}", head.name, [nets[pin] for pin in head.ports]))
+        top.instances.append((f"head{segment}", head_netlist.name, [nets[pin] for pin in head_netlist.ports]))
+
+    row_cell, row_netlist, row_subcells = switch_row(params, order, array_cell.bbox().width)
 
     subckts = [array, bias, logic] + [head_netlists[weight] for weight in WEIGHTS] + [top]
-    return subckts, DIRECTIONS, [cell for cell, _ in array_subcells] + [array_cell]
+    drawn = [cell for cell, _ in array_subcells] + [array_cell] + [cell for cell, _ in row_subcells] + [row_cell]
+    return subckts, DIRECTIONS, drawn, [row_netlist]
+
+
+def switch_row(params, order, width):
+    """The 19 heads in tiers no wider than the array, in the order of the array's drain pins."""
+    names = head_cells(params)
+    heads = []
+    for segment, label in enumerate(segment_labels(order)):
+        weight = csdac8_array.UNITS[label]
+        column = unit_cell.column(params, weight, cell_options(params, names[weight])["fold"])
+        heads.append(head.Head(column.fingers, column.fold, drain_net(label), f"NC{segment}", f"SWP{segment}", f"SWN{segment}"))
+    return head.build(SWITCH_ROW, params, heads, switch_row_ports(), width=width)
+
+
+def switch_row_ports():
+    drains = [drain_net(label) for label in csdac8_array.THERMOMETER + csdac8_array.BINARY]
+    segments = range(model.SEGMENTS)
+    return drains + [f"SWP{segment}" for segment in segments] + [f"SWN{segment}" for segment in segments] + [
+        "VBC", "IOUTP", "IOUTN", "VSS", "VDD"]
 
 
 def array_drains():

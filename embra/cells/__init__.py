@@ -11,7 +11,7 @@ def build(spec, params):
         return cell, netlist, {}, []
     if spec.kind == "unit_cell":
         options = spec.options
-        cell, netlist, subcells = unit_cell.build(spec.name, params, options["units"], options["rows"], options["sources"])
+        cell, netlist, subcells = unit_cell.build(spec.name, params, options["units"], options["rows"], options["sources"], options["fold"])
         return cell, netlist, unit_cell.directions(options["sources"]), subcells
     if spec.kind == "cc_array":
         cell, netlist, subcells = cc_array.build(spec.name, params, spec.options["map"], spec.options["counts"])

@@ -41,30 +41,35 @@ name = "head_16"
 kind = "unit_cell"
 sources = false
 units = 16
+fold = 1
 
 [[cell]]
 name = "head_8"
 kind = "unit_cell"
 sources = false
 units = 8
+fold = 1
 
 [[cell]]
 name = "head_4"
 kind = "unit_cell"
 sources = false
 units = 4
+fold = 1
 
 [[cell]]
 name = "head_2"
 kind = "unit_cell"
 sources = false
 units = 2
+fold = 1
 
 [[cell]]
 name = "head_1"
 kind = "unit_cell"
 sources = false
 units = 1
+fold = 1
 
 # The binary segments of 8, 4, 2 and 1 units with a spare (0), each centred on the array's middle.
 [[cell]]

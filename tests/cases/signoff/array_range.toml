@@ -1,6 +1,7 @@
-# The DAC's source array on the parameter sets that push its unit and ring to the ends of
-# their ranges. It has no bench, because the bench's rows hold only for the DAC's own unit,
-# so it runs in DRC, LVS and extraction alone and ends SIGNOFF PARTIAL:
+# The DAC's source array and switch row on the parameter sets that push the unit and the ring
+# to the ends of their ranges. array_least's narrow array puts the switch row in seven tiers.
+# It has no bench, because the bench's rows hold only for the DAC's own unit, so it runs in
+# DRC, LVS and extraction alone and ends SIGNOFF PARTIAL:
 #   signoff run tests/cases/signoff/array_range.toml -D set=array_least -D build=build/range/array_least --only drc,lvs,pex
 kind = "analog"
 kit = "sky130"
@@ -11,7 +12,7 @@ set = "array_least"
 build = "build/range/array_least"
 
 [library]
-cells = ["csdac8_array"]
+cells = ["csdac8_array", "csdac8_switch_row"]
 layout = "$build/gds/{cell}.gds"
 schematic = "$build/spice/{cell}.spice"
 
