@@ -10,6 +10,8 @@ LOGIC_SETS ?= logic_least logic_two_taps logic_widest
 RING_CORNER_SETS ?= ring_a ring_b
 SWEEP_SETS ?= ring_sweep_least ring_sweep_0p6 ring_sweep_1p0
 ARRAY_SETS ?= array_least array_fingers
+HEAD_SETS ?= head_sweep_least head_sweep_long head_sweep_fold_short head_sweep_fold_long
+UNIT_CELL_SETS ?= unit_cell_lu2
 RANGE ?= $(BUILD)/range
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES ?= dc_short dc_release mc step compliance startup
@@ -42,7 +44,7 @@ benches:
 	done
 
 range:
-	for set in $(RANGE_SETS) $(LOGIC_SETS) $(RING_CORNER_SETS) $(SWEEP_SETS) $(ARRAY_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
+	for set in $(RANGE_SETS) $(LOGIC_SETS) $(RING_CORNER_SETS) $(SWEEP_SETS) $(ARRAY_SETS) $(HEAD_SETS) $(UNIT_CELL_SETS); do embra build tests/cases/params/$$set.toml --out $(RANGE)/$$set || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -90,6 +92,12 @@ signoff-range: range
 	done; \
 	for set in $(ARRAY_SETS); do \
 		signoff run tests/cases/signoff/array_range.toml -D set=$$set -D build=$(RANGE)/$$set --only drc,lvs,pex || status=1; \
+	done; \
+	for set in $(HEAD_SETS); do \
+		signoff run tests/cases/signoff/head_sweep.toml -D set=$$set -D build=$(RANGE)/$$set --only drc,lvs || status=1; \
+	done; \
+	for set in $(UNIT_CELL_SETS); do \
+		signoff run tests/cases/signoff/unit_cell_range.toml -D set=$$set -D build=$(RANGE)/$$set --only drc,lvs || status=1; \
 	done; exit $$status
 
 # Every standalone ring, the sweep's too, since the check stands in for their LVS.

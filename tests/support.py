@@ -24,6 +24,11 @@ PARAMETER_SETS = {
     "ring_b": CASES / "params" / "ring_b.toml",
     "array_least": CASES / "params" / "array_least.toml",
     "array_fingers": CASES / "params" / "array_fingers.toml",
+    "head_sweep_least": CASES / "params" / "head_sweep_least.toml",
+    "head_sweep_long": CASES / "params" / "head_sweep_long.toml",
+    "head_sweep_fold_short": CASES / "params" / "head_sweep_fold_short.toml",
+    "head_sweep_fold_long": CASES / "params" / "head_sweep_fold_long.toml",
+    "unit_cell_lu2": CASES / "params" / "unit_cell_lu2.toml",
 }
 
 # The sets that hold a standalone guard ring.
