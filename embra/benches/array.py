@@ -89,29 +89,35 @@ def deck(header, netlist, bias, ports):
     return lines
 
 
-def run(folder, lines, program=NGSPICE):
-    """Run the deck in batch mode on one thread, keep its log, and return the raw file's path."""
+def run_deck(folder, lines, deck, log, program=NGSPICE):
+    """Write the deck, run it in batch mode on one thread, keep its log, and return what ngspice printed."""
     executable = shutil.which(program)
     if executable is None:
         raise SimulationFailed(f"{program} is not on PATH")
-    with open(os.path.join(folder, DECK), "w") as handle:
+    with open(os.path.join(folder, deck), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     sizing.write_spice_init(folder)
 
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([executable, "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, errors="replace")
+    with open(os.path.join(folder, log), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+
+    reason = sizing.failure(result.returncode, result.stdout, result.stderr)
+    if reason:
+        raise SimulationFailed(f"{reason}; see {log}")
+    return result.stdout
+
+
+def run(folder, lines, program=NGSPICE):
+    """Run the deck and return the raw file's path."""
     # An old raw file must not stand in for a run that wrote none.
     raw = os.path.join(folder, RAW)
     if os.path.exists(raw):
         os.remove(raw)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([executable, "-b", DECK], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, errors="replace")
-    with open(os.path.join(folder, LOG), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-
-    reason = sizing.failure(result.returncode, result.stdout, result.stderr)
-    if reason:
-        raise SimulationFailed(f"{reason}; see {LOG}")
+    run_deck(folder, lines, DECK, LOG, program)
     if not os.path.isfile(raw):
         raise SimulationFailed(f"ngspice wrote no {RAW}; see {LOG}")
     return raw
