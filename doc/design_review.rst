@@ -69,7 +69,7 @@ Findings of the first review
 Findings of the review of the revised plan
 ------------------------------------------
 
-The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R11 and R12 are met in part on the schematic, and the rest wait for the DAC's layout, whose issues are named in each row.
+The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R14 is met by the folded and tapped heads. R11 and R12 are met in part on the schematic, R13 in part on the source array and R15 in part on the source array and the switch row, and the rest waits for the whole DAC's layout, whose issue is named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +99,12 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - A legal unit cell set fails LU.2, because its cascode and switch rows get no p-tap.
      - high
      - A p-tap strip on VSS beside every n-device row of a head, for every legal set.
-     - Not built yet. The folded heads are not drawn, and ``signoff/pending`` lists the unfolded head as ``embra:miss:head_width``. The issue that folds and taps the switch row's heads (issue 17) draws the tap strips. The set the review reported, kept as ``tests/cases/params/unit_cell_lu2.toml``, gave a unit cell clean in DRC, LU.2 included, and in LVS at 5190fc8 (``embra build`` and ``signoff run`` of a configuration of that one cell with ``--only drc,lvs``), because the guard ring's top and bottom run along the whole 112 um cascode row. Its farthest n-diffusion lies 13.97 um from a tap, so a taller legal stack may still fail, which ``signoff/pending`` lists as ``embra:miss:unit_cell_tap_distance``.
+     - Yes. ``embra.cells.head`` draws every unit cell and head, alone and in the switch row, with a p-tap strip on VSS below and above every device row, so a row's farthest point lies half its width and about 0.7 um from a tap. ``embra build`` refuses a width beyond the 14.915 um that Magic checks, with one message, and ``tests/test_switch_row.py`` takes each device 10 nm past its widest. The set the review reported, ``tests/cases/params/unit_cell_lu2.toml``, was already clean at 5190fc8 and stays in ``make test``'s range runs through DRC and LVS, as does the head sweep (``tests/cases/head_sweep.py``), whose sets take the widest rows, both ends of the cascode's length and of its fingers to a row, and two rings.
    * - R15
      - The area budget added regions without their widths.
      - medium
      - Plan in widths and heights, with the array setting the width, and report the figure as it is.
-     - In part. ``embra build`` prints the source array's box, 134.84 by 139.81 um, 18,852 um2, which sets the block's width (embra_csdac8, section Source array layout). The other regions are not drawn, so the area stretch row waits for the issue that lays out the whole DAC (issue 18), which prints each region's box.
+     - In part. ``embra build`` prints the boxes of the source array, 134.84 by 139.81 um, 18,852 um2, which sets the block's width, and of the switch row, 120.86 by 131.89 um, 15,940 um2, in one tier (embra_csdac8, sections Source array layout and Switch row layout). The bias and the logic row are not drawn in the block yet, so the area stretch row waits for the issue that lays out the whole DAC (issue 18), which prints each region's box.
 
 Cases of the second review
 --------------------------

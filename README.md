@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' run, the source array's extracted run, the DAC's run on its schematic and the range runs of the mirror, the logic row, the rings and the source array. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' and switch row's run, the source array's extracted run, the DAC's run on its schematic and the range runs of the mirror, the logic row, the rings, the source array with its switch row, the head sweep and the unit cell. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 `make release` runs every configuration under `signoff/` in its release form with `signoff run ... --release`, where an open item fails. The DAC's dc bench then sweeps all 256 codes. It fails while `signoff/pending` holds rows, and so it fails today.
 
@@ -36,15 +36,17 @@ The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `si
 | `mirror` | the DAC's bias: a cascoded reference stack that sets VBN from IREF, a copy into a pfet mirror that feeds a diode-connected VBC branch, and a MOS capacitor on each bias line | VBN, VBC, VSS, VDD |
 | `logic_row` | the DAC's decoder and its 19 retiming latches, in two rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
 
-A unit cell without its sources draws no unit rows, and `units` sets only its cascode, `units` x `cascode.fingers` fingers. The DAC's set draws one such head for each weight, `head_16`, `head_8`, `head_4`, `head_2` and `head_1`, for the switch row. These are their outlines in the GDS that `make dac` writes, whose areas `signoff run signoff/heads.toml -D build=build/csdac8` reports.
+A unit cell is one column of `embra.cells.head`, the code that also draws the DAC's switch row. The switch pair sits at the bottom, upside down so that its gates face the logic row below, and the cascode's `units` x `cascode.fingers` fingers are folded above it, `fold` fingers to a row, or all in one row where `fold` is left out. A unit cell puts its `rows` rows of unit sources on top. Every device row has a p-tap strip on VSS below it and above it, across the cell's whole width and into the ring, so the farthest point of a row lies half its width and about 0.7 um from a tap. `embra build` refuses, with one message, a unit, cascode or switch width that would put that point beyond the 14.915 um to which Magic's full rules grow the p-tap contacts for LU.2. The widest is 28.39 um for the cascode, 28.40 um for the switch and 28.79 um for the unit. We drew a head of 16 cascode fingers in one row around the check, once at the widest cascode and once 0.11 um wider, and ran `signoff run --only drc` on both. The widest passed, and the wider one failed LU.2 along the middle of its row, so the check's limit is Magic's. The column's vertical nets run on metal 2 lanes beside it, NS and SWP on its left and NC and SWN on its right. IOUTP and IOUTN are metal 3 buses over the switch row that leave the ring on the left. Each row's gate strip runs the cell's width to a metal 2 spine on the right, VBC for the cascode and VBN for the units, and the spines and NS end in pins on the top edge, SWP and SWN on the bottom edge.
+
+A unit cell without its sources draws no unit rows. The DAC's set draws one such head for each weight, `head_16`, `head_8`, `head_4`, `head_2` and `head_1`, with one cascode finger to a row. These are their outlines in the GDS that `make dac` writes, whose areas `signoff run signoff/heads.toml -D build=build/csdac8` reports.
 
 | Head | Cascode fingers | Width | Height | Area |
 | --- | --- | --- | --- | --- |
-| `head_16` | 16 | 63.45 um | 18.99 um | 1,205 um2 |
-| `head_8` | 8 | 37.13 um | 18.99 um | 705 um2 |
-| `head_4` | 4 | 23.97 um | 18.99 um | 455 um2 |
-| `head_2` | 2 | 17.39 um | 18.99 um | 330 um2 |
-| `head_1` | 1 | 14.10 um | 18.99 um | 268 um2 |
+| `head_16` | 16 | 11.06 um | 131.89 um | 1,459 um2 |
+| `head_8` | 8 | 11.06 um | 70.05 um | 775 um2 |
+| `head_4` | 4 | 11.06 um | 39.13 um | 433 um2 |
+| `head_2` | 2 | 11.06 um | 23.67 um | 262 um2 |
+| `head_1` | 1 | 11.06 um | 15.94 um | 176 um2 |
 
 Every cell that holds devices of our own sits inside its own guard ring, placed as a subcell named `guard_ring_CELL`. The p+ ring is VSS, and the n-well ring is VDD. Each side of a ring carries one contact strip along its middle. The strips of the left and right sides stop 0.19 um short of those of the top and bottom, the mcon spacing, because Magic centres the cuts in each strip and a cut may reach either end of it. With the licon spacing of 0.17 um there, rings of some sizes failed DRC at their corners. In `cc_array` each segment's drains are one port, all gates are G, sources are VSS, and dummies and spares (segment 0) have gate, drain and source on VSS.
 
@@ -146,7 +148,7 @@ A parameter set is a TOML file. Lengths are in um and lie on the 5 nm grid, and 
 | `kit` | `sky130A`, the only kit Embra draws for |
 | `unit`, `cascode`, `switch` | `w`, `l` and `fingers` of each device; the cascode's fingers are per unit of weight |
 | `guard_ring` | `width` of each tap ring and `clearance` from the content |
-| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units`, `rows` and an optional `sources` for a unit cell (`sources = false` draws a head and takes no `rows`), `map` and `counts` for an array, `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror, and `pitch` in um for a logic row, a whole number of 0.46 um sites from 7.36 um to 19.32 um |
+| `[[cell]]` | `name`, `kind` and the kind's own keys: `inner` for a ring, `units`, `rows`, an optional `sources` and an optional `fold` for a unit cell (`sources = false` draws a head and takes no `rows`, and `fold` is the most cascode fingers in one row), `map` and `counts` for an array, `reference`, `copy`, `rows`, the device tables `pfet`, `branch` and `decoupling` and an optional `width` in um for a mirror, and `pitch` in um for a logic row, a whole number of 0.46 um sites from 7.36 um to 19.32 um |
 | `sizing` | optional targets of `embra size`: `sigma_pct`, `unit_ratio` (W/L), `unit_current_ua`, `source_v` and the `coefficients` file |
 
 Device lengths run from the kit's least length to 20 um, where the kit's ngspice models end.
@@ -155,7 +157,7 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads and its switch row with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/head_sweep.toml` runs the four sets of the head sweep, which `tests/cases/head_sweep.py` writes, through DRC and LVS. Between them they take the cascode's length and its fingers to a row to both ends, the widest cascode and switch that LU.2 allows, and the least and a wide ring. `tests/cases/signoff/unit_cell_range.toml` does the same for the unit cell of `unit_cell_lu2`, the set that the plan's review reported for LU.2. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
 `signoff/csdac8_array.toml` signs off the DAC's source array, `csdac8_array`, as a block of its own, extracted with resistance, with `-D build=build/csdac8`. Its netlist is our own extraction, which `make array-extraction` writes with `python3 -m embra.extraction`, Magic's network with its resistors reduced to what the devices need (embra_csdac8, section Own extraction). Its bench biases the array with the DAC's bias cell and reads the 19 segment currents at the eight corners and in 40 mismatch samples (embra_csdac8, section Source array sign-off). `tests/cases/signoff/array_range.toml` runs the array of each array range set through DRC, LVS and extraction with `--only drc,lvs,pex`, because the bench's rows hold for the DAC's unit alone, so those runs end SIGNOFF PARTIAL.
 

@@ -18,6 +18,12 @@ The deck biases two unit cells from the mirror, with IREF of 1 uA a unit. One st
 
 The rows take the limits of the unit cell: the specification's segment_compliance row of 0.098 % for the shift, and the unit cell's off_current row of 980 pA for the off side. NS must stay at least 0.15 V up, because under that, 4.4 kT/q at 125 C, a weak-inversion unit source runs more than 1 % below its saturated current.
 
+## Switch row
+
+`switch_row.sp` runs the DAC's 19 heads as they are drawn together in `csdac8_switch_row`, each segment's NS on an ideal sink of its weight and VBC from the mirror, as in `head.sp`. The row has one IOUTP and one IOUTN bus, so a segment's own current can't be read on its own output. The deck steers each segment alone to IOUTP and the other 18 to IOUTN, and sweeps both buses from 0.4 V to 1.2 V. The change of the IOUTP current then holds the steered segment's own leakage and that of the 18 off switches on the IOUTP side, as the DAC sees them. A last sweep steers all 19 to IOUTP, the DAC's full scale, and reads the current into IOUTN and each NS at 0.4 V. The figures are `shift_pct`, the largest change of IOUTP relative to the steered segment's weight, `off_pa`, the largest IOUTN current at full scale, which the row holds to the one head's 980 pA, and `ns_headroom_v`, the lowest NS. The deck prints each segment's shift and NS too, and it prints nothing unless all 20 sweeps finished and every steered current is within 5 % of its sinks. The extracted row holds about 63,000 resistors, so the deck uses KLU and sets each NS near its answer. Without the node set every sweep fell back on gmin stepping, and a corner took 311 s in place of 31 s.
+
+`python3 -m embra.benches.drive` is a command that writes its own deck on the extracted row at full scale, with both buses at 0.4 V, where the on switches load their drives most. It puts a small-signal source of 1 MHz on each of the 38 drives in turn and prints each one's capacitance, |Im I| / (2 pi f), as `swp_ff_S` and `swn_ff_S`. At full scale every SWP gate is on and every SWN gate off, and the two states load a drive differently, so `drive_spread_pct` is the larger of the two sides' spreads, each the difference between its most and least loaded drive over its mean. signoff hands a command the row alone, so the mirror's schematic from the DAC's build biases VBC.
+
 ## Common-centroid array
 
 Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so that its drain sits at 0.25 V. The other segments are held at the same drain voltage. The figures are the largest error of segments 2 to 4 against their unit counts, and the error of the 1-unit segment, whose sigma over 40 mismatch samples is the unit mismatch row. Nothing is printed unless segment 1 carries 8 uA within 1 % at its working drain voltage. The drain's own guard of 10 mV trips first, at about 0.26 nA through the loop's 1 GOhm shunt, so the 1 % check never decides alone, and just inside the drain guard the gate sits at its rail and the bench prints figures that fail `segment_ratio`. `signoff/pending` lists this as `embra:miss:cc_array_guard`. A `.nodeset` starts the operating point near the answer, because without it the extracted rebuild array falls back on gmin stepping. At commit 5190fc8, after `make rebuild`, we ran `signoff sim signoff/primitives.toml cc_array --corner tt --samples 0 -D set=rebuild -D params=rebuild -D build=build/rebuild` on one core with the deck as it is and with a copy of it without the `.nodeset`. In two runs of each, the whole command took 9 to 11 s with the `.nodeset` and 27 to 30 s without it. Of that, the operating point took about 2.5 s and 18 s, and the extraction the rest.
@@ -102,9 +108,11 @@ NS is closest to its row at ss_cold, 11 mV above it, where the mirror's VBC is 1
 
 The largest shift is always the 1 uA head's, since the off side's leakage is the same in every head and weighs most on the smallest.
 
+The switch row's figures, from the same run, are in embra_csdac8, section Switch row sign-off.
+
 ## Checks of the measurements
 
-`tests/test_benches.py` runs each deck with stand-ins from `tests/cases/benches/`, whose currents and voltages are set by hand, and compares the printed figures with values worked out by hand.
+`tests/test_benches.py` runs each deck with stand-ins from `tests/cases/benches/`, whose currents and voltages are set by hand, and compares the printed figures with values worked out by hand. `tests/test_switch_row_bench.py` does the same for the switch row's deck with the stand-ins in `tests/cases/switch_row/`, and `tests/test_drive_bench.py` runs the drive bench on a hand-written row of capacitors in `tests/cases/drive/`.
 
 | Deck | Case | Hand value |
 | --- | --- | --- |
@@ -125,6 +133,12 @@ The largest shift is always the 1 uA head's, since the off side's leakage is the
 | heads | leaks of 30 pA and 990 pA on two heads, in either order | 990 pA |
 | heads | NS at 0.149 V and 0.21 V on two heads, in either order | 0.149 V |
 | heads | VBC held at 0.847 V by the mirror's stand-in | a VBC of 0.847 V |
+| switch row | segments 3 and 18 rising 0.12 % and 0.13 % a volt, in either order | a shift of 0.104 % |
+| switch row | leaks of 500 pA and 481 pA into IOUTN from two heads, in either order | 981 pA |
+| switch row | NS at 0.149 V and 0.21 V on two segments, in either order | 0.149 V |
+| switch row | a leak into IOUTP from an off head, the same at both voltages | no shift |
+| drive | capacitors of 10 fF and 12 fF on SWP0 and SWN18 among 36 of 11 fF, in either order | 10 fF, 12 fF and a spread of 9.135 % |
+| drive | one side spanning 10 to 11 fF and the other 11 to 14 fF, either way round | the second side's spread |
 
 The unit cell, heads, array and start-up decks print nothing when a stand-in misses its reference current, and the tests check that too. The logic row's stand-in has ideal latches and decoder with set delays, and a drive that never switches leaves the skew's measure failed, which voids the run in `signoff`.
 

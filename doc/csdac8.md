@@ -1,6 +1,6 @@
 # embra_csdac8
 
-`embra_csdac8` is Embra's 8-bit segmented current-steering DAC. Fifteen thermometer segments of 16 LSB and binary segments of 8, 4, 2 and 1 LSB sink their current into IOUTP or IOUTN, and every segment is built from 1 uA unit sources in one common-centroid array (Embra architecture, sections The DAC and Current sources). This page covers the block's schematic and its array.
+`embra_csdac8` is Embra's 8-bit segmented current-steering DAC. Fifteen thermometer segments of 16 LSB and binary segments of 8, 4, 2 and 1 LSB sink their current into IOUTP or IOUTN, and every segment is built from 1 uA unit sources in one common-centroid array (Embra architecture, sections The DAC and Current sources). This page covers the block's schematic, its array and its switch row.
 
 ## Block
 
@@ -27,7 +27,7 @@ The block holds four parts.
 
 IREF is the array's VBN net, so the reference current flows straight into the cascoded reference stack. No element of the block is ideal, and no subcircuit of ours carries `m=`. The `[block]` table names the block, the array shape `[16, 17]`, which must be that of the computed map, one ring of dummy units, and the set's mirror and logic row cells. The set must also hold a head of each weight. A bad table stops `embra build` with one message and writes nothing.
 
-The schematic's benches and their results are in Benches of embra_csdac8. The source array is the first part that is drawn, and it is signed off on its own (sections Source array layout and Source array sign-off).
+The schematic's benches and their results are in Benches of embra_csdac8. The source array and the switch row are drawn so far, and each is signed off on its own (sections Source array layout, Source array sign-off, Switch row layout and Switch row sign-off). The block's netlist still places the 19 heads one by one, and it will place the switch row once the whole block is laid out.
 
 ## Array map and switching order
 
@@ -173,3 +173,77 @@ Magic's extraction with resistance writes a resistor for every tile of every wir
 | own extraction | 3,192 | 885 | 4,015 fF | 342 |
 
 We ran the bench on both netlists with the layout and bench of 5aa1d95, the whole extraction through `signoff run` with `extracted` taken out of the configuration, and the own one through `signoff sim signoff/csdac8_array.toml array --corner tt,ss_cold` and `signoff run`. Each of the 20 line currents agrees within 0.0010 % at tt and 0.0013 % at ss_cold, against the 0.01 % that we asked of it. Over the 40 mismatch samples of the two `signoff run`s, INL and DNL agree within 0.00005 LSB and every line current within 0.0013 %. With ngspice's KLU solver, which the bench sets, one operating point took 1.30 s of analysis at tt and 0.87 s at ss_cold on the whole extraction, and 0.072 s and 0.057 s on the own one, on one core. A run of ngspice, loading included, took 11.3 s and 1.1 s. `doc/ci_budget.md` gives the times of the whole run.
+
+## Switch row layout
+
+`embra build params/csdac8.toml` draws the 19 heads together as `csdac8_switch_row` and prints its box. The heads are the columns of `embra.cells.head`, the code that draws each head and unit cell alone (README, section Cells), so the row has the same rows of devices and the same p-tap strip on both sides of every row. Each column is a head with its switch pair at the bottom and its cascode above, one finger to a row, so the 16-unit head is 16 rows high and 11.06 um wide. Its NS lane ends in a pin on the top edge, and its SWP and SWN lanes end in pins on the bottom edge toward the logic row.
+
+The columns stand left to right in the order of the array's drain pins, which is the logic row's segment order (the thermometer segments in turn-on order, then B8 to B1). Segment s drives SWP<s> and SWN<s> and sinks its current from its array label's drain net, so the NS pins read NT2, NT13, NT6 and so on along the top edge, as the array's pins do along its bottom. The array's pins are bunched on a 0.7 um pitch at its right, while the row's are spread at its 6.1 um column pitch, so the channel between the two fans out. That channel is the block's, and it is not drawn yet.
+
+| Pin | Layer | Place |
+| --- | --- | --- |
+| NT1 to NT15, NB8, NB4, NB2, NB1 | metal 2 | top edge, one at each column's left, in the array's pin order |
+| VBC | metal 2 | top edge, on the spine right of the last column |
+| SWP0 to SWP18, SWN0 to SWN18 | metal 2 | bottom edge, each column's pair below it |
+| IOUTP, IOUTN | metal 3 | left edge, on the ends of the two buses |
+| VSS, VDD | metal 1 | bottom of the guard ring |
+
+A row is cut into tiers only when one tier would be wider than the array. Each tier has its own guard ring, its own IOUTP and IOUTN buses and its strips, and head i goes to tier i mod T and column i div T, so that the pins along both edges stay in the heads' order. The NS lanes of lower tiers pass up through the tiers above, and the switch lanes of upper tiers pass down, in lanes that every column keeps for them. The buses of all tiers join on two metal 2 lines left of the rings. The DAC's set fits in one tier. The range set `array_least`, whose array is 49.47 um wide, takes seven.
+
+| Cell | Width | Height | Area | Tiers |
+| --- | --- | --- | --- | --- |
+| `csdac8_array` | 134.84 um | 139.81 um | 18,852 um2 | |
+| `csdac8_switch_row` | 120.86 um | 131.89 um | 15,940 um2 | 1 |
+
+These are the boxes that `embra build params/csdac8.toml` prints. The row is 14 um narrower than the array and sits in the range of 11,000 to 16,500 um2 that Embra architecture, section Area, gives it. About 2,300 um2 of it is empty, above the four binary heads, which fill 8, 4, 2 and 1 of the 16 rows (49 empty places of 6.10 by 7.73 um).
+
+![csdac8_switch_row](pictures/csdac8_switch_row.png)
+
+    python3 -m embra.picture build/csdac8/gds/csdac8_switch_row.gds csdac8_switch_row doc/pictures/csdac8_switch_row.png --width 640
+
+## Switch row sign-off
+
+`signoff/heads.toml` signs off the switch row beside the five heads, with DRC, LVS, extraction with resistance and two benches at the eight corners of the DAC's specification. `make dac` builds it and `signoff run signoff/heads.toml -D build=build/csdac8` runs it, and `make test` runs both. Benches of the primitives, section Switch row, describes the two benches. The first, `switch_row.sp`, steers each segment alone to IOUTP on the shared buses and holds the row to the heads' three rows. The second, `embra.benches.drive`, measures the capacitance of each of the 38 switch drives at full scale.
+
+### Results
+
+These are the figures of `signoff run signoff/heads.toml -D build=build/csdac8` on four cores, on `signoff`'s own extraction of the row with resistance, with the layout of this page. The run ended SIGNOFF PASS in 191 s.
+
+| Row | Limit | Worst | Where |
+| --- | --- | --- | --- |
+| row_compliance | at most 0.098 % | 0.00176 % | ff_hot, segment 18 (B1) |
+| row_off_current | at most 980 pA | 474 pA | ss_hot, ss_hot_high and ff_hot |
+| row_source_drain | at least 0.15 V | 0.161 V | ss_cold |
+| drive_spread | stretch, no limit | 3.21 % | ss_hot |
+
+| Corner | VBC | Lowest NS | Largest shift | IOUTN at full scale | SWP spread | SWN spread |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.830 V | 0.197 V | 0.00170 % | 22.8 pA | 2.25 % | 3.05 % |
+| ss_hot | 0.841 V | 0.242 V | 0.00167 % | 474 pA | 3.21 % | 3.12 % |
+| ss_hot_high | 0.846 V | 0.247 V | 0.00176 % | 474 pA | 2.12 % | 3.12 % |
+| ss_cold | 0.847 V | 0.161 V | 0.00163 % | 22.8 pA | 3.03 % | 3.04 % |
+| ff_hot | 0.813 V | 0.246 V | 0.00176 % | 474 pA | 1.99 % | 3.06 % |
+| ff_cold | 0.820 V | 0.165 V | 0.00175 % | 22.8 pA | 1.80 % | 2.99 % |
+| sf | 0.802 V | 0.197 V | 0.00171 % | 22.8 pA | 2.16 % | 3.08 % |
+| fs | 0.858 V | 0.198 V | 0.00169 % | 22.8 pA | 2.34 % | 3.03 % |
+
+The row's NS and VBC match the five heads' own run to the millivolt, so drawing the heads together costs the sources no headroom. The largest shift is always B1's, the 1 uA segment, and it is about five times the head's own 0.00032 %, because B1 steered to IOUTP alone sees the off-side leakage of the other 18 heads on the IOUTP bus. It is still 56 times under the row. At 125 C the off switches leak 24.9 pA each, and all 19 together put 474 pA on IOUTN at full scale, under the 980 pA that one head may leak. At the other corners the figure is ngspice's gmin across the 19 off switches.
+
+### Drive capacitance
+
+At full scale each SWP drive sees an on switch and each SWN drive an off one. These are the 38 capacitances at tt, from the same run.
+
+| Segments | SWP | SWN |
+| --- | --- | --- |
+| 0 | 6.371 fF | 3.897 fF |
+| 1 to 14 | 6.471 fF | 3.896 fF |
+| 15 (B8) | 6.495 fF | 3.896 fF |
+| 16 (B4) | 6.507 fF | 3.896 fF |
+| 17 (B2) | 6.513 fF | 3.896 fF |
+| 18 (B1) | 6.516 fF | 3.778 fF |
+
+Segments 1 to 14 agree within 0.04 aF on each side, because their columns are drawn alike. What spread there is comes from the ends of the row. Segment 0's SWP lane is the first lane inside the ring, and segment 18's SWN lane is the last before the VBC spine, so each has a different neighbour on one side. The SWP drives of the binary segments, whose columns are shorter, carry up to 0.045 fF more than the thermometer ones, and we have not traced which wire adds it. The largest spread, 3.2 %, is 0.2 fF, which behind a driver of 5 kOhm moves an edge by about a picosecond.
+
+We checked SWP0 at tt by hand. Its gate is 2 by 0.3 um, and with the model's oxide of 4.148 nm Cox is 8.33 fF/um2, which gives 5.00 fF. The overlap capacitance, 0.245 fF/um on each side of the 2 um gate, adds 0.98 fF, and the 22 capacitors on SWP0 in the extracted netlist add 1.12 fF of wire, so the hand figure is 7.09 fF against the bench's 6.37 fF. The gate's effective length, 0.3 um less twice the model's dlc, brings the hand figure to 6.76 fF, 6 % over the bench. One such nfet simulated alone at the same bias gives 5.26 fF, which with the 1.12 fF of wire is the bench's figure, so the rest of the difference lies in the model's gate charge and not in how the bench reads a net.
+
+The extracted capacitors are Magic's typical values at every corner, so the cap corners do not reach the wires, and `signoff/pending` lists that as `embra:miss:switch_row_wire_corners`.
