@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -50,3 +51,29 @@ def load_script(path, name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_deck_text(text, standins, parameters, tmp_path):
+    """A bench's deck with .param lines and stand-ins for its cells before it, run by ngspice."""
+    lines = ["* bench test", ".param vdd = 1.8"]
+    lines += [f".param {name} = {value}" for name, value in parameters.items()]
+    lines += [f".include {standin}" for standin in standins]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n" + text)
+    return subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+        stdin=subprocess.DEVNULL, timeout=120,
+    )
+
+
+def printed_figures(output):
+    """Every "name = number" line that a deck printed."""
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures

@@ -1,38 +1,22 @@
 import math
-import re
-import subprocess
 
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, ROOT, printed_figures, run_deck_text
 
 BENCHES = ROOT / "benches"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def run_deck(bench, standins, parameters, tmp_path):
     """The bench's deck with stand-ins for its cells, run by ngspice."""
-    lines = ["* bench test", ".param vdd = 1.8"]
-    lines += [f".param {name} = {value}" for name, value in parameters.items()]
-    lines += [f".include {CASES / 'benches' / standin}" for standin in standins]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n" + (BENCHES / bench).read_text())
-    return subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-        stdin=subprocess.DEVNULL, timeout=120,
-    )
+    return run_deck_text((BENCHES / bench).read_text(), [CASES / "benches" / standin for standin in standins], parameters, tmp_path)
 
 
 def run_bench(bench, standins, parameters, tmp_path):
     """What the bench printed, run on stand-ins for its cells."""
     result = run_deck(bench, standins, parameters, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
+    return printed_figures(result.stdout)
 
 
 SEGMENT = dict(on_current="16u", positive_slope=0, negative_slope=0, positive_leak=0, negative_leak=0)

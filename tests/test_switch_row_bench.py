@@ -1,13 +1,9 @@
-import re
-import subprocess
-
 import pytest
 
-from support import CASES, ROOT
+from support import CASES, ROOT, printed_figures, run_deck_text
 
 DECK = ROOT / "benches" / "switch_row.sp"
 STANDINS = [CASES / "switch_row" / "switch_row_standin.sp", CASES / "switch_row" / "mirror_standin.sp"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SEGMENTS = range(19)
 WEIGHTS = [16] * 15 + [8, 4, 2, 1]
 
@@ -18,22 +14,10 @@ PARAMETERS.update(on_share=1, leak_rise=0, vbn_final=0.6, vbc_final=0.8)
 
 def run_deck(tmp_path, deck=None, finished=True, **changes):
     """What the deck printed on the stand-ins, and ngspice's whole output."""
-    parameters = dict(PARAMETERS, **changes)
-    lines = ["* switch row bench test", ".param vdd = 1.8"]
-    lines += [f".param {name} = {value}" for name, value in parameters.items()]
-    lines += [f".include {standin}" for standin in STANDINS]
-    path = tmp_path / "deck.sp"
-    path.write_text("\n".join(lines) + "\n" + (deck or DECK.read_text()))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=120)
+    result = run_deck_text(deck or DECK.read_text(), STANDINS, dict(PARAMETERS, **changes), tmp_path)
     if finished:
         assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures, result.stdout + result.stderr
+    return printed_figures(result.stdout), result.stdout + result.stderr
 
 
 def figures_of(tmp_path, **changes):

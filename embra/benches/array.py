@@ -344,6 +344,31 @@ def environment_value(name):
     return value
 
 
+def signoff_files():
+    """The run's folder and the header and netlist that signoff hands a command bench."""
+    folder = environment_value("SIGNOFF_DIR")
+    if not os.path.isdir(folder):
+        raise ModelError(f"{folder}: SIGNOFF_DIR is not a folder")
+    header = os.path.abspath(environment_value("SIGNOFF_HEADER"))
+    netlist = os.path.abspath(environment_value("SIGNOFF_NETLIST"))
+    for path, what in ((header, "header"), (netlist, "netlist")):
+        if not os.path.isfile(path):
+            raise ModelError(f"{path}: no such {what}")
+    return folder, header, netlist
+
+
+def stand_in(netlist, build, name, what):
+    """None where the netlist defines the subcircuit, or else its schematic in the DAC's build."""
+    if defines(netlist, name):
+        return None
+    path = os.path.abspath(os.path.join(build, "spice", f"{name}.spice"))
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such {what} schematic; make dac writes it")
+    if not defines(path, name):
+        raise ModelError(f"{path}: no subcircuit {name}")
+    return path
+
+
 def supply():
     text = environment_value("SIGNOFF_VDD")
     try:
@@ -362,25 +387,12 @@ def main(argv=None, program=NGSPICE):
     name = "embra.benches.array"
 
     try:
-        folder = environment_value("SIGNOFF_DIR")
-        if not os.path.isdir(folder):
-            raise ModelError(f"{folder}: SIGNOFF_DIR is not a folder")
-        header = os.path.abspath(environment_value("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(environment_value("SIGNOFF_NETLIST"))
         vdd = supply()
-        for path, what in ((header, "header"), (netlist, "netlist")):
-            if not os.path.isfile(path):
-                raise ModelError(f"{path}: no such {what}")
+        folder, header, netlist = signoff_files()
         array = read_array(netlist)
 
         # The bias is not drawn yet, so its schematic stands in unless the netlist holds it.
-        bias = None
-        if not defines(netlist, csdac8.BIAS):
-            bias = os.path.abspath(os.path.join(arguments.build, "spice", f"{csdac8.BIAS}.spice"))
-            if not os.path.isfile(bias):
-                raise ModelError(f"{bias}: no such bias schematic; make dac writes it")
-            if not defines(bias, csdac8.BIAS):
-                raise ModelError(f"{bias}: no subcircuit {csdac8.BIAS}")
+        bias = stand_in(netlist, arguments.build, csdac8.BIAS, "bias")
 
         raw = run(folder, deck(header, netlist, bias, array.ports), program)
         found, reader = figures_of_run(raw, array, vdd)

@@ -5,7 +5,7 @@ import os
 import sys
 
 from embra import model, sizing
-from embra.benches.array import SimulationFailed, defines, environment_value, joined_lines, run_deck
+from embra.benches.array import SimulationFailed, joined_lines, run_deck, signoff_files, stand_in
 from embra.benches.runner import NoFigures
 from embra.blocks import csdac8, csdac8_array
 from embra.model import ModelError
@@ -198,24 +198,11 @@ def main(argv=None, program=NGSPICE):
     name = "embra.benches.drive"
 
     try:
-        folder = environment_value("SIGNOFF_DIR")
-        if not os.path.isdir(folder):
-            raise ModelError(f"{folder}: SIGNOFF_DIR is not a folder")
-        header = os.path.abspath(environment_value("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(environment_value("SIGNOFF_NETLIST"))
-        for path, what in ((header, "header"), (netlist, "netlist")):
-            if not os.path.isfile(path):
-                raise ModelError(f"{path}: no such {what}")
+        folder, header, netlist = signoff_files()
         ports = read_ports(netlist)
 
         # signoff hands a command bench the row alone, so the mirror's schematic stands in unless the netlist holds it.
-        mirror = None
-        if not defines(netlist, MIRROR):
-            mirror = os.path.abspath(os.path.join(arguments.build, "spice", f"{MIRROR}.spice"))
-            if not os.path.isfile(mirror):
-                raise ModelError(f"{mirror}: no such mirror schematic; make dac writes it")
-            if not defines(mirror, MIRROR):
-                raise ModelError(f"{mirror}: no subcircuit {MIRROR}")
+        mirror = stand_in(netlist, arguments.build, MIRROR, "mirror")
 
         values = read_output(run(folder, deck(header, netlist, mirror, ports), program))
         found = figures(values)
