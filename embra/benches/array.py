@@ -201,12 +201,7 @@ class Array:
 
 def read_array(path, name=csdac8.ARRAY):
     """Ports of the array's subcircuit and the source node of each unit, whose gate is on VBN."""
-    path = str(path)
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: no such netlist")
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        lines = joined_lines(handle.read().splitlines())
-
+    lines = netlist_lines(path)
     ports = None
     sources = []
     for number, words in lines:
@@ -236,6 +231,15 @@ def read_array(path, name=csdac8.ARRAY):
     if not sources or len(sources) % ARRAY_UNITS:
         raise ModelError(f"{path}: {len(sources)} devices of {name} have their gate on VBN, where its {ARRAY_UNITS} units need a whole multiple")
     return Array(tuple(port.upper() for port in ports), tuple(sources))
+
+
+def netlist_lines(path):
+    """A netlist's lines with continuations joined, each as its number and words."""
+    path = str(path)
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such netlist")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        return joined_lines(handle.read().splitlines())
 
 
 def joined_lines(lines):
@@ -386,7 +390,7 @@ def main(argv=None, program=NGSPICE):
     arguments = parser.parse_args(argv)
     name = "embra.benches.array"
 
-    try:
+    def work():
         vdd = supply()
         folder, header, netlist = signoff_files()
         array = read_array(netlist)
@@ -396,6 +400,19 @@ def main(argv=None, program=NGSPICE):
 
         raw = run(folder, deck(header, netlist, bias, array.ports), program)
         found, reader = figures_of_run(raw, array, vdd)
+        return {**reader, **found}
+
+    return command(name, work)
+
+
+def command(name, work):
+    """Print the figures that a command bench's work returns, and its exit status.
+
+    A failed simulation exits 1 and a bad input 2, and a run whose guards withhold the
+    figures exits 0 with none printed.
+    """
+    try:
+        found = work()
     except SimulationFailed as reason:
         print(f"{name}: simulation failed: {reason}", file=sys.stderr)
         return 1
@@ -406,7 +423,7 @@ def main(argv=None, program=NGSPICE):
         print(f"{name}: error: {error}", file=sys.stderr)
         return 2
 
-    for key, value in {**reader, **found}.items():
+    for key, value in found.items():
         print(f"{key} = {value:.6g}")
     return 0
 

@@ -1,11 +1,10 @@
 """The switch row's drive bench, a command that writes its own deck, runs ngspice on it and prints the capacitance of each switch drive."""
 
 import argparse
-import os
 import sys
 
 from embra import model, sizing
-from embra.benches.array import SimulationFailed, joined_lines, run_deck, signoff_files, stand_in
+from embra.benches.array import command, netlist_lines, run_deck, signoff_files, stand_in
 from embra.benches.runner import NoFigures
 from embra.blocks import csdac8, csdac8_array
 from embra.model import ModelError
@@ -62,12 +61,7 @@ def deck_nets():
 
 def read_ports(path, name=csdac8.SWITCH_ROW):
     """Ports of the row's subcircuit in the netlist's order, which must be the row's ports in some order."""
-    path = str(path)
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: no such netlist")
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        lines = joined_lines(handle.read().splitlines())
-    for _, words in lines:
+    for _, words in netlist_lines(path):
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
             ports = tuple(port.upper() for port in words[2:])
             break
@@ -197,7 +191,7 @@ def main(argv=None, program=NGSPICE):
     arguments = parser.parse_args(argv)
     name = "embra.benches.drive"
 
-    try:
+    def work():
         folder, header, netlist = signoff_files()
         ports = read_ports(netlist)
 
@@ -206,21 +200,9 @@ def main(argv=None, program=NGSPICE):
 
         values = read_output(run(folder, deck(header, netlist, mirror, ports), program))
         found = figures(values)
-    except SimulationFailed as reason:
-        print(f"{name}: simulation failed: {reason}", file=sys.stderr)
-        return 1
-    except NoFigures as reason:
-        print(f"{name}: no figures: {reason}", file=sys.stderr)
-        return 0
-    except ModelError as error:
-        print(f"{name}: error: {error}", file=sys.stderr)
-        return 2
+        return {"full_scale_ua": values["full_scale_ua"], "vbc_v": values["vbc_v"], **found}
 
-    for key in ("full_scale_ua", "vbc_v"):
-        print(f"{key} = {values[key]:.6g}")
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return command(name, work)
 
 
 if __name__ == "__main__":
