@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from embra import model, sizing
-from embra.benches.runner import NoFigures
+from embra.benches.runner import NoFigures, report
 from embra.blocks import csdac8, csdac8_array
 from embra.model import ModelError
 
@@ -402,30 +402,7 @@ def main(argv=None, program=NGSPICE):
         found, reader = figures_of_run(raw, array, vdd)
         return {**reader, **found}
 
-    return command(name, work)
-
-
-def command(name, work):
-    """Print the figures that a command bench's work returns, and its exit status.
-
-    A failed simulation exits 1 and a bad input 2, and a run whose guards withhold the
-    figures exits 0 with none printed.
-    """
-    try:
-        found = work()
-    except SimulationFailed as reason:
-        print(f"{name}: simulation failed: {reason}", file=sys.stderr)
-        return 1
-    except NoFigures as reason:
-        print(f"{name}: no figures: {reason}", file=sys.stderr)
-        return 0
-    except ModelError as error:
-        print(f"{name}: error: {error}", file=sys.stderr)
-        return 2
-
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return report(name, work, (SimulationFailed,))
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ import argparse
 import sys
 
 from embra import model, sizing
-from embra.benches.array import command, netlist_lines, run_deck, signoff_files, stand_in
-from embra.benches.runner import NoFigures
+from embra.benches.array import SimulationFailed, netlist_lines, run_deck, signoff_files, stand_in
+from embra.benches.runner import NoFigures, report
 from embra.blocks import csdac8, csdac8_array
 from embra.model import ModelError
 
@@ -202,7 +202,7 @@ def main(argv=None, program=NGSPICE):
         found = figures(values)
         return {"full_scale_ua": values["full_scale_ua"], "vbc_v": values["vbc_v"], **found}
 
-    return command(name, work)
+    return report(name, work, (SimulationFailed,))
 
 
 if __name__ == "__main__":

@@ -280,8 +280,20 @@ def run(bench, figures_of, written, argv=None, arguments=("FILE",), usage_line=N
         print(usage_line or usage(bench, arguments), file=sys.stderr)
         return 2
 
+    return report(program, lambda: figures_of(*bench_files(bench, argv, written)))
+
+
+def report(program, work, failures=()):
+    """Print the figures that work returns, or the reason there are none, and return the exit status.
+
+    An exception of one of the failures' types is a failed simulation and exits 1, a bad
+    input exits 2, and figures that a guard withholds exit 0 with none printed.
+    """
     try:
-        found = figures_of(*bench_files(bench, argv, written))
+        found = work()
+    except failures as reason:
+        print(f"{program}: simulation failed: {reason}", file=sys.stderr)
+        return 1
     except (NotSteered, NoFigures) as reason:
         print(f"{program}: no figures: {reason}", file=sys.stderr)
         return 0
