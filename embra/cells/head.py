@@ -26,7 +26,7 @@ STRIP_BELOW = 400             # strip below a cascode row, whose metal 1 ends 14
 STRIP_ABOVE = 1200            # next strip above a row, past its width, with licon.9 and psdm.5a to its gate contacts
 SWITCH_STRIP_ABOVE = 1260     # strip above the upturned switch row's diffusion
 SWITCH_STRIP_BELOW = 330      # strip below the upturned switch row, past its width, kept as far from its gate contacts
-CONTACT = (-515, -345)        # the strip's contacts about its reference
+CONTACT = (mosfet.ROW_BAR[0] + mosfet.TAP_CONTACT_INSET, mosfet.ROW_BAR[1] - mosfet.TAP_CONTACT_INSET)   # -515 to -345
 
 # Columns
 LANE = 320                    # a lane's metal 2, as wide as a via1 pad

@@ -12,6 +12,7 @@ from embra.geometry import Box
 SD = 290                      # source or drain column, a contact with 60 nm to the gate or the diffusion's end
 ROW_BAR = (-560, -300)        # source bar, metal 1
 TAP = (-575, -285)            # p+ or n+ tap under the source bar
+TAP_CONTACT_INSET = (ROW_BAR[1] - ROW_BAR[0] - tech.LICON) // 2   # the tap's contacts inside the source bar
 STRAP_BELOW_TOP = (280, 20)   # drain strap, metal 2, below the diffusion's top
 GATE_BAR = (160, 430)         # poly bar above the diffusion
 GATE_CONTACT = (210, 380)     # licon and mcon on the poly bar
@@ -112,9 +113,9 @@ def draw(cell, kind, w, l, fingers, x, y, tap=False, strap_from=None, strap_to=N
 def draw_tap_bar(cell, polarity, x0, x1, y):
     """A tap strip under the source bar of a device row at y, from x0 to x1."""
     tap, tap_contact = (tech.PTAP, tech.PTAP_CONTACT) if polarity == "p" else (tech.NTAP, tech.NTAP_CONTACT)
-    inset = (ROW_BAR[1] - ROW_BAR[0] - tech.LICON) // 2
     cell.add(tap, Box(x0, y + TAP[0], x1, y + TAP[1]))
-    contact_box = Box(x0 + tech.TAP_OVER_LICON_END, y + ROW_BAR[0] + inset, x1 - tech.TAP_OVER_LICON_END, y + ROW_BAR[1] - inset)
+    contact_box = Box(x0 + tech.TAP_OVER_LICON_END, y + ROW_BAR[0] + TAP_CONTACT_INSET,
+                      x1 - tech.TAP_OVER_LICON_END, y + ROW_BAR[1] - TAP_CONTACT_INSET)
     cell.add(tap_contact, contact_box)
     cell.add(tech.LI, Box(contact_box.x0 - tech.LI_OVER_LICON_END, contact_box.y0, contact_box.x1 + tech.LI_OVER_LICON_END, contact_box.y1))
     cell.add(tech.MCON, contact_box)
