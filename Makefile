@@ -16,7 +16,7 @@ RANGE ?= $(BUILD)/range
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES ?= dc_short dc_release mc step compliance startup
 
-.PHONY: all rebuild dac array-extraction benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
+.PHONY: all rebuild dac array-extraction switch-row-extraction benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -27,10 +27,15 @@ rebuild:
 dac:
 	embra build $(DAC_PARAMS) --out $(DAC)
 
-# The source array's own extraction with resistance, which signoff/csdac8_array.toml names as its extracted netlist.
+# The own extractions with resistance of the source array and of the switch row, which
+# signoff/csdac8_array.toml and signoff/heads.toml name as their extracted netlists.
 array-extraction: dac
 	$(PYTHON) -m embra.extraction $(DAC)/gds/csdac8_array.gds csdac8_array $(DAC)/spice/csdac8_array.spice \
 		$(DAC)/extracted/csdac8_array.spice --work $(DAC)/extraction
+
+switch-row-extraction: dac
+	$(PYTHON) -m embra.extraction $(DAC)/gds/csdac8_switch_row.gds csdac8_switch_row $(DAC)/spice/csdac8_switch_row.spice \
+		$(DAC)/extracted/csdac8_switch_row.spice --work $(DAC)/extraction_switch_row
 
 # xschem finds the DAC's symbol in the DAC's build, which `make dac` writes. It may exit 0
 # without a netlist, so each deck is checked.
@@ -52,7 +57,7 @@ pytest:
 icarus:
 	embra check-logic verilog/logic_row.v
 
-signoff: all rebuild dac array-extraction benches
+signoff: all rebuild dac array-extraction switch-row-extraction benches
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
@@ -67,7 +72,7 @@ signoff-dac: dac benches
 
 # Every configuration in its release form, where nothing may be open. It fails while
 # signoff/pending holds rows.
-release: all rebuild dac array-extraction benches
+release: all rebuild dac array-extraction switch-row-extraction benches
 	status=0; \
 	signoff run signoff/primitives.toml --release || status=1; \
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD) --release || status=1; \
