@@ -83,9 +83,9 @@ xrow ns7 ns0 ns14 ns5 ns10 ns2 ns8 ns6 ns9 ns11 ns3 ns13 ns1 ns12 ns4 ns15 ns16 
 
 * Solver and a start near the answer
 * Without the .nodeset every point of the 20 sweeps fell back on gmin stepping, which took
-* ten times as long on the extracted row, and KLU solves its 63 000 resistors far faster
-* than ngspice's default solver. KLU stops with "out of memory" on a .nodeset at a net that
-* only voltage sources touch, so a stand-in must hold these nets through a resistor.
+* ten times as long on signoff's extraction of the row, and KLU solves its 63,000 resistors
+* far faster than ngspice's default solver. KLU stops with "out of memory" on a .nodeset at a
+* net that only voltage sources touch, so a stand-in must hold these nets through a resistor.
 .options klu
 .nodeset v(vbc)=0.83 v(vbn)=0.6
 + v(ns0)=0.2 v(ns1)=0.2 v(ns2)=0.2 v(ns3)=0.2 v(ns4)=0.2 v(ns5)=0.2 v(ns6)=0.2 v(ns7)=0.2 v(ns8)=0.2 v(ns9)=0.2

@@ -157,7 +157,7 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 ## Sign-off
 
-`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads and its switch row with `-D build=build/csdac8`, because the other sets draw none, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/head_sweep.toml` runs the four sets of the head sweep, which `tests/cases/head_sweep.py` writes, through DRC and LVS. Between them they take the cascode's length and its fingers to a row to both ends, the widest cascode and switch that LU.2 allows, and the least and a wide ring. `tests/cases/signoff/unit_cell_range.toml` does the same for the unit cell of `unit_cell_lu2`, the set that the plan's review reported for LU.2. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
+`signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads and its switch row with `-D build=build/csdac8`, because the other sets draw none, the row on our own extraction, which `make switch-row-extraction` writes, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/head_sweep.toml` runs the four sets of the head sweep, which `tests/cases/head_sweep.py` writes, through DRC and LVS. Between them they take the cascode's length and its fingers to a row to both ends, the widest cascode and switch that LU.2 allows, and the least and a wide ring. `tests/cases/signoff/unit_cell_range.toml` does the same for the unit cell of `unit_cell_lu2`, the set that the plan's review reported for LU.2. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
 `signoff/csdac8_array.toml` signs off the DAC's source array, `csdac8_array`, as a block of its own, extracted with resistance, with `-D build=build/csdac8`. Its netlist is our own extraction, which `make array-extraction` writes with `python3 -m embra.extraction`, Magic's network with its resistors reduced to what the devices need (embra_csdac8, section Own extraction). Its bench biases the array with the DAC's bias cell and reads the 19 segment currents at the eight corners and in 40 mismatch samples (embra_csdac8, section Source array sign-off). `tests/cases/signoff/array_range.toml` runs the array of each array range set through DRC, LVS and extraction with `--only drc,lvs,pex`, because the bench's rows hold for the DAC's unit alone, so those runs end SIGNOFF PARTIAL.
 

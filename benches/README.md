@@ -20,7 +20,7 @@ The rows take the limits of the unit cell: the specification's segment_complianc
 
 ## Switch row
 
-`switch_row.sp` runs the DAC's 19 heads as they are drawn together in `csdac8_switch_row`, each segment's NS on an ideal sink of its weight and VBC from the mirror, as in `head.sp`. The row has one IOUTP and one IOUTN bus, so a segment's own current can't be read on its own output. The deck steers each segment alone to IOUTP and the other 18 to IOUTN, and sweeps both buses from 0.4 V to 1.2 V. The change of the IOUTP current then holds the steered segment's own leakage and that of the 18 off switches on the IOUTP side, as the DAC sees them. A last sweep steers all 19 to IOUTP, the DAC's full scale, and reads the current into IOUTN and each NS at 0.4 V. The figures are `shift_pct`, the largest change of IOUTP relative to the steered segment's weight, `off_pa`, the largest IOUTN current at full scale, which the row holds to the one head's 980 pA, and `ns_headroom_v`, the lowest NS. The deck prints each segment's shift and NS too, and it prints nothing unless all 20 sweeps finished and every steered current is within 5 % of its sinks. The extracted row holds about 63,000 resistors, so the deck uses KLU and sets each NS near its answer. Without the node set every sweep fell back on gmin stepping, and a corner took 311 s in place of 31 s.
+`switch_row.sp` runs the DAC's 19 heads as they are drawn together in `csdac8_switch_row`, each segment's NS on an ideal sink of its weight and VBC from the mirror, as in `head.sp`. The row has one IOUTP and one IOUTN bus, so a segment's own current can't be read on its own output. The deck steers each segment alone to IOUTP and the other 18 to IOUTN, and sweeps both buses from 0.4 V to 1.2 V. The change of the IOUTP current then holds the steered segment's own leakage and that of the 18 off switches on the IOUTP side, as the DAC sees them. A last sweep steers all 19 to IOUTP, the DAC's full scale, and reads the current into IOUTN and each NS at 0.4 V. The figures are `shift_pct`, the largest change of IOUTP relative to the steered segment's weight, `off_pa`, the largest IOUTN current at full scale, which the row holds to the one head's 980 pA, and `ns_headroom_v`, the lowest NS. The deck prints each segment's shift and NS too, and it prints nothing unless all 20 sweeps finished and every steered current is within 5 % of its sinks. The deck uses KLU and sets each NS near its answer. On `signoff`'s extraction of the row, with about 63,000 resistors, every sweep fell back on gmin stepping without the node set, and a corner took 311 s in place of 31 s. The configuration now simulates our own extraction of the row, with 5,366 resistors (embra_csdac8, section Switch row sign-off).
 
 `python3 -m embra.benches.drive` is a command that writes its own deck on the extracted row at full scale, with both buses at 0.4 V, where the on switches load their drives most. It puts a small-signal source of 1 MHz on each of the 38 drives in turn and prints each one's capacitance, |Im I| / (2 pi f), as `swp_ff_S` and `swn_ff_S`. At full scale every SWP gate is on and every SWN gate off, and the two states load a drive differently, so `drive_spread_pct` is the larger of the two sides' spreads, each the difference between its most and least loaded drive over its mean. signoff hands a command the row alone, so the mirror's schematic from the DAC's build biases VBC.
 

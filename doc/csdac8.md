@@ -203,11 +203,11 @@ These are the boxes that `embra build params/csdac8.toml` prints. The row is 14 
 
 ## Switch row sign-off
 
-`signoff/heads.toml` signs off the switch row beside the five heads, with DRC, LVS, extraction with resistance and two benches at the eight corners of the DAC's specification. `make dac` builds it and `signoff run signoff/heads.toml -D build=build/csdac8` runs it, and `make test` runs both. Benches of the primitives, section Switch row, describes the two benches. The first, `switch_row.sp`, steers each segment alone to IOUTP on the shared buses and holds the row to the heads' three rows. The second, `embra.benches.drive`, measures the capacitance of each of the 38 switch drives at full scale.
+`signoff/heads.toml` signs off the switch row beside the five heads, with DRC, LVS, extraction with resistance and two benches at the eight corners of the DAC's specification. `make dac switch-row-extraction` builds it and writes its own extraction, `signoff run signoff/heads.toml -D build=build/csdac8` runs it, and `make test` runs both. Benches of the primitives, section Switch row, describes the two benches. The first, `switch_row.sp`, steers each segment alone to IOUTP on the shared buses and holds the row to the heads' three rows. The second, `embra.benches.drive`, measures the capacitance of each of the 38 switch drives at full scale.
 
 ### Results
 
-These are the figures of `signoff run signoff/heads.toml -D build=build/csdac8` on four cores, on `signoff`'s own extraction of the row with resistance, with the layout of this page. The run ended SIGNOFF PASS in 191 s.
+These are the figures of `signoff run signoff/heads.toml -D build=build/csdac8` with the layout of e81cdde and the configuration of 3a34e24, which names the row's own extraction, after `make dac switch-row-extraction`, on eight cores. The run ended SIGNOFF PASS in 51 s.
 
 | Row | Limit | Worst | Where |
 | --- | --- | --- | --- |
@@ -218,14 +218,14 @@ These are the figures of `signoff run signoff/heads.toml -D build=build/csdac8` 
 
 | Corner | VBC | Lowest NS | Largest shift | IOUTN at full scale | SWP spread | SWN spread |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.830 V | 0.197 V | 0.00170 % | 22.8 pA | 2.25 % | 3.05 % |
-| ss_hot | 0.841 V | 0.242 V | 0.00167 % | 474 pA | 3.21 % | 3.12 % |
-| ss_hot_high | 0.846 V | 0.247 V | 0.00176 % | 474 pA | 2.12 % | 3.12 % |
-| ss_cold | 0.847 V | 0.161 V | 0.00163 % | 22.8 pA | 3.03 % | 3.04 % |
-| ff_hot | 0.813 V | 0.246 V | 0.00176 % | 474 pA | 1.99 % | 3.06 % |
-| ff_cold | 0.820 V | 0.165 V | 0.00175 % | 22.8 pA | 1.80 % | 2.99 % |
-| sf | 0.802 V | 0.197 V | 0.00171 % | 22.8 pA | 2.16 % | 3.08 % |
-| fs | 0.858 V | 0.198 V | 0.00169 % | 22.8 pA | 2.34 % | 3.03 % |
+| tt | 0.830 V | 0.197 V | 0.00170 % | 22.8 pA | 2.25 % | 3.14 % |
+| ss_hot | 0.841 V | 0.242 V | 0.00167 % | 474 pA | 3.19 % | 3.21 % |
+| ss_hot_high | 0.846 V | 0.247 V | 0.00176 % | 474 pA | 2.13 % | 3.20 % |
+| ss_cold | 0.847 V | 0.161 V | 0.00163 % | 22.8 pA | 3.02 % | 3.12 % |
+| ff_hot | 0.813 V | 0.246 V | 0.00176 % | 474 pA | 2.00 % | 3.14 % |
+| ff_cold | 0.820 V | 0.165 V | 0.00175 % | 22.8 pA | 1.82 % | 3.07 % |
+| sf | 0.802 V | 0.197 V | 0.00171 % | 22.8 pA | 2.17 % | 3.16 % |
+| fs | 0.858 V | 0.198 V | 0.00169 % | 22.8 pA | 2.35 % | 3.11 % |
 
 The row's NS and VBC match the five heads' own run to the millivolt, so drawing the heads together costs the sources no headroom. The largest shift is always B1's, the 1 uA segment, and it is about five times the head's own 0.00032 %, because B1 steered to IOUTP alone sees the off-side leakage of the other 18 heads on the IOUTP bus. It is still 56 times under the row. At 125 C the off switches leak 24.9 pA each, and all 19 together put 474 pA on IOUTN at full scale, under the 980 pA that one head may leak. At the other corners the figure is ngspice's gmin across the 19 off switches.
 
@@ -235,15 +235,19 @@ At full scale each SWP drive sees an on switch and each SWN drive an off one. Th
 
 | Segments | SWP | SWN |
 | --- | --- | --- |
-| 0 | 6.371 fF | 3.897 fF |
-| 1 to 14 | 6.471 fF | 3.896 fF |
-| 15 (B8) | 6.495 fF | 3.896 fF |
-| 16 (B4) | 6.507 fF | 3.896 fF |
-| 17 (B2) | 6.513 fF | 3.896 fF |
-| 18 (B1) | 6.516 fF | 3.778 fF |
+| 0 | 6.275 fF | 3.795 fF |
+| 1 to 14 | 6.375 fF | 3.795 fF |
+| 15 (B8) | 6.398 fF | 3.795 fF |
+| 16 (B4) | 6.410 fF | 3.795 fF |
+| 17 (B2) | 6.416 fF | 3.795 fF |
+| 18 (B1) | 6.419 fF | 3.677 fF |
 
-Segments 1 to 14 agree within 0.04 aF on each side, because their columns are drawn alike. What spread there is comes from the ends of the row. Segment 0's SWP lane is the first lane inside the ring, and segment 18's SWN lane is the last before the VBC spine, so each has a different neighbour on one side. The SWP drives of the binary segments, whose columns are shorter, carry up to 0.045 fF more than the thermometer ones, and we have not traced which wire adds it. The largest spread, 3.2 %, is 0.2 fF, which behind a driver of 5 kOhm moves an edge by about a picosecond.
+Segments 1 to 14 agree within 0.04 aF on each side, because their columns are drawn alike. What spread there is comes from the ends of the row. Segment 0's SWP lane is the first lane inside the ring, and segment 18's SWN lane is the last before the VBC spine, so each has a different neighbour on one side. The SWP drives of the binary segments, whose columns are shorter, carry up to 0.044 fF more than the thermometer ones, and we have not traced which wire adds it. At tt the SWP drives span 0.14 fF and the SWN drives 0.12 fF. The largest spread, 3.2 % at ss_hot, is about 0.2 fF, which behind a driver of 5 kOhm moves an edge by about a picosecond.
 
-We checked SWP0 at tt by hand. Its gate is 2 by 0.3 um, and with the model's oxide of 4.148 nm Cox is 8.33 fF/um2, which gives 5.00 fF. The overlap capacitance, 0.245 fF/um on each side of the 2 um gate, adds 0.98 fF, and the 22 capacitors on SWP0 in the extracted netlist add 1.12 fF of wire, so the hand figure is 7.09 fF against the bench's 6.37 fF. The gate's effective length, 0.3 um less twice the model's dlc, brings the hand figure to 6.76 fF, 6 % over the bench. One such nfet simulated alone at the same bias gives 5.26 fF, which with the 1.12 fF of wire is the bench's figure, so the rest of the difference lies in the model's gate charge and not in how the bench reads a net.
+We checked SWP0 at tt by hand. Its gate is 2 by 0.3 um, and with the model's oxide of 4.148 nm Cox is 8.33 fF/um2, which gives 5.00 fF. The overlap capacitance, 0.245 fF/um on each side of the 2 um gate, adds 0.98 fF, and the 8 capacitors on SWP0 in the row's own extraction add 1.02 fF of wire, so the hand figure is 7.00 fF against the bench's 6.28 fF. The gate's effective length, 0.3 um less twice the model's dlc, brings the hand figure to 6.67 fF, 6 % over the bench. One such nfet simulated alone at the same bias gives 5.26 fF, which with the 1.02 fF of wire is the bench's figure, so the rest of the difference lies in the model's gate charge and not in how the bench reads a net.
 
 The extracted capacitors are Magic's typical values at every corner, so the cap corners do not reach the wires, and `signoff/pending` lists that as `embra:miss:switch_row_wire_corners`.
+
+### Own extraction of the row
+
+`make switch-row-extraction` runs `embra.extraction` on the row, as for the source array (section Own extraction). Magic's run holds 100,239 resistors and 32,498 capacitors, and the own netlist 5,366 resistors and 1,395 capacitors with 1,601 fF in all. We ran the configuration once on `signoff`'s whole extraction of the row, with 62,905 resistors, at commit 9525761, and once on the own one with the configuration of 3a34e24, with the same layout. Every row's figure agrees within 0.011 % at every corner, and each segment's NS within 0.05 mV. The drive capacitances are 0.10 fF lower on the own netlist, because its substrate capacitance no longer counts each coupling capacitor a second time, and the spreads move by up to 0.09 points. The whole run took 191 s on four cores on the whole extraction and 51 s on eight on the own one.
