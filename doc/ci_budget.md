@@ -1,35 +1,37 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit abb3da9, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Other work ran on the machine's other cores, among it a second clean-clone CI run on six. The whole run took 2,936 s, 48.9 min, and ended green.
+CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit ba60517, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Nothing else heavy ran on the machine meanwhile. The whole run took 3,329 s, 55.5 min, and ended green.
 
 ## Steps
 
 | Step | Time |
 | --- | --- |
-| install (the package and its test extra) | 5 s |
-| `make test` | 2,931 s |
+| install (the package and its test extra) | 4 s |
+| `make test` | 3,325 s |
 
 The Debian packages that CI installs when they are missing, make and patch, were already on the machine, so that step did not run.
 
 ## Inside `make test`
 
-`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' run, the source array's run and the DAC's run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, the three sets of the ring sweep and the source array's two sets. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the source array's own extraction, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
+`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' and switch row's run, the source array's run and the DAC's run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, the three sets of the ring sweep, the source array's two sets with their switch rows, the four sets of the head sweep and the unit cell of `unit_cell_lu2`. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the two own extractions, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
 
 | Part | Time |
 | --- | --- |
-| pytest, 935 cases | 147 s |
-| builds of every set, the array's own extraction, the DAC's bench decks, the Icarus check and `embra check-ring` on 222 rings | about 195 s |
-| `signoff/primitives.toml` on the default, rebuild and DAC sets | 206 s, 344 s and 238 s |
-| `signoff/heads.toml` | 14 s |
-| `signoff/csdac8_array.toml`, the source array on its own extraction | 47 s |
-| `signoff/csdac8.toml`, the DAC on its schematic | 1,012 s |
-| the mirror's seven range runs | 4 to 13 s each |
-| the logic row's three range runs | 17 to 25 s each |
-| `signoff/primitives.toml` on the ring sets A and B | 231 s and 257 s |
-| the three sets of the ring sweep | 37 to 40 s each |
-| the source array's two range sets, DRC, LVS and extraction | 5 s and 12 s |
+| pytest, 1,041 cases | 170 s |
+| builds of every set, the own extractions of the array and the switch row, the DAC's bench decks, the Icarus check and `embra check-ring` | about 228 s |
+| `signoff/primitives.toml` on the default, rebuild and DAC sets | 329 s, 472 s and 241 s |
+| `signoff/heads.toml`, the five heads and the switch row | 75 s |
+| `signoff/csdac8_array.toml`, the source array on its own extraction | 43 s |
+| `signoff/csdac8.toml`, the DAC on its schematic | 810 s |
+| the mirror's seven range runs | 4 to 12 s each |
+| the logic row's three range runs | 15 to 17 s each |
+| `signoff/primitives.toml` on the ring sets A and B | 220 s and 321 s |
+| the three sets of the ring sweep | 37 to 41 s each |
+| the source array's two range sets with their switch rows, DRC, LVS and extraction | 22 s and 23 s |
+| the four sets of the head sweep, DRC and LVS | 9 s, 47 s, 85 s and 16 s |
+| the unit cell of `unit_cell_lu2`, DRC and LVS | 5 s |
 
-The run at 091a2b7 took 2,785 s. The source array's runs, its extraction and its two range builds add about 90 s of the 151 s, and the rest comes from runs that were there before, whose times moved by up to 48 s each on the shared machine. That leaves 11 min of the budget for the DAC's extracted regions still to come.
+The run at abb3da9 took 2,936 s. The switch row's benches, the new range runs and the new tests add about 270 s of the 393 s. The heads' run went from 14 s to 75 s, the head sweep and `unit_cell_lu2` take 162 s, the array's range sets 28 s more with their switch rows, and pytest 23 s more with its 106 new cases. The primitives' runs on the default and rebuild sets took 123 s and 128 s longer than at abb3da9, and the DAC's run 202 s less, and we have not compared their benches one by one to see how much of that is the new drawing of the unit cell and how much the machine. That leaves 4.5 min of the budget for the DAC's extracted regions still to come.
 
 ## The DAC's run
 
@@ -67,6 +69,10 @@ The source array's configuration, `signoff/csdac8_array.toml`, is the first run 
 | one run of the bench at ss_cold | 2 s | 11 s |
 
 A run of the bench is one operating point of the array and its bias. The time of a run is the span from its header to its raw file in its folder. The bench sets ngspice's KLU solver. With the default solver one run on the whole extraction took 98 s, so its 48 runs would have needed about 40 minutes of the two cores.
+
+## The switch row's run
+
+The switch row is the second part of the DAC simulated on its own extraction, which `make switch-row-extraction` writes in about 17 s. Its two benches run at the eight corners. In the CI run above, `switch_row.sp` took 53 s of one core over the eight corners and the drive bench 57 s, against 18 s for the five heads' own bench. On `signoff`'s whole extraction of the row, with 62,905 resistors, the same benches had taken 266 s and 300 s of one core in the clean-clone run of 9525761, which ran on two cores beside a second CI run on six and took 4,050 s in all. The own extraction is what brought that run's 67.5 min back under the budget.
 
 ## The cost of a dc point at the hot and cold corners
 
