@@ -69,7 +69,7 @@ Findings of the first review
 Findings of the review of the revised plan
 ------------------------------------------
 
-The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R14 is met by the folded and tapped heads. R11 and R12 are met in part on the schematic, R13 in part on the source array and R15 in part on the source array and the switch row, and the rest waits for the whole DAC's layout, whose issue is named in each row.
+The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R14 is met by the folded and tapped heads. R11 and R12 are met in part on the schematic, R13 and R15 in part on the source array and the switch row, and the rest waits for the whole DAC's layout, whose issue is named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - A whole-block ``rc`` extraction gives the logic row and the array's VSS tens of thousands of resistors.
      - high
      - The project's own extracted netlist, with resistance where a row depends on it and capacitance alone on the logic row.
-     - In part. ``embra.extraction`` writes the source array's own netlist from Magic's run, 3,192 resistors against the 118,096 of ``signoff``'s extraction, and ``signoff/csdac8_array.toml`` names it in ``extracted``. Its line currents agree with the whole extraction's within 0.0013 % (embra_csdac8, section Own extraction). The rest of the DAC, with capacitance alone on the logic row, and a timed step corner at ss_cold wait for the issue that lays out the whole DAC (issue 18).
+     - In part. ``embra.extraction`` writes the source array's own netlist from Magic's run, 3,192 resistors against the 118,096 of ``signoff``'s extraction, and ``signoff/csdac8_array.toml`` names it in ``extracted``. Its line currents agree with the whole extraction's within 0.0013 % (embra_csdac8, section Own extraction). The switch row is signed off on its own extraction too, 5,366 resistors against 62,905, with its rows within 0.011 % of the whole extraction's (embra_csdac8, section Own extraction of the row). The rest of the DAC, with capacitance alone on the logic row, and a timed step corner at ss_cold wait for the issue that lays out the whole DAC (issue 18).
    * - R14
      - A legal unit cell set fails LU.2, because its cascode and switch rows get no p-tap.
      - high
