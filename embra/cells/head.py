@@ -31,6 +31,7 @@ CONTACT = (mosfet.ROW_BAR[0] + mosfet.TAP_CONTACT_INSET, mosfet.ROW_BAR[1] - mos
 # Columns
 LANE = 320                    # a lane's metal 2, as wide as a via1 pad
 LANE_PITCH = 480
+PAD = tech.VIA1_WIDTH // 2    # half a via1 pad's height, which a lane runs past its last via
 DEVICE_GAP = 300              # from the lanes on either side to the devices
 SWITCH_GAP = tech.DIFF_SPACE  # between the two switches
 
@@ -256,6 +257,9 @@ def draw_column(cell, netlist, params, plan, column, tier, head, sources=None):
             joins["ns"].append(mid(terminals.drain_strap))
 
 
+STRIP_HALF = (mosfet.GATE_STRIP[1] - mosfet.GATE_STRIP[0]) // 2
+
+
 def gate_heights(params, rows, kind):
     """Centres of the gate strips of the cascode or unit rows."""
     w = params.cascode.w if kind == "cascode" else params.unit.w
@@ -272,12 +276,12 @@ def draw_tier(netlist, params, plan, columns, heads, tiers, tier, right, spines,
     for kind, rows in (("cascode", plan.cascode), ("unit", plan.unit)):
         spine = spines.get(kind)
         for y in gate_heights(params, rows, kind):
-            cell.add(tech.MET1, Box(0, y - 130, spine + LANE // 2, y + 130))
+            cell.add(tech.MET1, Box(0, y - STRIP_HALF, spine + LANE // 2, y + STRIP_HALF))
             via_stack(cell, spine, y, tech.MET1, tech.MET2)
     return cell
 
 
-def build(name, params, heads, ports, width=None, sources=None, ring_name=None):
+def build(name, params, heads, ports, width=None, sources=None):
     """Heads in as few tiers as keep the row within width, or one tier, with a netlist of their devices.
 
     Head i sits in tier i mod T, column i // T, so that the NS pins along the top edge and
@@ -285,7 +289,7 @@ def build(name, params, heads, ports, width=None, sources=None, ring_name=None):
     """
     tiers = 1
     while True:
-        cell, netlist, subcells = build_tiers(name, params, heads, ports, tiers, sources, ring_name)
+        cell, netlist, subcells = build_tiers(name, params, heads, ports, tiers, sources)
         box = cell.bbox()
         if width is None or box.width <= width:
             return cell, netlist, subcells
@@ -295,7 +299,7 @@ def build(name, params, heads, ports, width=None, sources=None, ring_name=None):
         tiers += 1
 
 
-def build_tiers(name, params, heads, ports, tiers, sources=None, ring_name=None):
+def build_tiers(name, params, heads, ports, tiers, sources=None):
     cell = Cell(name, ports=list(ports))
     netlist = Subckt(name, list(ports))
     ring = params.ring
@@ -316,7 +320,7 @@ def build_tiers(name, params, heads, ports, tiers, sources=None, ring_name=None)
     content = Box(0, plan.bottom, right, plan.top)
     inner = guard_ring.inner_box(content, ring)
     step = inner.height + 2 * margin + TIER_GAP
-    ring_cell, ring_netlist = guard_ring.build(ring_name or f"guard_ring_{name}", inner.width, inner.height, ring)
+    ring_cell, ring_netlist = guard_ring.build(f"guard_ring_{name}", inner.width, inner.height, ring)
     placed = []
     for tier in range(tiers):
         members = heads[tier::tiers]
@@ -341,13 +345,13 @@ def build_tiers(name, params, heads, ports, tiers, sources=None, ring_name=None)
             ns, swp, swn = column.ns[tier], column.swp[tier], column.swn[tier]
             low = min(joins["ns"]) + lift
             if head.ns in ports:
-                lane(cell, ns, low - 130, top)
+                lane(cell, ns, low - PAD, top)
                 cell.label(head.ns, tech.MET2, Box(ns - LANE // 2, top - PIN, ns + LANE // 2, top), port=True)
             else:
-                lane(cell, ns, low - 130, max(joins["ns"]) + lift + 130)
-            lane(cell, column.nc, min(joins["nc"]) + lift - 130, max(joins["nc"]) + lift + 130)
+                lane(cell, ns, low - PAD, max(joins["ns"]) + lift + PAD)
+            lane(cell, column.nc, min(joins["nc"]) + lift - PAD, max(joins["nc"]) + lift + PAD)
             for x, net, y in ((swp, head.swp, joins["swp"]), (swn, head.swn, joins["swn"])):
-                lane(cell, x, bottom, y + lift + 130)
+                lane(cell, x, bottom, y + lift + PAD)
                 cell.label(net, tech.MET2, Box(x - LANE // 2, bottom, x + LANE // 2, bottom + PIN), port=True)
 
     # gate spines up to the top edge
@@ -356,7 +360,7 @@ def build_tiers(name, params, heads, ports, tiers, sources=None, ring_name=None)
             continue
         x = spines[kind]
         rows = plan.cascode if kind == "cascode" else plan.unit
-        lane(cell, x, min(gate_heights(params, rows, kind)) - 130, top)
+        lane(cell, x, min(gate_heights(params, rows, kind)) - PAD, top)
         cell.label(net, tech.MET2, Box(x - LANE // 2, top - PIN, x + LANE // 2, top), port=True)
 
     # buses, out past the ring on the left and joined there when there are tiers above
