@@ -173,7 +173,8 @@ def magic_tcl(cell):
     for label in cell.labels:
         box = label.box
         lines.append(f"box {um(box.x0)} {um(box.y0)} {um(box.x1)} {um(box.y1)}")
-        lines.append(f"label {label.text} FreeSans 0.2um 0 0 0 c {tech.PORT_LAYERS[label.layer]}")
+        text = f"{{{label.text}}}" if any(mark in label.text for mark in "[]$") else label.text
+        lines.append(f"label {text} FreeSans 0.2um 0 0 0 c {tech.PORT_LAYERS[label.layer]}")
         if label.port:
             lines.append(f"port make {cell.ports.index(label.text) + 1}")
             lines.append("port class inout")

@@ -7,8 +7,8 @@ import sys
 LAYER_PROPERTIES = os.path.join("sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 # Drawn layers shown in the picture, as GDS layer and datatype: diffusion, tap, poly, li,
-# metal 1 to 3 and their vias. Implants and wells would hide the devices.
-SHOWN = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)}
+# metal 1 to 4 and their vias. Implants and wells would hide the devices.
+SHOWN = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)}
 
 
 class PictureError(Exception):

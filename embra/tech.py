@@ -27,9 +27,11 @@ VIA1 = "via1"
 MET2 = "m2"
 VIA2 = "via2"
 MET3 = "m3"
+VIA3 = "via3"
+MET4 = "m4"
 NWELL = "nwell"
 
-PORT_LAYERS = {MET1: "metal1", MET2: "metal2", MET3: "metal3"}
+PORT_LAYERS = {MET1: "metal1", MET2: "metal2", MET3: "metal3", MET4: "metal4"}
 
 # Devices: name in the kit, least width and length (device details, nfet_01v8 and pfet_01v8),
 # and the longest length that the kit's ngspice models cover (their bins end at 20 um).
@@ -95,6 +97,13 @@ MET2_OVER_VIA2_END = 45       # via2.4a - via2.4
 MET3_OVER_VIA2 = 25           # met3.4
 MET3_WIDTH = 300              # met3.1
 MET3_SPACE = 300              # met3.2
+
+# via3 and met4, drawn as Magic's via3 (cut 200 plus 60 of met3 on each side)
+VIA3_WIDTH = 320                   # via3.1 + 2 * via3.4
+MET3_OVER_VIA3_END = 30       # via3.5 - via3.4
+MET4_OVER_VIA3 = 5            # met4.3 - via3.4
+MET4_WIDTH = 300              # met4.1
+MET4_SPACE = 300              # met4.2
 
 # Latch-up: any diffusion within 15 um of a tap of the other type (LU.2, LU.3)
 TAP_DISTANCE = 15000

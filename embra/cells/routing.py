@@ -1,9 +1,10 @@
-"""Via stacks between metal 1, metal 2 and metal 3."""
+"""Via stacks between metal 1 and metal 4."""
 
 from embra import tech
 from embra.geometry import Box, centred
 
-ORDER = [tech.MET1, tech.MET2, tech.MET3]
+ORDER = [tech.MET1, tech.MET2, tech.MET3, tech.MET4]
+THROUGH_PAD = 500
 
 
 def via_stack(cell, x, y, bottom, top):
@@ -15,10 +16,16 @@ def via_stack(cell, x, y, bottom, top):
         cell.add(tech.MET1, centred(x, y, tech.VIA1_WIDTH + 2 * tech.MET_OVER_VIA1_END, tech.VIA1_WIDTH))
         cell.add(tech.VIA1, centred(x, y, tech.VIA1_WIDTH, tech.VIA1_WIDTH))
         cell.add(tech.MET2, centred(x, y, tech.VIA1_WIDTH + 2 * tech.MET_OVER_VIA1_END, tech.VIA1_WIDTH))
-    if high == 2:
+    if low <= 1 and high >= 2:
         cell.add(tech.MET2, centred(x, y, tech.VIA2_WIDTH + 2 * tech.MET2_OVER_VIA2_END, tech.VIA2_WIDTH))
         cell.add(tech.VIA2, centred(x, y, tech.VIA2_WIDTH, tech.VIA2_WIDTH))
         cell.add(tech.MET3, centred(x, y, tech.VIA2_WIDTH + 2 * tech.MET3_OVER_VIA2, tech.VIA2_WIDTH + 2 * tech.MET3_OVER_VIA2))
+    if high == 3:
+        # A pad that metal 3 only passes through must still meet its least area (met3.6).
+        pad = tech.VIA3_WIDTH + 2 * tech.MET3_OVER_VIA3_END if low == 2 else THROUGH_PAD
+        cell.add(tech.MET3, centred(x, y, pad, pad))
+        cell.add(tech.VIA3, centred(x, y, tech.VIA3_WIDTH, tech.VIA3_WIDTH))
+        cell.add(tech.MET4, centred(x, y, tech.VIA3_WIDTH + 2 * tech.MET4_OVER_VIA3, tech.VIA3_WIDTH + 2 * tech.MET4_OVER_VIA3))
 
 
 def layer_of(band):
