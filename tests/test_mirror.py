@@ -4,7 +4,8 @@ from dataclasses import replace
 
 import pytest
 
-from embra import cells, params
+from embra import cells, geometry, params
+from embra.blocks import csdac8
 from embra.cells import mirror
 from support import PARAMETER_SETS
 
@@ -182,3 +183,101 @@ def test_jumpers_that_cross_both_ways_share_no_channel():
     rising = [jumper("VBN", 0), jumper("VBC", 5000)]
     falling = [jumper("VBC", 100), jumper("VBN", 5100)]
     assert mirror.track_order(rising, falling) is None
+
+
+def bias_set(name):
+    parameter_set = params.load(str(PARAMETER_SETS[name]))
+    spec, = [spec for spec in parameter_set.cells if spec.kind == "mirror"]
+    return parameter_set, spec.options
+
+
+def bias_plans(parameter_set, options):
+    plans, _ = mirror.floorplans("csdac8_bias", parameter_set.ring, *mirror.bias_rows(parameter_set, options), mirror.BIAS)
+    return plans
+
+
+def least_width(name):
+    return min(plan.width for plan in bias_plans(*bias_set(name)))
+
+
+def ports_of(cell):
+    found = defaultdict(list)
+    for label in cell.labels:
+        if label.port:
+            found[label.text].append(label)
+    return found
+
+
+@pytest.mark.parametrize("generous", [False, True])
+@pytest.mark.parametrize("name", MIRROR_SETS)
+def test_bias_holds_the_bias_netlist_and_writes_its_tcl(name, generous):
+    parameter_set, options = bias_set(name)
+    width = 1000000 if generous else least_width(name)
+    cell, netlist, subcells = mirror.bias_layout("csdac8_bias", parameter_set, options, width)
+    expected = mirror.bias_netlist("csdac8_bias", parameter_set, options)
+    assert netlist.ports == expected.ports == mirror.BIAS_PORTS
+    assert netlist.devices == expected.devices
+    assert all(device.gate != "VBN" or device.drain != "NR" for device in netlist.devices)
+    assert cell.bbox().width <= width and (generous or cell.bbox().width == width)
+    assert [ring.name for ring, _ in subcells] == ["guard_ring_csdac8_bias_nwell", "guard_ring_csdac8_bias"]
+    for drawn in [ring for ring, _ in subcells] + [cell]:
+        assert f"load {drawn.name} -force" in geometry.magic_tcl(drawn)
+
+
+@pytest.mark.parametrize("generous", [False, True])
+@pytest.mark.parametrize("name", MIRROR_SETS)
+def test_bias_ports_are_spines_at_the_right_and_supplies_at_the_left(name, generous):
+    parameter_set, options = bias_set(name)
+    width = 1000000 if generous else least_width(name)
+    cell, _, _ = mirror.bias_layout("csdac8_bias", parameter_set, options, width)
+    ports = ports_of(cell)
+    assert sorted(ports) == sorted(mirror.BIAS_PORTS) and all(len(labels) == 1 for labels in ports.values())
+    outline = cell.bbox()
+
+    spines = [ports[net][0].box for net in ("VBN", "NR", "VBC")]
+    assert all(ports[net][0].layer == "m3" for net in ("VBN", "NR", "VBC"))
+    assert all(spine.height > spine.width for spine in spines)
+    assert len({(spine.y0, spine.y1) for spine in spines}) == 1
+    others = [box for layer, box in cell.shapes if layer == "m3" and box not in spines and box.x0 < spines[0].x0]
+    assert max(box.x1 for box in others) < min(spine.x0 for spine in spines)
+
+    for net in ("VSS", "VDD"):
+        label = ports[net][0]
+        assert label.layer == "m2" and label.box.x0 == outline.x0
+    vss, vdd = ports["VSS"][0].box, ports["VDD"][0].box
+    assert vss.y1 + 140 <= vdd.y0
+
+
+def test_bias_just_under_its_least_width_is_refused():
+    parameter_set, options = bias_set("csdac8")
+    least = least_width("csdac8")
+    assert mirror.bias_layout("csdac8_bias", parameter_set, options, least)[0].bbox().width == least
+    with pytest.raises(params.ParameterError, match=f"under {least / 1000} um, the least that holds its widest row"):
+        mirror.bias_layout("csdac8_bias", parameter_set, options, least - 5)
+
+
+@pytest.mark.parametrize("name", ["csdac8", "mirror_split", "mirror_wide"])
+def test_bias_takes_the_fewest_shelves_that_fit(name):
+    parameter_set, options = bias_set(name)
+    plans = bias_plans(parameter_set, options)
+    least = min(plan.width for plan in plans)
+    widths = [least, least + 10000, least + 30000, 114000, 1000000]
+    counts = []
+    for width in widths:
+        cell, _, _ = mirror.bias_layout("csdac8_bias", parameter_set, options, width)
+        fewest = min(len(plan.shelves) for plan in plans if plan.width <= width)
+        chosen = mirror.choose(plans, width)
+        assert cell.bbox() == chosen.cell.bbox() and len(chosen.shelves) == fewest
+        counts.append(fewest)
+    assert counts == sorted(counts, reverse=True) and counts[-1] == 1 < counts[0]
+
+
+def test_the_dac_draws_its_bias_after_its_rings_within_the_array_width():
+    parameter_set = params.load(str(PARAMETER_SETS["csdac8"]))
+    _, _, drawn, _ = csdac8.build(parameter_set)
+    names = [cell.name for cell in drawn]
+    assert names.index("guard_ring_csdac8_bias_nwell") < names.index("csdac8_bias")
+    assert names.index("guard_ring_csdac8_bias") < names.index("csdac8_bias")
+    array, bias = drawn[names.index("csdac8_array")], drawn[names.index("csdac8_bias")]
+    assert bias.bbox().width < array.bbox().width
+    assert sorted(ports_of(bias)) == sorted(mirror.BIAS_PORTS)

@@ -5,6 +5,10 @@ that fill the cell's width. The pfets form one block in an n-well ring of their 
 Two shelves share a channel of metal 2 tracks between them, and each terminal reaches
 its net's track on a metal 3 jumper. Where there is more than one channel, the tracks
 of a net meet on a metal 3 spine at the right.
+
+The DAC's bias strip is the same drawing without the reference sources, which stand
+in the DAC's source array. Its signal ports are spines that run the height of the
+strip, and its supplies leave the guard ring to the left on metal 2.
 """
 
 from dataclasses import dataclass, replace
@@ -12,7 +16,7 @@ from dataclasses import dataclass, replace
 from embra import tech
 from embra.cells import guard_ring, mosfet
 from embra.cells.routing import extend, via_stack
-from embra.geometry import Box, Cell
+from embra.geometry import Box, Cell, centred
 from embra.netlist import Subckt
 from embra.params import ParameterError
 
@@ -42,6 +46,8 @@ SPINE_GAP = 1000
 SPINE_PITCH = 800
 SPINE_WIDTH = 400
 PACKING_STEP = 1000
+SUPPLY_WIDTH = 400
+SUPPLY_PITCH = 1000
 
 # The bias strip stands between the source array and the switch row, and the array
 # is about 150 um wide. A set that gives no width asks for this, or for the least
@@ -51,6 +57,19 @@ DEFAULT_WIDTH = 150000
 # Every row has a tap directly below it. A device wider than STRIPE is drawn as
 # several rows, so that no diffusion lies further than 15 um from a tap (LU.2, LU.3).
 STRIPE = tech.TAP_DISTANCE - 1000
+
+
+@dataclass(frozen=True)
+class Face:
+    """What a drawing shows the level above: its ports, the nets on spines however few
+    their channels, and whether the supplies leave to the left."""
+    ports: tuple
+    spines: tuple = ()
+    supplies_left: bool = False
+
+
+MIRROR = Face(tuple(PORTS))
+BIAS = Face(tuple(BIAS_PORTS), spines=("VBN", "NR", "VBC"), supplies_left=True)
 
 
 @dataclass
@@ -87,12 +106,7 @@ class Placed:
 def build(name, params, options):
     nfet_rows, pfet_rows = device_rows(params, options)
     netlist = device_netlist(name, nfet_rows, pfet_rows, PORTS)
-
-    items = [nfet_item(size, fingers, nets) for size, fingers, nets in nfet_rows]
-    block, well_ring = pfet_block(name, params.ring, pfet_rows)
-    items.append(block)
-
-    plans = [assemble(name, params.ring, items, shelves) for shelves in packings(items)]
+    plans, well_ring = floorplans(name, params.ring, nfet_rows, pfet_rows, MIRROR)
     least = min(plan.width for plan in plans)
     width = options["width"]
     if width is None:
@@ -104,6 +118,32 @@ def build(name, params, options):
         )
     plan = choose(plans, width)
     return plan.cell, netlist, [well_ring, plan.ring]
+
+
+def bias_layout(name, params, options, width, widen=False):
+    """The DAC's bias strip, no wider than width, with its netlist and its rings. With widen, a width
+    under the least that the strip can take gives the least instead."""
+    nfet_rows, pfet_rows = bias_rows(params, options)
+    netlist = device_netlist(name, nfet_rows, pfet_rows, BIAS_PORTS)
+    plans, well_ring = floorplans(name, params.ring, nfet_rows, pfet_rows, BIAS)
+    least = min(plan.width for plan in plans)
+    if width < least and widen:
+        width = least
+    if width < least:
+        raise ParameterError(
+            f"{params.source}: the block leaves {name} {width / 1000} um of width, under {least / 1000} um, "
+            "the least that holds its widest row with its rings and spines"
+        )
+    plan = choose(plans, width)
+    return plan.cell, netlist, [well_ring, plan.ring]
+
+
+def floorplans(name, ring, nfet_rows, pfet_rows, face):
+    """A floorplan for every packing of the rows, and the pfet block's ring."""
+    items = [nfet_item(size, fingers, nets) for size, fingers, nets in nfet_rows]
+    block, well_ring = pfet_block(name, ring, pfet_rows)
+    items.append(block)
+    return [assemble(name, ring, items, shelves, face) for shelves in packings(items)], well_ring
 
 
 def device_netlist(name, nfet_rows, pfet_rows, ports):
@@ -118,9 +158,13 @@ def device_netlist(name, nfet_rows, pfet_rows, ports):
 
 def bias_netlist(name, params, options):
     """The mirror without its reference sources, which a block places in its source array and joins at NR."""
+    nfet_rows, pfet_rows = bias_rows(params, options)
+    return device_netlist(name, nfet_rows, pfet_rows, BIAS_PORTS)
+
+
+def bias_rows(params, options):
     nfet_rows, pfet_rows = device_rows(params, options)
-    kept = [row for row in nfet_rows if row[2] != REFERENCE_SOURCE]
-    return device_netlist(name, kept, pfet_rows, BIAS_PORTS)
+    return [row for row in nfet_rows if row[2] != REFERENCE_SOURCE], pfet_rows
 
 
 def device_rows(params, options):
@@ -313,9 +357,9 @@ def choose(plans, width):
     return min(fitting, key=lambda plan: (len(plan.shelves), plan.width * plan.height, plan.width))
 
 
-def assemble(name, ring, items, shelves):
+def assemble(name, ring, items, shelves, face=MIRROR):
     """The cell drawn from one packing: shelves in pairs around their channels, spines, guard ring and tap strips."""
-    cell = Cell(name, ports=list(PORTS))
+    cell = Cell(name, ports=list(face.ports))
     tracks = {net: [] for net in NETS}
     baselines = []
     well = None
@@ -369,23 +413,28 @@ def assemble(name, ring, items, shelves):
         else:
             y, shelf = snap10(channel + (len(order) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + SHELF_GAP), shelf + 1
 
-    # spines on metal 3 at the right, for every net in more than one channel
-    right = cell.bbox().x1
-    spined = [net for net in NETS if net != "VDD" and len(tracks[net]) > 1]
+    # Spines on metal 3 at the right, for every net in more than one channel and every
+    # net the face asks for. The face's spines all run the height of the content, so
+    # that the level above may join them on metal 2 level with any shelf.
+    content = cell.bbox()
+    spined = [net for net in NETS if net != "VDD" and (len(tracks[net]) > 1 or net in face.spines)]
+    reach = [centre for net in face.spines for centre, _, _ in tracks[net]]
+    span = (min([content.y0] + [centre - 350 for centre in reach]), max([content.y1] + [centre + 350 for centre in reach]))
     for index, net in enumerate(spined):
-        x = right + SPINE_GAP + index * SPINE_PITCH + SPINE_WIDTH // 2
+        x = content.x1 + SPINE_GAP + index * SPINE_PITCH + SPINE_WIDTH // 2
         for centre, start, _ in tracks[net]:
             cell.add(tech.MET2, Box(start - TRACK_PAD, centre - TRACK_WIDTH // 2, x + SPINE_WIDTH // 2, centre + TRACK_WIDTH // 2))
             via_stack(cell, x, centre, tech.MET2, tech.MET3)
         centres = [centre for centre, _, _ in tracks[net]]
-        spine = Box(x - SPINE_WIDTH // 2, min(centres) - 350, x + SPINE_WIDTH // 2, max(centres) + 350)
-        cell.label(net, tech.MET3, spine, port=net in PORTS)
+        low, high = span if net in face.spines else (min(centres) - 350, max(centres) + 350)
+        spine = Box(x - SPINE_WIDTH // 2, low, x + SPINE_WIDTH // 2, high)
+        cell.label(net, tech.MET3, spine, port=net in face.ports)
     for net in NETS:
         if net in spined or net == "VDD":
             continue
         for centre, start, end in tracks[net]:
             track = Box(start - TRACK_PAD, centre - TRACK_WIDTH // 2, end + TRACK_PAD, centre + TRACK_WIDTH // 2)
-            cell.label(net, tech.MET2, track, port=net in PORTS)
+            cell.label(net, tech.MET2, track, port=net in face.ports)
 
     # Guard ring, kept far enough out that its n-well clears the pfets' n-well by
     # nwell.2a, because the two cannot merge across the p+ ring between them.
@@ -408,9 +457,29 @@ def assemble(name, ring, items, shelves):
         cell.add(tech.MET2, Box(start - TRACK_PAD, centre - TRACK_WIDTH // 2, vdd_x + tech.VIA1_WIDTH, centre + TRACK_WIDTH // 2))
         via_stack(cell, vdd_x, centre, tech.MET1, tech.MET2)
 
-    guard_ring.port_patches(cell, inner, ring)
+    if face.supplies_left:
+        supply_stubs(cell, inner, ring)
+    else:
+        guard_ring.port_patches(cell, inner, ring)
     outline = cell.bbox()
     return Floorplan(cell, (ring_cell, ring_netlist), shelves, outline.width, outline.height)
+
+
+def supply_stubs(cell, inner, ring):
+    """VSS from the p+ ring and VDD from the n+ ring, each on a metal 2 stub out to the cell's left edge."""
+    band, inset = guard_ring.spans(ring.width)
+    edge = inner.x0 - ring.width - guard_ring.PTAP_TO_NWELL - band
+    middle = (inner.y0 + inner.y1) // 2
+    middle -= middle % 10
+    for net, offset, y in (("VSS", 0, middle - SUPPLY_PITCH // 2),
+                           ("VDD", ring.width + guard_ring.PTAP_TO_NWELL + inset, middle + SUPPLY_PITCH // 2)):
+        x = inner.x0 - offset - ring.width / 2
+        via = centred(x, y, tech.VIA1_WIDTH, tech.VIA1_WIDTH)
+        cell.add(tech.MET1, centred(x, y, tech.VIA1_WIDTH, tech.VIA1_WIDTH + 2 * tech.MET_OVER_VIA1_END))
+        cell.add(tech.VIA1, via)
+        stub = Box(edge, y - SUPPLY_WIDTH // 2, via.x1 + tech.MET_OVER_VIA1_END, y + SUPPLY_WIDTH // 2)
+        cell.add(tech.MET2, stub)
+        cell.label(net, tech.MET2, stub, port=True)
 
 
 def arrange(items, shelf, y):
