@@ -1,7 +1,7 @@
 """embra_csdac8 assembled from its parameter set: the unit source array, the bias, 19 switch heads and the logic row."""
 
 from embra import model
-from embra.blocks import csdac8_array
+from embra.blocks import csdac8_array, csdac8_floorplan
 from embra.cells import cc_array, head, logic_row, mirror, unit_cell
 from embra.netlist import Subckt
 
@@ -24,10 +24,9 @@ def segment_labels(order):
 
 
 def build(params):
-    """Subcircuits of the set's block, the block's last, with the block's pin directions, the cells drawn so far,
-    subcells first, and the netlists of drawn cells that the block does not place yet."""
+    """Subcircuits of the set's block, the block's last, with the block's pin directions, its drawn cells,
+    subcells first, and the netlists of drawn parts that get a file of their own as well."""
     block = params.block
-    heads = head_cells(params)
     grid = csdac8_array.array_map()
     order = csdac8_array.switching_order(grid)
 
@@ -35,34 +34,34 @@ def build(params):
     array_cell, array_subcells = array_layout(params, grid, order, block.options["dummy_rings"])
     bias = mirror.bias_netlist(BIAS, params, cell_options(params, block.options["bias"]))
     logic = logic_row.netlist(block.options["logic"], logic_row.plan(cell_options(params, block.options["logic"])["pitch"]))
-    head_netlists = {weight: unit_cell.build(name, params, weight, None, sources=False, fold=cell_options(params, name)["fold"])[1]
-                     for weight, name in heads.items()}
+    row_cell, row_netlist, row_subcells = switch_row(params, order, array_cell.bbox().width)
+    bias_cell, _, bias_subcells = mirror.bias_layout(BIAS, params, cell_options(params, block.options["bias"]), bias_width(array_cell), widen=True)
+    logic_cell, _ = logic_row.build(logic.name, cell_options(params, block.options["logic"])["pitch"])
 
     top = Subckt(block.name, list(PORTS))
     top.instances.append(("array", array.name, [*(drain_net(label) for label in array_drains()), "IREF", "VSS"]))
     top.instances.append(("bias", bias.name, ["IREF", "VBC", drain_net(csdac8_array.REFERENCE), "VSS", "VDDA"]))
 
     code = {f"D{bit}": f"D[{bit}]" for bit in range(8)}
-    switches_p = [f"SWP{segment}" for segment in range(model.SEGMENTS)]
-    switches_n = [f"SWN{segment}" for segment in range(model.SEGMENTS)]
     logic_nets = {**code, "CLK": "CLK", "VDD": "VDDD", "VSS": "VSS"}
-    logic_nets.update({pin: pin for pin in switches_p + switches_n})
-    top.instances.append(("logic", logic.name, [logic_nets[pin] for pin in logic_row.PORTS]))
+    top.instances.append(("logic", logic.name, [logic_nets.get(pin, pin) for pin in logic_row.PORTS]))
+    row_nets = {"VDD": "VDDA"}
+    top.instances.append(("switch_row", row_netlist.name, [row_nets.get(pin, pin) for pin in row_netlist.ports]))
 
-    for segment, label in enumerate(segment_labels(order)):
-        weight = csdac8_array.UNITS[label]
-        head_netlist = head_netlists[weight]
-        nets = {
-            "IOUTP": "IOUTP", "IOUTN": "IOUTN", "NS": drain_net(label), "VBC": "VBC",
-            "SWP": switches_p[segment], "SWN": switches_n[segment], "VSS": "VSS", "VDD": "VDDA",
-        }
-        top.instances.append((f"head{segment}", head_netlist.name, [nets[pin] for pin in head_netlist.ports]))
+    drains = [drain_net(label) for label in segment_labels(order)]
+    top_cell = csdac8_floorplan.assemble(block.name, PORTS, array_cell, bias_cell, row_cell, logic_cell, drains, model.SEGMENTS)
 
-    row_cell, row_netlist, row_subcells = switch_row(params, order, array_cell.bbox().width)
-
-    subckts = [array, bias, logic] + [head_netlists[weight] for weight in WEIGHTS] + [top]
+    subckts = [array, bias, logic, row_netlist, top]
     drawn = [cell for cell, _ in array_subcells] + [array_cell] + [cell for cell, _ in row_subcells] + [row_cell]
+    drawn += [cell for cell, _ in bias_subcells] + [bias_cell, top_cell]
     return subckts, DIRECTIONS, drawn, [row_netlist]
+
+
+def bias_width(array_cell):
+    """Room for the bias strip left of the drain lines, which leave the array at its bottom right. A strip
+    that needs more stands out past the array's left edge."""
+    pins = [label.box.x0 for label in array_cell.labels if label.port and label.text != "VSS"]
+    return min(pins) - array_cell.bbox().x0 - csdac8_floorplan.BUNDLE_GAP
 
 
 def switch_row(params, order, width):
