@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# Run from the project's root, so that a fault's copy builds with its own patched package.
+EMBRA ?= $(PYTHON) -m embra.cli
 BUILD ?= build
 PARAMS ?= params/primitives.toml
 REBUILD_PARAMS ?= tests/cases/params/rebuild.toml
@@ -16,7 +18,7 @@ RANGE ?= $(BUILD)/range
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES ?= dc_short dc_release mc step compliance startup
 
-.PHONY: all rebuild dac array-extraction switch-row-extraction benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
+.PHONY: all rebuild dac array-extraction switch-row-extraction dac-extraction benches range test pytest icarus check-ring signoff signoff-dac signoff-range release clean
 
 all:
 	embra build $(PARAMS) --out $(BUILD)
@@ -25,7 +27,7 @@ rebuild:
 	embra build $(REBUILD_PARAMS) --out $(REBUILD)
 
 dac:
-	embra build $(DAC_PARAMS) --out $(DAC)
+	$(EMBRA) build $(DAC_PARAMS) --out $(DAC)
 
 # The own extractions with resistance of the source array and of the switch row, which
 # signoff/csdac8_array.toml and signoff/heads.toml name as their extracted netlists.
@@ -36,6 +38,12 @@ array-extraction: dac
 switch-row-extraction: dac
 	$(PYTHON) -m embra.extraction $(DAC)/gds/csdac8_switch_row.gds csdac8_switch_row $(DAC)/spice/csdac8_switch_row.spice \
 		$(DAC)/extracted/csdac8_switch_row.spice --work $(DAC)/extraction_switch_row
+
+# The whole DAC, which signoff/csdac8.toml names as its extracted netlist: resistance everywhere
+# but in the logic row, whose kit cells get capacitance alone.
+dac-extraction: dac
+	$(PYTHON) -m embra.extraction $(DAC)/gds/embra_csdac8.gds embra_csdac8 $(DAC)/spice/embra_csdac8.spice \
+		$(DAC)/extracted/embra_csdac8.spice --work $(DAC)/extraction_dac --capacitance-only logic_row
 
 # xschem finds the DAC's symbol in the DAC's build, which `make dac` writes. It may exit 0
 # without a netlist, so each deck is checked.
@@ -57,7 +65,7 @@ pytest:
 icarus:
 	embra check-logic verilog/logic_row.v
 
-signoff: all rebuild dac array-extraction switch-row-extraction benches
+signoff: all rebuild dac array-extraction switch-row-extraction dac-extraction benches
 	signoff run signoff/primitives.toml
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD)
 	signoff run signoff/primitives.toml -D set=csdac8 -D params=csdac8 -D build=$(DAC)
@@ -67,12 +75,12 @@ signoff: all rebuild dac array-extraction switch-row-extraction benches
 
 # The DAC's own sign-off alone, in the short form unless FORM=release.
 FORM ?= short
-signoff-dac: dac benches
+signoff-dac: dac dac-extraction benches
 	signoff run signoff/csdac8.toml -D build=$(DAC) -D form=$(FORM)
 
 # Every configuration in its release form, where nothing may be open. It fails while
 # signoff/pending holds rows.
-release: all rebuild dac array-extraction switch-row-extraction benches
+release: all rebuild dac array-extraction switch-row-extraction dac-extraction benches
 	status=0; \
 	signoff run signoff/primitives.toml --release || status=1; \
 	signoff run signoff/primitives.toml -D set=rebuild -D params=rebuild -D build=$(REBUILD) --release || status=1; \

@@ -157,12 +157,22 @@ def written_sweep(written):
 GMIN_STEPPING_FIRST = ["if $temp < 0 or $temp > 100", "option noopiter", "end"]
 
 
+# In HSPICE mode every point of a sweep starts from nothing, and on the extracted DAC some points
+# settled with VBN a fraction of a millivolt low and the full scale up to 2.2 uA short. Starting VBN
+# near its answer cured the mc bench's points, and turning bypass off the compliance bench's, which
+# bypass had saved about an eighth of a sweep's time on the schematic.
+STARTING_POINT = [
+    "* IREF, the array's VBN, starts near its answer, and bypass is off (Benches of embra_csdac8, section dc).",
+    ".nodeset v(iref)=0.6",
+    ".option bypass=0",
+]
+
+
 def control(sheet, sweep, written):
     code_block(sheet, [
         "* The outputs start near the supply, because from 0 V every point at tt fell back on gmin stepping.",
         ".nodeset v(ioutp)=1.5 v(ioutn)=1.5",
-        "* Bypass skips devices whose terminals did not move, which saves about an eighth of the sweep's time.",
-        ".option bypass=1",
+        *STARTING_POINT,
         ".control",
         *GMIN_STEPPING_FIRST,
         sweep,
@@ -216,7 +226,7 @@ def compliance(dac_pins):
     dac(sheet, dac_pins)
     code_table(sheet, WEIGHT_CODES)
 
-    lines = [".option bypass=1", ".control", *GMIN_STEPPING_FIRST]
+    lines = [*STARTING_POINT, ".control", *GMIN_STEPPING_FIRST]
     for volts, written in COMPLIANCE_VOLTS:
         lines += [f"alter vforce dc = {volts}", f"dc vindex 0 {len(WEIGHT_CODES) - 1} 1", *written_sweep(written)]
     code_block(sheet, lines + [".endc"])

@@ -5,7 +5,7 @@ The DAC's benches are xschem schematics with their ngspice control block in a `c
     make dac benches
     signoff run signoff/csdac8.toml -D build=build/csdac8
 
-Until the layout is drawn the configuration has `layout = ""`, and every row is held on the schematic.
+`signoff` runs the decks on our own extraction of the DAC, which `make dac-extraction` writes, and the configuration sets ngspice's KLU solver.
 
 ## dc
 
@@ -49,7 +49,7 @@ The supply ramps from 0 to its corner's value in 1 us, and IREF ramps with it fr
 
 The kit's standard cells of the logic row cause it. With the logic row replaced by ideal sources on the 38 switch drives for code 127, the same deck at ss_cold converged at every point without gmin stepping, 17 iterations a point over codes 120 to 135. Node sets of VBN and VBC at their values from an operating point (0.59 V and 0.83 V), and node sets of the logic row's CLKB, HI and LO nets, each left the fallback at every point at the four corners. So the dc, mc and compliance decks go straight to gmin stepping (`option noopiter`) when the temperature is below 0 C or above 100 C, that is at ss_hot, ss_hot_high, ss_cold, ff_hot and ff_cold. That skips the attempt that fails, and leaves the tolerances and the convergence test as they were. Over codes 120 to 135 the currents changed by at most 38 pA at ss_hot_high, 9 pA at ss_hot and 0.01 pA at ss_cold, ff_hot and ff_cold, against 1 uA of LSB. `doc/ci_budget.md` gives the time of a point at each corner with and without it, and the other attempts. The decks keep a node set of 1.5 V on the outputs, which keeps the tt sweep off gmin stepping.
 
-The decks also set `bypass=1`. We ran `signoff sim signoff/csdac8.toml dc --schematic --corner tt -D build=build/csdac8 -j 1` three times on one core at 5190fc8 with the deck that `make benches` writes, and three times with a copy of it without `bypass=1`. Bypass took the run from 73 to 83 s down to 49 to 58 s and moved I(255) by 0.2 pA.
+The dc, mc and compliance decks start IREF, the array's VBN, at 0.6 V with a node set, and set `bypass=0`. In HSPICE mode every point of a sweep starts from nothing, and on the extracted DAC some points settled with VBN a fraction of a millivolt low. In our sign-off runs on the extracted DAC, with bypass on and no node set, mismatch sample 20 gave code 48 of the mc bench 1.37 uA short of its neighbours with VBN 0.3 mV low, an INL of 1.206 LSB. With the node set alone the compliance bench gave the 8-unit segment a shift of 0.144 % at tt on IOUTN, against 0.032 % to 0.042 % for every other segment. With bypass off alone, samples 5, 16, 17 and 30 of the mc bench had one point each up to 2.2 uA short, and INL up to 1.64 LSB. We reran those decks with ngspice and `signoff`'s own `.spiceinit`, with both the node set and bypass off, and they gave INL of 0.13 to 0.26 LSB and a shift of 0.042 %. On the schematic bypass had taken a run of the dc bench at tt from 73 to 83 s down to 49 to 58 s at 5190fc8 and moved I(255) by 0.2 pA.
 
 ## Results
 
