@@ -12,8 +12,8 @@ from dataclasses import dataclass
 
 from embra import tech
 from embra.cells import channel
-from embra.cells.routing import via_stack
-from embra.geometry import Box, Cell, centred
+from embra.cells.routing import ORDER, via_stack
+from embra.geometry import Box, Cell
 
 PART_GAP = 2000
 BUNDLE_GAP = 1500
@@ -170,7 +170,7 @@ def supplies(cell, array, bias, row, logic):
         layer, pin = bias.port(net)
         x, y = pin.x0 + 200, (pin.y0 + pin.y1) // 2
         if layer != spine_layer:
-            via_stack(cell, x, y, *sorted((layer, spine_layer), key=channel_order))
+            via_stack(cell, x, y, *sorted((layer, spine_layer), key=ORDER.index))
         strap(spine_layer, spine, x, y, min(STRAP, pin.y1 - pin.y0))
 
     # switch row: its rings' labelled patches under its middle, on metal 4 straps over the row's foot
@@ -187,10 +187,6 @@ def supplies(cell, array, bias, row, logic):
     x = centre_x(logic_pin)
     via_stack(cell, x, logic_y, logic_layer, tech.MET4)
     strap(tech.MET4, vss, x, logic_y, STRAP // 2)
-
-
-def channel_order(layer):
-    return [tech.MET1, tech.MET2, tech.MET3, tech.MET4].index(layer)
 
 
 def outputs(cell, row):
