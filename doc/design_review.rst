@@ -69,7 +69,7 @@ Findings of the first review
 Findings of the review of the revised plan
 ------------------------------------------
 
-The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R14 is met by the folded and tapped heads. R11 and R12 are met in part on the schematic, R13 and R15 in part on the source array and the switch row, and the rest waits for the whole DAC's layout, whose issue is named in each row.
+The review of the revised plan, before the DAC's layout, added five findings, R11 to R15. R13, R14 and R15 are met now that the DAC is laid out whole and signed off on its own extraction, R13 but for the comparison of settling with the whole extraction. R11 is met but for the CI budget, and R12 in part.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - The CI budget priced the DAC from its schematic, and the fault copies are built without Magic, so a patch of the layout would never reach the extracted netlist.
      - high
      - Time the first extracted netlist as soon as it exists, then the whole block, and build and extract each fault copy as the design is.
-     - In part. Since 091a2b7 ``make test`` runs ``signoff/csdac8.toml`` on the DAC's schematic, with the short forms of the dc and step benches, and ``doc/ci_budget.md`` gives the time of every part of a clean-clone ``.ci/run`` held to two cores. The first extracted netlist of the DAC's kind, the source array's, is timed on two cores in ``doc/ci_budget.md``, section The source array's run, at tt and ss_cold, and ``make test`` runs it. The whole DAC is not extracted yet, because its other regions are not drawn, and its fault copies are still built with ``--no-magic``. The issue that lays out the whole DAC (issue 18) times its extracted run and builds the fault copies with Magic.
+     - In part. ``make test`` runs ``signoff/csdac8.toml`` on the DAC's own extraction, and every fault copy is built with Magic and extracted as the design is (``make dac-extraction benches``), so the narrowed MSB patch now narrows the array's units in the layout too and reaches the simulated netlist. ``doc/ci_budget.md`` times a clean-clone ``.ci/run`` of 77cd999 held to two cores with the extracted DAC in it: 80.8 min, over the 60 min budget, of which the DAC's run took 37.9 min, so ``signoff/pending`` lists ``embra:miss:ci_budget`` with the next step.
    * - R12
      - At ss_hot, ss_cold, ff_hot and ff_cold every dc point falls back on gmin stepping.
      - high
@@ -94,7 +94,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - A whole-block ``rc`` extraction gives the logic row and the array's VSS tens of thousands of resistors.
      - high
      - The project's own extracted netlist, with resistance where a row depends on it and capacitance alone on the logic row.
-     - In part. ``embra.extraction`` writes the source array's own netlist from Magic's run, 3,192 resistors against the 118,096 of ``signoff``'s extraction, and ``signoff/csdac8_array.toml`` names it in ``extracted``. Its line currents agree with the whole extraction's within 0.0013 % (embra_csdac8, section Own extraction). The switch row is signed off on its own extraction too, 5,366 resistors against 62,905, with its rows within 0.011 % of the whole extraction's (embra_csdac8, section Own extraction of the row). The rest of the DAC, with capacitance alone on the logic row, and a timed step corner at ss_cold wait for the issue that lays out the whole DAC (issue 18).
+     - Yes. ``embra.extraction`` writes the DAC's own netlist with resistance on the array, the bias, the heads, the drain lines and the output buses and capacitance alone on the logic row (``--capacitance-only logic_row``): 1,604 resistors against the 189,280 of ``signoff``'s whole extraction. At tt its I(127), I(128) and I(255) agree with the whole extraction's within 0.002 %. The whole extraction's transient stopped at its first picoseconds, so the step bench's settling is not compared (embra_csdac8, section Own extraction of the block). The source array and the switch row keep their own extractions too.
    * - R14
      - A legal unit cell set fails LU.2, because its cascode and switch rows get no p-tap.
      - high
@@ -104,7 +104,7 @@ The review of the revised plan, before the DAC's layout, added five findings, R1
      - The area budget added regions without their widths.
      - medium
      - Plan in widths and heights, with the array setting the width, and report the figure as it is.
-     - In part. ``embra build`` prints the boxes of the source array, 134.84 by 139.81 um, 18,852 um2, which sets the block's width, and of the switch row, 120.86 by 131.89 um, 15,940 um2, in one tier (embra_csdac8, sections Source array layout and Switch row layout). The bias and the logic row are not drawn in the block yet, so the area stretch row waits for the issue that lays out the whole DAC (issue 18), which prints each region's box.
+     - Yes. ``embra build`` prints the box of each part and of the block: the array 134.84 by 139.81 um, the switch row 120.86 by 131.89 um, the bias strip 92.35 by 25.33 um and the block 143.87 by 356.36 um, 51,268 um2 (embra_csdac8, section Block layout). The area stretch row reads 51,286 um2 from the block's box against 40,000 um2, and ``signoff/pending`` lists it as ``embra:miss:area``.
 
 Cases of the second review
 --------------------------
@@ -123,4 +123,4 @@ A second reading of the plan found two more cases. Both hold for the plan as wri
      - The unit cell's bench steers one segment to IOUTP and a second to IOUTN, prints the worse shift and the worse off-side current, and prints nothing unless each segment's two sides add up to the reference. ``test_shift_is_the_worse_side`` and ``test_unit_cell_prints_nothing_when_a_segment_misses_the_reference`` cover this. The DAC's dc and mc benches take INL and DNL from both outputs and print the worse, and print nothing when IOUTP + IOUTN strays more than 1 % from its full scale, in the DAC's sign-off run at 091a2b7. ``test_dc_takes_ioutp_when_it_is_worse``, ``test_dc_short_form_takes_ioutp_when_it_is_worse``, ``test_dc_takes_ioutn_when_it_is_worse`` and ``test_dc_prints_nothing_when_one_ioutn_side_is_tied_off`` cover them. The compliance bench takes both shifts on both outputs and prints the worse, and ``test_compliance_of_one_segment_0p2_pct_high`` covers either output.
    * - No bench shows that the latches hold the code while CLK is low.
      - The step bench also changes D from 0 to 255 and from 255 to 0 while CLK is low, and prints no figure unless both outputs keep the old code until CLK rises.
-     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in the DAC's sign-off run at 091a2b7, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard.
+     - In part. The logic row's bench steps the code from 0 to 255 and back while CLK is low and times every drive after the next rising edge, so a drive that moved early leaves its measure without a crossing and the run without figures. ``make icarus`` checks the hold of all 256 codes on the structural netlist. The DAC's step bench, in the DAC's sign-off run at 091a2b7, changed D from 0 to 255, 255 to 0, 0 to 127 and 127 to 128 while CLK was low, and at all eight corners both outputs held the old code within 0.5 LSB until CLK rose. ``test_step_prints_nothing_when_the_latch_follows_d_while_clk_is_low`` covers the guard. On the extracted DAC the latches still hold, but the code's change couples into the switch drives and the outputs move by up to 16.7 LSB for about 2 ns, so the step bench prints no figures and the settling row stays open (embra_csdac8, section Block sign-off).

@@ -1,6 +1,6 @@
 # Embra
 
-Embra draws current-mode circuits for the SkyWater SKY130 process. One parameter set gives every view of a cell: a Magic Tcl script that draws its layout, a SPICE subcircuit for LVS and simulation, and an xschem symbol. Each cell has its own files, and blocks are built from those cells so that a chip can reuse them unchanged. The first block is `embra_csdac8`, an 8-bit segmented current-steering DAC. This release holds the primitives it is drawn from, its bias, the sizing of its segment stack and its behavioural model.
+Embra draws current-mode circuits for the SkyWater SKY130 process. One parameter set gives every view of a cell: a Magic Tcl script that draws its layout, a SPICE subcircuit for LVS and simulation, and an xschem symbol. Each cell has its own files, and blocks are built from those cells so that a chip can reuse them unchanged. The first block is `embra_csdac8`, an 8-bit segmented current-steering DAC. This release holds the DAC laid out whole, the primitives it is drawn from, its bias, the sizing of its segment stack and its behavioural model.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ python3 -m pip install -e ".[test]"
 make
 ```
 
-The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' and switch row's run, the source array's extracted run, the DAC's run on its schematic and the range runs of the mirror, the logic row, the rings, the source array with its switch row, the head sweep and the unit cell. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
+The first command installs the package with its test extra, and the second builds every cell of `params/primitives.toml` into `build/`. The test command is `make test`, which runs the pytest cases, the logic row's Icarus check, the guard ring's own check, the three sign-off runs of the primitives, the heads' and switch row's run, the source array's extracted run, the DAC's run on its own extraction and the range runs of the mirror, the logic row, the rings, the source array with its switch row, bias strip and whole block, the head sweep and the unit cell. CI runs `bash .ci/run`, which installs the package, prints `signoff/pending` and calls `make test`.
 
 `make release` runs every configuration under `signoff/` in its release form with `signoff run ... --release`, where an open item fails. The DAC's dc bench then sweeps all 256 codes. It fails while `signoff/pending` holds rows, and so it fails today.
 
@@ -34,7 +34,7 @@ The process kit is sky130A under `$PDK_ROOT`. A cell is signed off only when `si
 | `unit_cell` with `sources = false` | a head of the switch row: a cascode of k units' fingers over a differential switch pair, whose source NS comes from the unit source array | IOUTP, IOUTN, NS, VBC, SWP, SWN, VSS, VDD |
 | `cc_array` | a common-centroid array of unit nfets from a segment map, with a full ring of dummy units and a VSS mesh on metal 1 and metal 2 | G, D1 to Dn, VSS, VDD |
 | `mirror` | the DAC's bias: a cascoded reference stack that sets VBN from IREF, a copy into a pfet mirror that feeds a diode-connected VBC branch, and a MOS capacitor on each bias line | VBN, VBC, VSS, VDD |
-| `logic_row` | the DAC's decoder and its 19 retiming latches, in two rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
+| `logic_row` | the DAC's decoder and its 19 retiming latches, in two half rows of the kit's sky130_fd_sc_hd cells | D0 to D7, CLK, SWP0 to SWP18, SWN0 to SWN18, VDD, VSS |
 
 A unit cell is one column of `embra.cells.head`, the code that also draws the DAC's switch row. The switch pair sits at the bottom, upside down so that its gates face the logic row below, and the cascode's `units` x `cascode.fingers` fingers are folded above it, `fold` fingers to a row, or all in one row where `fold` is left out. A unit cell puts its `rows` rows of unit sources on top. Every device row has a p-tap strip on VSS below it and above it, across the cell's whole width and into the ring, so the farthest point of a row lies half its width and about 0.7 um from a tap. `embra build` refuses, with one message, a unit, cascode or switch width that would put that point beyond the 14.915 um to which Magic's full rules grow the p-tap contacts for LU.2. The widest is 28.39 um for the cascode, 28.40 um for the switch and 28.79 um for the unit. We drew a head of 16 cascode fingers in one row around the check, once at the widest cascode and once 0.11 um wider, and ran `signoff run --only drc` on both. The widest passed, and the wider one failed LU.2 along the middle of its row, so the check's limit is Magic's. The column's vertical nets run on metal 2 lanes beside it, NS and SWP on its left and NC and SWN on its right. IOUTP and IOUTN are metal 3 buses over the switch row that leave the ring on the left. Each row's gate strip runs the cell's width to a metal 2 spine on the right, VBC for the cascode and VBN for the units, and the spines and NS end in pins on the top edge, SWP and SWN on the bottom edge.
 
@@ -112,17 +112,19 @@ Two 2-to-3 thermometer decoders split the MSB nibble D[7:4]. On D7 and D6, an or
 
 `logic_row` is drawn from the column plan in `embra.cells.logic_row`, one column for each segment at the set's `pitch`. The gate row at the bottom holds a thermometer segment's a21o gate, or in the four binary columns the decoders' and2, buf_1 and or2 gates, the tie cell and the clock buffer. The latch row stands upside down on it, so that the two rows share the VDD rail and one n-well. Every row of a column starts with a tap cell, a column wider than 10 um takes a second one, and decap and fill cells close every gap, so the rails and the n-well run unbroken along the row. Magic places the kit's cells by reference from `$PDK_ROOT`, and no kit file is copied.
 
-Each logic pin is reached by an mcon and a via1 stacked on its li1, and leaves on a vertical metal 2 stub. A net that joins two pins or more runs on a metal 3 track in a channel below the gate row, and nets share tracks by left-edge packing. The gate row's cells stand five sites into their column, so that their stubs keep 0.42 um from the latch's GATE and D stubs, which pass down beside them, and the build stops if any two stubs of different nets come closer. SWP0 to SWP18 and SWN0 to SWN18 leave on metal 2 at the top edge, where the switch row will sit, and D0 to D7 and CLK leave on metal 2 at the bottom edge. At each end of the row a metal 2 strap joins the two VSS rails. VSS is labelled on the left strap and VDD on the shared rail. The row's VSS is its own, and the DAC joins it to the analog VSS at one point.
+Each logic pin is reached by an mcon and a via1 stacked on its li1, and leaves on a vertical metal 2 stub. The row is drawn in two half rows, one above the other, so that it fits under the DAC's source array. Columns 0 to 9 stand in the lower half row and columns 10 to 18 in the upper one, shifted right by half a pitch, rounded down to a whole site. Each half row is a gate row with its latch row upside down on it, over a channel of its own. A net that joins two pins or more of a half row runs on a metal 3 track in that channel, and nets share tracks by left-edge packing. The 17 nets with pins in both halves, the code, CLK, CLKB, HI and the decoder's rows and columns, are joined on metal 4 between the two channels. The gate row's cells stand five sites into their column, so that their stubs keep 0.42 um from the latch's GATE and D stubs, which pass down beside them, and the build stops if any two stubs or metal 4 lines of different nets come closer than their rules allow.
 
-These are the row's outlines in the GDS that `make all rebuild dac range` writes. The width is 19 pitches and the two straps, and the height is the two rows over a channel of eleven tracks. `signoff` reports the same areas as logic_row.area_um2.
+Every SWP and SWN output steps up from a short metal 2 stub to metal 4 inside its latch row and leaves at the top edge on metal 4, where the switch-drive channel of the DAC meets it. The lower half row's outputs cross the upper half row on metal 4. All 38 lines start at the same height, so each drive carries about the same metal. D0 to D7 and CLK leave on metal 2 at the bottom edge. At each end of the row a metal 2 strap joins the four VSS rails and a second one the two VDD rails. VSS is labelled on the left strap and VDD on the left end of a VDD rail. The row's VSS is its own, and the DAC joins it to the analog VSS at one point.
+
+These are the row's outlines from `embra build`. The width is ten pitches and 3.2 um of straps, and the height is the two half rows over their channels.
 
 | Set | Pitch | Width | Height | Area |
 | --- | --- | --- | --- | --- |
-| `logic_least` | 7.36 um | 141.44 um | 13.43 um | 1,900 um2 |
-| default and DAC | 8.28 um | 158.92 um | 13.43 um | 2,134 um2 |
-| rebuild | 9.2 um | 176.40 um | 13.43 um | 2,369 um2 |
-| `logic_two_taps` | 10.58 um | 202.62 um | 13.43 um | 2,721 um2 |
-| `logic_widest` | 19.32 um | 368.68 um | 13.43 um | 4,951 um2 |
+| `logic_least` | 7.36 um | 76.80 um | 25.32 um | 1,945 um2 |
+| default and DAC | 8.28 um | 86.00 um | 25.97 um | 2,233 um2 |
+| rebuild | 9.2 um | 95.20 um | 25.32 um | 2,410 um2 |
+| `logic_two_taps` | 10.58 um | 109.00 um | 25.97 um | 2,831 um2 |
+| `logic_widest` | 19.32 um | 196.40 um | 24.02 um | 4,718 um2 |
 
 The row has three Verilog files. `verilog/logic_row_model.v` is the behavioural model, which owes nothing to the plan. `verilog/logic_row.v` is the structural netlist, one kit cell for each placement of the plan with taps and fillers, written by `embra verilog PARAMS --out FILE` from the set's `logic_row` cell. Its first line names the command, and the file is not to be edited. The committed one is written from `params/csdac8.toml`. The netlist has no power pins. In the kit's latch primitive with power pins the table row for VPWR rising with D low is commented out, so in Icarus a latch that powers up transparent with D low stays x. `verilog/logic_row_check.v` is the bench that compares the netlist with the model.
 
@@ -159,9 +161,9 @@ Device lengths run from the kit's least length to 20 um, where the kit's ngspice
 
 `signoff/primitives.toml` signs off the primitives at the eight corners of the DAC's specification, on the default set, with `-D set=rebuild -D params=rebuild -D build=build/rebuild` on the rebuild set, and with `-D set=csdac8 -D params=csdac8 -D build=build/csdac8` on the DAC's set. `set` names the run and `params` the benches' decks, which take IREF from the set's unit count. Its benches, of the unit cell, the array, the mirror and the logic row, are described in `benches/README.md` with their latest results. `signoff/heads.toml` signs off the DAC set's five heads and its switch row with `-D build=build/csdac8`, because the other sets draw none, the row on our own extraction, which `make switch-row-extraction` writes, and it compares their committed symbols, which `signoff/primitives.toml` leaves out. `tests/cases/signoff/head_sweep.toml` runs the four sets of the head sweep, which `tests/cases/head_sweep.py` writes, through DRC and LVS. Between them they take the cascode's length and its fingers to a row to both ends, the widest cascode and switch that LU.2 allows, and the least and a wide ring. `tests/cases/signoff/unit_cell_range.toml` does the same for the unit cell of `unit_cell_lu2`, the set that the plan's review reported for LU.2. `tests/cases/signoff/mirror_range.toml` signs off the mirror on each range set, which `make range` builds into `build/range/SET`, with a bench of its own that shows the bias loop closing. `tests/cases/signoff/logic_range.toml` signs off the logic row on its range sets in the same way. Its bench holds CLK high, so that every latch is transparent, sweeps sixteen codes that give every value of both nibbles, and counts the switch outputs that are not at their rail. The two ring sets `ring_a` and `ring_b` have the default sizes, so `signoff/primitives.toml` signs them off whole with the default decks (`-D set=ring_a -D params=default`). `tests/cases/signoff/ring_sweep.toml` signs off each sweep set. Its bench puts every ring of the set between VDD and VSS and shows that none joins them, and its fault `tests/faults/corner_gap.patch` narrows the rings' corner gaps to licon.2 alone and must fail DRC. `make test` runs all of these.
 
-`signoff/csdac8_array.toml` signs off the DAC's source array, `csdac8_array`, as a block of its own, extracted with resistance, with `-D build=build/csdac8`. Its netlist is our own extraction, which `make array-extraction` writes with `python3 -m embra.extraction`, Magic's network with its resistors reduced to what the devices need (embra_csdac8, section Own extraction). Its bench biases the array with the DAC's bias cell and reads the 19 segment currents at the eight corners and in 40 mismatch samples (embra_csdac8, section Source array sign-off). `tests/cases/signoff/array_range.toml` runs the array of each array range set through DRC, LVS and extraction with `--only drc,lvs,pex`, because the bench's rows hold for the DAC's unit alone, so those runs end SIGNOFF PARTIAL.
+`signoff/csdac8_array.toml` signs off the DAC's source array, `csdac8_array`, as a block of its own, extracted with resistance, with `-D build=build/csdac8`. Its netlist is our own extraction, which `make array-extraction` writes with `python3 -m embra.extraction`, Magic's network with its resistors reduced to what the devices need (embra_csdac8, section Own extraction). Its bench biases the array with the DAC's bias cell and reads the 19 segment currents at the eight corners and in 40 mismatch samples (embra_csdac8, section Source array sign-off). `tests/cases/signoff/array_range.toml` runs the array, switch row, bias strip and whole block of each array range set through DRC, LVS and extraction with `--only drc,lvs,pex`, because the bench's rows hold for the DAC's unit alone, so those runs end SIGNOFF PARTIAL.
 
-`signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, on its schematic until its layout is drawn. `make signoff-dac` builds the DAC set, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it, and `make test` runs it too. Its dc bench has a short form, which CI runs, and a release form, chosen with `-D form=release` (`make signoff-dac FORM=release`). Its dc, mc, step, compliance and start-up benches, their post scripts in `embra.benches`, its three planted faults (five entries, one for each row a fault must fail) and their results are in Benches of embra_csdac8, and the block itself in embra_csdac8, section Block. `doc/ci_budget.md` gives the time of each part of CI on two cores.
+`signoff/csdac8.toml` signs off the DAC block, `embra_csdac8`, laid out whole, with DRC and LVS of the block and its benches on our own extraction, which `make dac-extraction` writes with `python3 -m embra.extraction --capacitance-only logic_row`: resistance everywhere but in the logic row, whose kit cells get capacitance alone (embra_csdac8, sections Block layout and Own extraction of the block). `make signoff-dac` builds the DAC set, extracts it, netlists the DAC's bench schematics under `xschem/benches/` into `build/benches/` with `make benches`, and runs it, and `make test` runs it too. Its dc bench has a short form, which CI runs, and a release form, chosen with `-D form=release` (`make signoff-dac FORM=release`). Its dc, mc, step, compliance and start-up benches, their post scripts in `embra.benches`, its three planted faults (five entries, one for each row a fault must fail), which are drawn by Magic and extracted as the design is, and their results are in Benches of embra_csdac8 and in embra_csdac8, section Block sign-off. `doc/ci_budget.md` gives the time of each part of CI on two cores.
 
 `signoff` refuses LVS of a cell whose schematic holds no device, and a standalone guard ring holds none. Until that changes, `embra check-ring GDS CELL` stands in for it. It extracts the cell with Magic and passes only when the extraction holds no device and VSS and VDD are two different nets. `make test` runs it on the standalone ring of every set that has one and on every ring of the sweep.
 

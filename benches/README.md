@@ -39,34 +39,36 @@ Segment 1 (8 units) takes 8 uA, and an ideal loop drives the common gate G so th
 
 Each transient uses ngspice's own step control. The bench runs at tt, at ss_cold and at ff_cold. On the schematic of the default set we ran it at commit 5190fc8 with `signoff sim signoff/primitives.toml logic_row --schematic --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`, after `make all`. The row was slowest at ss_cold, where `clock_to_output_ps`, the time from CLK to the last drive, was 675 ps, and fastest at ff_cold with 288 ps. The other three corners lie between these on supply and temperature.
 
-The row is extracted with capacitance alone, so the skew leaves out the resistance of the clock track. That track is 153 um of metal 3, 0.33 um wide, which is 26 ohms at the kit's high sheet resistance of 56 mohm per square. It carries 53 fF of wiring in the extracted row and the GATE pins of 19 latches, 33 fF more at 1.76 fF each in the kit's Liberty at tt. Driven from one end it delays the far end by about RC/2, or 1 ps, against the row's 60 ps.
+The row is extracted with capacitance alone, so the skew leaves out the resistance of the clock track. We made this estimate when the row was drawn in one row, where that track was 153 um of metal 3, 0.33 um wide, which is 26 ohms at the kit's high sheet resistance of 56 mohm per square. In two half rows each half's CLKB track is about half as long, and the two are joined on metal 4, so the estimate below still bounds it. It carries 53 fF of wiring in the extracted row and the GATE pins of 19 latches, 33 fF more at 1.76 fF each in the kit's Liberty at tt. Driven from one end it delays the far end by about RC/2, or 1 ps, against the row's 60 ps.
 
 ## Results
 
-These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot, and the logic row over tt, ss_cold and ff_cold), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set, in the clean-clone CI run of commit 10cc54f. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
+These are the worst values over the eight corners (the start-up over tt, ss_cold and ff_hot, and the logic row over tt, ss_cold and ff_cold), and the mismatch sigma at tt, from `signoff run signoff/primitives.toml` on each parameter set, in the clean-clone CI run of commit 77cd999 on two cores. All three runs end in SIGNOFF OPEN only because of the guard ring's LVS row, which `signoff/pending` explains.
 
 | Row | Limit | Default set | Rebuild set | DAC set | Worst corner, DAC set |
 | --- | --- | --- | --- | --- | --- |
-| segment_compliance | at most 0.098 % | 0.045 % | 0.063 % | 0.056 % | ff_cold |
+| segment_compliance | at most 0.098 % | 0.044 % | 0.063 % | 0.056 % | ff_cold |
 | off_current | at most 980 pA | 24.9 pA | 14.1 pA | 24.9 pA | ss_hot |
-| segment_ratio | at most 0.098 % | 0.012 % | 0.025 % | 0.012 % | ff_cold |
+| segment_ratio | at most 0.098 % | 0.0053 % | 0.0043 % | 0.0045 % | ff_cold |
 | unit_mismatch | sigma at most 2 % | 0.90 % | 1.14 % | 1.25 % | tt |
-| bias_copy | at most 0.5 % | 0.36 % | 0.082 % | 0.37 % | ff_cold |
+| bias_copy | at most 0.5 % | 0.35 % | 0.084 % | 0.36 % | ff_cold |
 | bias_current | at most 12 uA | 8.47 uA | 4.25 uA | 8.48 uA | ff_cold |
 | source_headroom | at least 7 kT/q | 7.42 | 8.50 | 7.15 | ss_hot |
-| bias_startup | at most 25 us | 7.1 us | 5.5 us | 5.6 us | ff_hot |
+| bias_startup | at most 25 us | 7.1 us | 5.5 us | 5.3 us | ff_hot |
 | logic_static | at most 0.18 V | 9 nV | 9 nV | 9 nV | ss_cold |
-| drive_skew | at most 60 ps | 0.92 ps | 1.05 ps | 0.92 ps | ff_cold |
-| code_setup | at most 1000 ps | 614 ps | 623 ps | 614 ps | ss_cold |
-| code_hold | at most 1000 ps | 465 ps | 465 ps | 465 ps | ss_cold |
+| drive_skew | at most 60 ps | 13.9 ps | 12.5 ps | 13.9 ps | ss_cold |
+| code_setup | at most 1000 ps | 591 ps | 590 ps | 591 ps | ss_cold |
+| code_hold | at most 1000 ps | 465 ps | 477 ps | 465 ps | ss_cold |
 
 The default and DAC sets draw the same logic row, so its figures agree. The logic row's timing on the DAC set, from the same run, is this.
 
 | Corner | CLK to the last drive | Setup | Hold | Skew |
 | --- | --- | --- | --- | --- |
-| tt | 697 ps | 380 ps | 277 ps | 0.65 ps |
-| ss_cold | 1233 ps | 614 ps | 465 ps | 0.86 ps |
-| ff_cold | 500 ps | 244 ps | 207 ps | 0.92 ps |
+| tt | 726 ps | 344 ps | 277 ps | 7.8 ps |
+| ss_cold | 1294 ps | 591 ps | 465 ps | 13.9 ps |
+| ff_cold | 535 ps | 247 ps | 207 ps | 6.5 ps |
+
+Drawn in one row the logic row's drives skewed by 0.92 ps at most. In two half rows the lower half's drives cross the upper half on metal 4 and the upper channel's tracks, and the skew rose to 13.9 ps at ss_cold, under the row's 60 ps. Segment 9, whose lines run where the upper half has no cells, is the fastest, and the middle of each half the slowest.
 
 The extracted row is slower than its schematic, which took 407 ps from CLK to the last drive at tt in that schematic run at 5190fc8, because the extraction adds the wiring inside the kit's cells and the drives' stubs. The skew stays near the 1 ps that the bench's step control can resolve, because the 19 columns are drawn alike.
 
@@ -87,7 +89,7 @@ The sources rise with temperature by about 0.5 mV/K, which keeps them between 7 
 
 The DAC set's sources sit closest to the edge of saturation at ss_hot, 7.15 thermal voltages against the row's 7. That is the price of the shorter unit that the sizing chose (`doc/sizing.md`).
 
-The bias_copy row is where extraction costs most. On the DAC set at ff_cold the schematic gives 0.013 % (`signoff sim signoff/primitives.toml mirror --schematic --corner ff_cold -D params=csdac8`), and the extracted mirror gives 0.37 %. The ring sets of the same run point at the path from the reference sources through the guard ring to VSS. With the default sizes the mirror reads 0.36 % in its 0.5 um ring, 0.28 % in set A's 0.6 um ring and 0.24 % in set B's 1.0 um ring. We have not yet found the wire itself, so `signoff/pending` lists it as a miss although the row passes.
+The bias_copy row is where extraction costs most. On the DAC set at ff_cold the schematic gives 0.013 % (`signoff sim signoff/primitives.toml mirror --schematic --corner ff_cold -D params=csdac8`), and the extracted mirror gives 0.364 %. The wire is the mirror's VSS. We found it by shorting the extracted resistors of one net at a time in a copy of the run's netlist and rerunning the deck at ff_cold. Shorting every resistor of the mirror's VSS took the copy from +0.364 % to -0.204 %, VBN's took it to +0.275 %, and the other nets moved it by 0.01 % or less, while the segment's own wiring takes about 0.32 % back. Inside VSS it is the ring's bottom side, metal 1 0.5 um wide, with the reference rows' tap strip. The reference rows' current runs along their strip to the ring's sides and then along the bottom side to the one VSS patch in its middle, about 16 ohm a half, and shorting both takes the copy to -0.016 %. By hand, half of the mirror's 24.5 uA in 15.9 ohm lifts the ring's corners by 0.19 mV, and at 2.2 % per mV of the reference's source and body together that is about 0.43 %. The ring sets of an earlier run agree, since the bottom side's resistance goes as one over the ring's width (0.36 % in the default 0.5 um ring, 0.28 % in set A's 0.6 um ring and 0.24 % in set B's 1.0 um ring). Magic's extraction also joins the ring's sides and strips through links of 2 to 63 ohm between places 8 to 22 um apart that no drawn shape makes, and about half of the VSS current flows through them. Taken out of the netlist, they leave the copy at about 0.71 %, over the row's 0.5 %. A second VSS port, or ports at the ring's corners, is the mend, and `signoff/pending` keeps `embra:miss:mirror_copy_wiring` until it is drawn. In the DAC the reference units sit in the source array, and the extracted DAC's full scale is 0.027 % off at ff_cold.
 
 The range sets under `tests/cases/params/` push the mirror to the ends of its parameters. `tests/cases/signoff/mirror_range.toml` signs each of them off with a bench of its own, `tests/cases/benches/mirror_range.sp`, which shows that VBN stays at least 0.2 V under the supply with 1 uA of IREF, so that the loop through VBC has closed. It runs at tt only. The set with every length at 20 um on the least widths does not bias at ss_hot, which `signoff/pending` lists.
 

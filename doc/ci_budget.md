@@ -1,53 +1,53 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. We measured `bash .ci/run` on a fresh clone of commit ba60517, with an empty HOME, held to two cores with `taskset -c 0,1`, so `nproc` read 2. Nothing else heavy ran on the machine meanwhile. The whole run took 3,329 s, 55.5 min, and ended green.
+CI must end within 60 minutes on a 2-core machine, and today it does not. We measured `bash .ci/run` on a fresh clone of commit 77cd999, the first with the DAC signed off on its own extraction, with an empty HOME, held to two cores with `taskset -c 2,3`, so `nproc` read 2. Two single-core ngspice runs of a study shared the machine's other cores meanwhile. The whole run took 4,845 s, 80.8 min, and ended green. It is 20.8 min over the budget, and `signoff/pending` lists that as `embra:miss:ci_budget`.
 
 ## Steps
 
 | Step | Time |
 | --- | --- |
-| install (the package and its test extra) | 4 s |
-| `make test` | 3,325 s |
+| install (the package and its test extra) | 6 s |
+| `make test` | 4,839 s |
 
 The Debian packages that CI installs when they are missing, make and patch, were already on the machine, so that step did not run.
 
 ## Inside `make test`
 
-`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' and switch row's run, the source array's run and the DAC's run, and then the range runs: the mirror's seven sets, the logic row's three, the ring sets A and B, which run the primitives' configuration whole, the three sets of the ring sweep, the source array's two sets with their switch rows, the four sets of the head sweep and the unit cell of `unit_cell_lu2`. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the two own extractions, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
+`make test` runs pytest, the logic row's Icarus check, the guard ring's own check on every standalone ring, the three sign-off runs of the primitives, the heads' and switch row's run, the source array's run and the DAC's run, and then the range runs. pytest printed its own time. The time of each sign-off run is the span between the first and the last file written in its folder under `build/signoff/`, and the builds, the three own extractions, the netlisting of the DAC's benches, the Icarus check and `embra check-ring` take what is left.
 
 | Part | Time |
 | --- | --- |
-| pytest, 1,041 cases | 170 s |
-| builds of every set, the own extractions of the array and the switch row, the DAC's bench decks, the Icarus check and `embra check-ring` | about 228 s |
-| `signoff/primitives.toml` on the default, rebuild and DAC sets | 329 s, 472 s and 241 s |
-| `signoff/heads.toml`, the five heads and the switch row | 75 s |
-| `signoff/csdac8_array.toml`, the source array on its own extraction | 43 s |
-| `signoff/csdac8.toml`, the DAC on its schematic | 810 s |
-| the mirror's seven range runs | 4 to 12 s each |
-| the logic row's three range runs | 15 to 17 s each |
-| `signoff/primitives.toml` on the ring sets A and B | 220 s and 321 s |
-| the three sets of the ring sweep | 37 to 41 s each |
-| the source array's two range sets with their switch rows, DRC, LVS and extraction | 22 s and 23 s |
-| the four sets of the head sweep, DRC and LVS | 9 s, 47 s, 85 s and 16 s |
-| the unit cell of `unit_cell_lu2`, DRC and LVS | 5 s |
+| pytest, 1,282 cases | 215 s |
+| builds of every set, the own extractions of the array, the switch row and the DAC, the DAC's bench decks, the Icarus check and `embra check-ring` | about 310 s |
+| `signoff/primitives.toml` on the default, rebuild and DAC sets | 337 s, 352 s and 237 s |
+| `signoff/heads.toml`, the five heads and the switch row | 72 s |
+| `signoff/csdac8_array.toml`, the source array on its own extraction | 42 s |
+| `signoff/csdac8.toml`, the DAC on its own extraction | 2,275 s |
+| the mirror's seven range runs | 4 to 9 s each |
+| the logic row's three range runs | 14 to 21 s each |
+| `signoff/primitives.toml` on the ring sets A and B | 255 s and 302 s |
+| the three sets of the ring sweep | 34 to 36 s each |
+| the source array's two range sets with their switch rows, bias strips and blocks, DRC, LVS and extraction | 37 s and 36 s |
+| the four sets of the head sweep, DRC and LVS | 8 s, 43 s, 85 s and 15 s |
+| the unit cell of `unit_cell_lu2`, DRC and LVS | 4 s |
 
-The run at abb3da9 took 2,936 s. The switch row's benches, the new range runs and the new tests add about 270 s of the 393 s. The heads' run went from 14 s to 75 s, the head sweep and `unit_cell_lu2` take 162 s, the array's range sets 28 s more with their switch rows, and pytest 23 s more with its 106 new cases. The primitives' runs on the default and rebuild sets took 123 s and 128 s longer than at abb3da9, and the DAC's run 202 s less, and we have not compared their benches one by one to see how much of that is the new drawing of the unit cell and how much the machine. That leaves 4.5 min of the budget for the DAC's extracted regions still to come.
+The run at ba60517 took 3,329 s with the DAC on its schematic. The DAC's run went from 810 s to 2,275 s, pytest from 170 s to 215 s with 241 more cases, and the other parts together by about 10 s, though within them the rebuild set's primitives run was 120 s quicker and the builds with the DAC's own extraction about 80 s slower.
 
 ## The DAC's run
 
-The DAC's run holds the dc bench's short form, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench's short form (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. In CI at 091a2b7 it took 972 s, of which the faults took 345 s, and 1,012 s at abb3da9, of which the faults took 404 s. The time of a run is the span from its deck to the last write of the simulator's log in its folder, so the figures below are CPU time on one core each.
+The DAC's run holds DRC, LVS and extraction of the whole block, the dc bench's short form, the mc bench's 40 samples at tt, the step, compliance and start-up benches at eight corners, and five fault entries, which repeat the dc bench's short form (narrow_msb) and the compliance bench (the four shorted-cascode entries) at eight corners each. Each fault copy is built with Magic and extracted as the design is, which took 58 to 63 s an entry. In the run above the spec check took 1,225 s and the faults 1,049 s. The time of a bench's run is the span from its deck to the last write of the simulator's log in its folder, so the figures below are about the CPU time on one core each.
 
-| Bench | All corners or samples | A corner, or a sample | At 5190fc8, before the short forms |
+| Bench | All corners or samples, extracted DAC | A corner, or a sample | On the schematic at ba60517 |
 | --- | --- | --- | --- |
-| dc | 154 s | 10 to 17 s at tt, sf, fs, ss_hot and ss_hot_high, 22 to 33 s at ff_hot, ss_cold and ff_cold | 992 s |
-| step | 572 s | 62 to 83 s | 1,132 s |
-| mc | 317 s | 6 to 10 s | 254 s |
-| compliance | 113 s | 9 to 23 s | 117 s |
-| startup | 61 s | 6 to 9 s | 62 s |
+| dc | 372 s | 31 s at tt to 63 s at fs | 154 s |
+| step | 777 s | 85 s at fs to 106 s at ff_cold | 572 s |
+| mc | 856 s | 11 to 45 s | 317 s |
+| compliance | 295 s | 24 s at tt to 44 s at fs | 113 s |
+| startup | 77 s | 8 to 12 s | 61 s |
 
-The dc bench went from 256 codes to 44 and from the first Newton attempt to gmin stepping at the hot and cold corners, and the step bench from 720 ns to 305 ns. Benches of embra_csdac8, sections Short and release forms and Step deck, show that neither cut moved a figure. The column at 5190fc8 is from `make signoff-dac` on two cores, before this change, in CPU time measured the same way. The mc bench's deck did not change, so its difference is the spread between two runs on differently loaded machines.
+The release form, `make signoff-dac FORM=release`, sweeps all 256 codes, and it is not part of CI. We have not timed it on the extracted DAC.
 
-The release form, `make signoff-dac FORM=release`, sweeps all 256 codes. It is not part of CI. With six cores its dc bench took 46 s (fs) to 153 s (ss_cold) a corner and its faults 728 s, against 167 s in the short form on the same six cores.
+The next step is a cheaper point of the extracted DAC. In `signoff`'s HSPICE mode every point of a sweep is a fresh operating point, and on the extracted DAC it needs the node set on VBN to land right (Benches of embra_csdac8, section dc). The five fault entries also build and extract the block five times for two patches. Until one of those comes down, nothing of the DAC's run is cut to fit.
 
 ## The source array's run
 

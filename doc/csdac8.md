@@ -1,6 +1,6 @@
 # embra_csdac8
 
-`embra_csdac8` is Embra's 8-bit segmented current-steering DAC. Fifteen thermometer segments of 16 LSB and binary segments of 8, 4, 2 and 1 LSB sink their current into IOUTP or IOUTN, and every segment is built from 1 uA unit sources in one common-centroid array (Embra architecture, sections The DAC and Current sources). This page covers the block's schematic, its array and its switch row.
+`embra_csdac8` is Embra's 8-bit segmented current-steering DAC. Fifteen thermometer segments of 16 LSB and binary segments of 8, 4, 2 and 1 LSB sink their current into IOUTP or IOUTN, and every segment is built from 1 uA unit sources in one common-centroid array (Embra architecture, sections The DAC and Current sources). This page covers the block's schematic, its array, its switch row, the block laid out whole and its sign-off on our own extraction.
 
 ## Block
 
@@ -22,12 +22,12 @@ The block holds four parts.
 | --- | --- | --- |
 | source array | `csdac8_array` | 272 unit nfets on the drains NT1 to NT15, NB8, NB4, NB2, NB1 and NR of the map below, gates on VBN, and the spare and a ring of 70 dummy units on VSS |
 | bias | `csdac8_bias` | the `mirror` cell without its reference units, which sit in the array on NR, so that VBN is taken from the array's own units |
-| heads | `head_16` to `head_1` | 19 switch heads, each a cascode of its weight over a switch pair, on its segment's drain net |
+| switch row | `csdac8_switch_row` | the 19 switch heads drawn together, each a cascode of its weight over a switch pair, on its segment's drain net |
 | logic row | `logic_row` | the decoder and the 19 latches, whose segment s drives the head of the s-th segment of the switching order, then B8 to B1 |
 
-IREF is the array's VBN net, so the reference current flows straight into the cascoded reference stack. No element of the block is ideal, and no subcircuit of ours carries `m=`. The `[block]` table names the block, the array shape `[16, 17]`, which must be that of the computed map, one ring of dummy units, and the set's mirror and logic row cells. The set must also hold a head of each weight. A bad table stops `embra build` with one message and writes nothing.
+IREF is the array's VBN net, so the reference current flows straight into the cascoded reference stack. No element of the block is ideal, and no subcircuit of ours carries `m=`. The `[block]` table names the block, the array shape `[16, 17]`, which must be that of the computed map, one ring of dummy units, and the set's mirror and logic row cells. The set must also hold a head of each weight, from which the switch row takes its columns. A bad table stops `embra build` with one message and writes nothing.
 
-The schematic's benches and their results are in Benches of embra_csdac8. The source array and the switch row are drawn so far, and each is signed off on its own (sections Source array layout, Source array sign-off, Switch row layout and Switch row sign-off). The block's netlist still places the 19 heads one by one, and it will place the switch row once the whole block is laid out.
+The benches are described in Benches of embra_csdac8. The source array and the switch row are also signed off on their own (sections Source array layout, Source array sign-off, Switch row layout and Switch row sign-off), and the whole block is laid out and signed off on its own extraction (sections Block layout, Own extraction of the block and Block sign-off).
 
 ## Array map and switching order
 
@@ -95,7 +95,7 @@ On the computed map what INL remains comes from the binary segments. B2 and B1 m
 
 ## Source array layout
 
-`embra build params/csdac8.toml` draws the array as `csdac8_array` with `cc_array`, whose track plan and VSS mesh the README describes, and prints its box. The DAC's array differs from the primitive in three ways. Its nets are the block's, VBN on every unit's gate and NT1 to NT15, NB8 to NB1 and NR on the drains. Its ring is the p+ ring alone, `guard_ring_csdac8_array`, because the array holds nfets only and the bias strip below it has its own n-well ring. Its spines leave the ring downwards and end in pins on the bottom edge, VBN first, then the drain lines in the order of the heads that will sit below them (the thermometer segments in turn-on order, then NB8, NB4, NB2 and NB1), and NR last, for the bias strip. The one VSS pin is a metal 2 label on the bottom side of the ring, under the middle of the array, where the block will join the logic row's ground.
+`embra build params/csdac8.toml` draws the array as `csdac8_array` with `cc_array`, whose track plan and VSS mesh the README describes, and prints its box. The DAC's array differs from the primitive in three ways. Its nets are the block's, VBN on every unit's gate and NT1 to NT15, NB8 to NB1 and NR on the drains. Its ring is the p+ ring alone, `guard_ring_csdac8_array`, because the array holds nfets only and the bias strip below it has its own n-well ring. Its spines leave the ring downwards and end in pins on the bottom edge, VBN first, then the drain lines in the order of the heads that sit below them (the thermometer segments in turn-on order, then NB8, NB4, NB2 and NB1), and NR last, for the bias strip. The one VSS pin is a metal 2 label on the bottom side of the ring, under the middle of the array, where the block joins it to its VSS spine (section Block layout).
 
 | Pin | Layer | Place |
 | --- | --- | --- |
@@ -119,7 +119,7 @@ The two range sets `array_least` and `array_fingers` draw the same array from th
 
 ### Bench
 
-The bench, `python3 -m embra.benches.array`, is a command that writes its own deck for each corner and each mismatch sample. It feeds 16 uA of IREF into VBN of the DAC's bias cell, `csdac8_bias`, whose reference cascode carries it into NR, so the array's 16 reference units set VBN for the whole array as they will in the block. The bias is not drawn yet, so the deck includes its schematic from the DAC's build. Each of the 19 segment drain lines is held at V(NR) through a voltage-controlled source and a 0 V ammeter. Every head's cascode carries its segment's current at the same density as the reference cascode carries IREF, so in the DAC each drain line sits where the reference cascode holds NR. That is 0.199 V at tt, between 0.163 V at ss_cold and 0.250 V at ss_hot_high. One operating point gives the 19 segment currents and the reference current.
+The bench, `python3 -m embra.benches.array`, is a command that writes its own deck for each corner and each mismatch sample. It feeds 16 uA of IREF into VBN of the DAC's bias cell, `csdac8_bias`, whose reference cascode carries it into NR, so the array's 16 reference units set VBN for the whole array as they do in the block. The deck includes the bias's schematic from the DAC's build, since the array's configuration signs off the array alone. Each of the 19 segment drain lines is held at V(NR) through a voltage-controlled source and a 0 V ammeter. Every head's cascode carries its segment's current at the same density as the reference cascode carries IREF, so in the DAC each drain line sits where the reference cascode holds NR. That is 0.199 V at tt, between 0.163 V at ss_cold and 0.250 V at ss_hot_high. One operating point gives the 19 segment currents and the reference current.
 
 | Figure | What it is |
 | --- | --- |
@@ -251,3 +251,111 @@ The extracted capacitors are Magic's typical values at every corner, so the cap 
 ### Own extraction of the row
 
 `make switch-row-extraction` runs `embra.extraction` on the row, as for the source array (section Own extraction). Magic's run holds 100,239 resistors and 32,498 capacitors, and the own netlist 5,366 resistors and 1,395 capacitors with 1,601 fF in all. We ran the configuration once on `signoff`'s whole extraction of the row, with 62,905 resistors, at commit 9525761, and once on the own one with the configuration of 3a34e24, with the same layout. Every row's figure agrees within 0.011 % at every corner, and each segment's NS within 0.05 mV. The drive capacitances are 0.10 fF lower on the own netlist, because its substrate capacitance no longer counts each coupling capacitor a second time, and the spreads move by up to 0.09 points. The whole run took 191 s on four cores on the whole extraction and 51 s on eight on the own one.
+
+## Block layout
+
+`embra build params/csdac8.toml` draws the whole DAC as `embra_csdac8` from the parts above and prints the box of each part and of the block. `embra.blocks.csdac8_floorplan` stacks the parts as the plan does. The logic row is at the bottom, then the switch-drive channel, the switch row, the drain channel, the bias strip and the source array on top. The block's netlist places the same four parts, the array, the bias, the logic row and the switch row, so LVS compares like with like.
+
+| Region | Width | Height | From y |
+| --- | --- | --- | --- |
+| logic row, two half rows | 86.00 um | 25.97 um | 0 |
+| switch-drive channel, 38 nets | block | 14.68 um | 25.97 um |
+| switch row, one tier | 120.86 um | 131.89 um | 40.65 um |
+| drain channel, 20 nets, and a 2 um gap | block | 16.68 um | 172.54 um |
+| bias strip with the drain lines beside it, and a 2 um gap | 92.35 um | 27.33 um | 189.22 um |
+| source array | 134.84 um | 139.81 um | 216.55 um |
+| block, with the supply spines on the left | 143.87 um | 356.36 um | |
+
+The block is 51,268 um2 by `embra build`'s box, and `signoff` measures 51,286 um2, against the area stretch row of 40,000 um2 and the plan's estimate of 40,000 to 46,000 um2 (Embra architecture, section Area). The two channels take 4,500 um2 of it, the bias strip's band 3,900 um2 and the supply spines about 3,000 um2, so `signoff/pending` lists the row as `embra:miss:area`.
+
+The array's drain pins sit bunched at its bottom right, 0.7 um apart. The drain lines run straight down on metal 2 past the bias strip, which stands to their left, and spread out to the switch row's NS pins in the drain channel, whose horizontal tracks are metal 3. VBC leaves the bottom of the bias strip's spine on metal 2 and takes its own track to the switch row's VBC pin. VBN and NR cross from their drain lines to the bias strip's spines on metal 4, and VBN goes on to the IREF pin at the block's right edge. The logic row's switch drives leave its top edge on metal 4, and the switch row's drive pins face down on metal 2, so in the switch-drive channel the verticals of the two sides lie on different metals and never meet. `embra.cells.channel` packs each channel's tracks from the left, and where both sides use one metal it puts a rising vertical's track below that of any falling vertical of another net close by.
+
+VSS runs in a 3 um metal 4 spine and VDDA in a 1.5 um metal 2 spine down the block's left edge. The array joins the VSS spine at its one VSS pin, the bias strip and the switch row through straps of their own, and the logic row at the spine's foot. The VSS pin is that foot, so the logic row's current shares no metal with the array's on its way to the pin. VDDA feeds the bias strip's pfet mirror and the switch row's n-well ring, and VDDD is the logic row's own VDD rail.
+
+| Port | Layer | Place |
+| --- | --- | --- |
+| D[7] to D[0], CLK | metal 2 | bottom edge, on the logic row's pins |
+| VSS | metal 4 | foot of the VSS spine, at the left edge beside the logic row |
+| VDDA | metal 2 | foot of the VDDA spine, bottom edge |
+| VDDD | metal 1 | left end of the logic row's VDD rail |
+| IOUTP, IOUTN | metal 3 | left edge, on the switch row's buses |
+| IREF | metal 4 | right edge, beside the bias strip |
+
+![embra_csdac8](pictures/embra_csdac8.png)
+
+    python3 -m embra.picture build/csdac8/gds/embra_csdac8.gds embra_csdac8 doc/pictures/embra_csdac8.png --width 640
+
+A narrow array does not set the block's width. In `array_least`, whose array is 49.47 um wide, the bias strip takes its least width and stands out past the array's left edge, and the logic row and the seven-tier switch row are wider than the array. `make test` runs the block of both array range sets through DRC, LVS and extraction, and `tests/test_block_layout.py` checks the floorplan of all three sets.
+
+## Own extraction of the block
+
+`make dac-extraction` runs `python3 -m embra.extraction` on the block with `--capacitance-only logic_row`, and `signoff/csdac8.toml` names the netlist it writes in `extracted`. Everything but the logic row is extracted with resistance and reduced as for the source array (section Own extraction). The logic row's instance is taken out of that run, and a label at each of its port points keeps the node where the block's wires meet it. The floorplan puts top-level metal over every one of those points, and the command fails if one has none. The logic row's cell is then extracted once with Magic's plain extraction, and its devices and capacitors join the network at those nodes. With resistance the logic row alone extracts to about 7,000 resistors, most inside the kit's cells, and no row of the DAC depends on them. The coupling between the logic row's own wires and block wires over it is lost in this split. On the block, the split's plain extractions and Magic's plain extraction of the whole block differ by 0.02 % of the capacitance.
+
+Magic's extresist crashes when two port labels share a net, and it skips a net of gates that has no port. The split therefore runs Magic twice on the block. A plain extraction shows which labels share a net, one label of each net becomes a port, and extresist then runs without aliases. The command prints its counts.
+
+| Netlist | Resistors | Capacitors | Capacitance | Devices |
+| --- | --- | --- | --- | --- |
+| Magic's run on the block without the logic row | 213,860 | 47,937 | 8,385 fF | 672 |
+| the same, each net's substrate capacitance mended | | | 7,310 fF | 672 |
+| the logic row, plain extraction | | 4,726 | 547 fF | 658 |
+| own extraction of the block | 1,604 | 6,347 | 7,857 fF | 1,330 |
+| `signoff`'s whole extraction with resistance | 189,280 | | | 1,330 |
+
+The whole run takes about 50 s on one core. Three weaknesses of the own extraction stay open in `signoff/pending`. Magic numbers extresist's nodes differently on each run of one GDS, and the merging takes its reference node from that order, so the reduced netlist differs slightly from run to run (`embra:miss:extraction_node_order`). After mending, the part with resistance still holds 7,302 fF against 6,456 fF in Magic's plain extraction of the same part (`embra:miss:extraction_substrate_mending`). And the netlist is one for every corner, at Magic's typical wire values (`embra:miss:dac_wire_corners`).
+
+We compared the own extraction once, at tt, with `signoff`'s whole extraction with resistance, which we got by running the configuration with `parasitics = "rc"` and without `extracted`. On the whole extraction the dc bench's 44 codes did not finish within the bench's 20 minutes, and the step bench did not finish within its 30 minutes after its initial operating point. So we ran the dc deck at codes 0, 127, 128 and 255 and a cut step deck on both netlists with ngspice and `signoff`'s `.spiceinit`, on one core each. The cut step deck starts with code 127 latched, lets CLK fall at 5 ns and D move to 128 at 10 ns, and latches 128 at 20 ns, the bench's major carry. Settling is timed as the step bench does, from the rising CLK edge into 0.5 LSB of the value 60 ns later.
+
+| Figure at tt | Own extraction | Whole extraction | Difference |
+| --- | --- | --- | --- |
+| I(255) into IOUTP | 255.0345 uA | 255.0306 uA | 0.0015 % |
+| I(127) into IOUTP | 127.0186 uA | 127.0165 uA | 0.0017 % |
+| I(128) into IOUTP | 128.0159 uA | 128.0142 uA | 0.0014 % |
+| IOUTP + IOUTN at code 0 | 255.0345 uA | 255.0306 uA | 0.0015 % |
+| time of the four dc points, one core | 16 s | 611 s | |
+| settling of the cut step deck, IOUTP and IOUTN | 2.48 ns and 2.32 ns | no figure | |
+
+Both netlists ran the same decks, the dc deck as it stood at that time, with bypass on and no node set, and `reltol=1e-5`. The own extraction's currents sit 1.7 to 3.9 nA above the whole extraction's, and the major carry's step from 127 to 128 is 0.99726 uA on the own and 0.99764 uA on the whole extraction, 0.0004 LSB apart. The cut step deck's settling on the own extraction agrees with the full step deck's 2.50 ns at tt in the sign-off run below. On the whole extraction the transient gave no figure. With KLU it stopped at 2 ps on ngspice's "timestep too small", at a node of VSS, and with KLU and `rshunt=1e12` at 4 ps, at IREF. Without KLU its operating point alone took 24 minutes, and the run had not ended when this page was written, so the settling of the two netlists is not compared.
+
+## Block sign-off
+
+`signoff/csdac8.toml` names the block's GDS, its schematic and our own extraction, so DRC and LVS run on the whole layout and every bench on the extracted DAC at the eight corners and over the 40 mismatch samples. `make dac-extraction benches` builds the DAC set, extracts it and netlists the benches, and `signoff run signoff/csdac8.toml -D build=build/csdac8` runs it. `make test` runs both. The configuration sets ngspice's KLU solver. On an early extraction of the block with 3,061 resistors it took the dc bench at tt from 149 s to 77 s on one core.
+
+### Results
+
+These are the figures of `signoff run signoff/csdac8.toml -D build=build/csdac8 -j 6` at 77cd999, after `make dac-extraction benches`, on six cores. The run ended SIGNOFF OPEN in 979 s, with DRC, LVS and extraction passed and every fault caught. Every binding row but settling is met on the extracted DAC.
+
+| Row | Limit | Worst on the extracted DAC | Where |
+| --- | --- | --- | --- |
+| inl | at most 0.5 LSB | 0.0041 LSB | ss_cold |
+| dnl | at most 0.5 LSB | 0.0053 LSB | ss_cold |
+| inl_mc | at most 0.5 LSB in each of 40 samples | 0.275 LSB | tt, sample 25 |
+| dnl_mc | at most 0.5 LSB in each of 40 samples | 0.186 LSB | tt, sample 31 |
+| full_scale | at most 2 % | 0.0337 % | ff_hot |
+| settling | at most 50 ns | not measured | open, see below |
+| compliance | at most 0.25 LSB | 0.145 LSB | ss_hot_high |
+| segment_compliance | at most 0.098 % | 0.062 % | ff_cold |
+| supply | at most 315 uA | 279.95 uA | ff_cold |
+| supply_excess | at most 60 uA | 24.88 uA | ff_cold |
+| model_agreement | at most 0.05 LSB | 0.00018 LSB | ss_cold |
+| startup | at most 50 us | 4.83 us | ss_cold |
+| area, stretch | at most 40,000 um2 | 51,286 um2 | the block's box |
+| glitch, stretch | at most 1.0 LSB ns | not measured | open, see below |
+| sfdr, stretch | at least 60 dB | not measured | no fft bench yet |
+
+The step bench prints no figures on the extracted DAC, so the settling row stays in `signoff/pending`. The bench changes the code while CLK is low and refuses to print unless both outputs stay within 0.5 LSB of the held code until CLK rises. The latches hold, but a change of the code couples into the switch drives. At tt SWN7 rises 31 mV where the lower half row's metal 4 drives cross the upper half row's code tracks, and the outputs move by up to 16.7 LSB (IOUTN, hold 1 at ff_cold) for about 2 ns before they settle back. With the hold check set aside, `embra.benches.step`'s own figures on the same run's waveforms settle the major carry in 1.98 ns (ff_cold) to 3.48 ns (ss_cold), against the row's 50 ns, and give a glitch of 13.9 to 19.2 LSB ns, against 3.87 to 6.04 LSB ns on the schematic at 091a2b7. Buffering or shielding the drives is the next step (`embra:miss:code_feedthrough`).
+
+| Fault | Row it must fail | On the extracted DAC |
+| --- | --- | --- |
+| narrow_msb | dnl | 1.61 to 1.95 LSB, worst at ss_cold |
+| shorted_cascode | segment_compliance | 1.87 % to 4.64 %, worst at ff_cold |
+| shorted_cascode_full_scale | compliance | 0.42 to 0.89 LSB, worst at ff_cold |
+| shorted_cascode_all | segment_compliance | 2.44 % to 5.40 %, worst at ff_cold |
+| shorted_cascode_all_full_scale | compliance | 4.80 to 11.9 LSB, worst at ff_cold |
+
+Each fault copy is built with Magic and extracted as the design is. The narrowed MSB patch now narrows the 16 units of the segment that turns on at code 128 in the array's layout and in its netlist, and the shorted-cascode patches strap the cascode's drain to its source in the switch row's layout and netlist.
+
+The mirror's copy of IREF, which the standalone mirror misses by 0.364 % at ff_cold on `signoff`'s extraction (`embra:miss:mirror_copy_wiring`), is 0.027 % on the extracted DAC at ff_cold, the dc bench's full-scale error. The standalone mirror's error lies in its VSS wiring. The reference rows' current runs along their tap strip to the ring's sides and then along the ring's 0.5 um bottom side to the one VSS patch in its middle, about 16 ohm a half. In the DAC the reference units sit in the source array, on the same mesh as the segments' units. At code 255 and ff_cold the whole array stands about 3.3 mV above the VSS pin, most of it in the single vias and the metal 4 strap from the array's VSS pin to the spine, and the reference units' sources sit 1.5 uV above the mean of the 255 segment units, which is worth about 0.004 %.
+
+### Simulator settings
+
+In HSPICE mode every point of a dc sweep starts from nothing, and on the extracted DAC some points settled with VBN a fraction of a millivolt low and the full scale up to 2.2 uA short, while the guard of 1 % on IOUTP + IOUTN let them through. The dc, mc and compliance decks now start IREF, the array's VBN, near its answer and turn bypass off. Benches of embra_csdac8, section dc, gives the runs that showed it.
