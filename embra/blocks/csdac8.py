@@ -1,4 +1,4 @@
-"""embra_csdac8 assembled from its parameter set: the unit source array, the bias, 19 switch heads and the logic row."""
+"""embra_csdac8 assembled from its parameter set: the unit source array, the bias strip, the switch row and the logic row."""
 
 from embra import model
 from embra.blocks import csdac8_array, csdac8_floorplan
@@ -33,10 +33,9 @@ def build(params):
     array = array_netlist(ARRAY, params, grid, block.options["dummy_rings"])
     array_cell, array_subcells = array_layout(params, grid, order, block.options["dummy_rings"])
     bias = mirror.bias_netlist(BIAS, params, cell_options(params, block.options["bias"]))
-    logic = logic_row.netlist(block.options["logic"], logic_row.plan(cell_options(params, block.options["logic"])["pitch"]))
     row_cell, row_netlist, row_subcells = switch_row(params, order, array_cell.bbox().width)
     bias_cell, _, bias_subcells = mirror.bias_layout(BIAS, params, cell_options(params, block.options["bias"]), bias_width(array_cell), widen=True)
-    logic_cell, _ = logic_row.build(logic.name, cell_options(params, block.options["logic"])["pitch"])
+    logic_cell, logic = logic_row.build(block.options["logic"], cell_options(params, block.options["logic"])["pitch"])
 
     top = Subckt(block.name, list(PORTS))
     top.instances.append(("array", array.name, [*(drain_net(label) for label in array_drains()), "IREF", "VSS"]))
