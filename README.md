@@ -90,6 +90,8 @@ The logic row retimes the code and drives the DAC's 19 switch pairs. Its column 
 | SWN0 to SWN18 | output | Q_N of each segment's latch |
 | VDD, VSS | supply | the row's supply and ground |
 
+Hold the code for a while after CLK falls. The latches of D0 to D3 take D directly, while CLK reaches their GATE only through the clkbuf_4, so a change of D at the falling edge of CLK can still pass into them. The row's bench gave a hold of 465 ps at ss_cold on the extracted row in the CI run of 77cd999 (`code_hold` in Benches of the primitives, section Results). The DAC's setup and hold times at its own pins are not characterised yet, and its benches change D 5 ns after CLK falls and 10 ns before it rises.
+
 Two 2-to-3 thermometer decoders split the MSB nibble D[7:4]. On D7 and D6, an or2 gives R1, an and2 gives R3, and a buf_1 gives R2 from D7. On D5 and D4, the same gates give C1, C3 and C2. The buffers give the middle outputs about the delay of the other two. A conb_1 gives HI and LO, which stand for R0 and C0, always true, and for R4, never true. Thermometer segment s is on when D[7:4] is at least s + 1, and its a21o gate computes (A1 and A2) or B1 from these signals.
 
 | Segment | On from D[7:4] | A1 | A2 | B1 |

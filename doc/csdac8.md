@@ -16,6 +16,8 @@
 | VDDD | supply | logic row |
 | VSS | ground | everything |
 
+Hold the code for a while after CLK falls. The latches of D0 to D3 take D directly, while CLK reaches their GATE only through the logic row's clkbuf_4, so a change of D at the falling edge of CLK can still pass into them. The logic row's own bench gave a hold of 465 ps at ss_cold in the CI run of 77cd999 (`code_hold` in Benches of the primitives, section Results). Setup and hold times at the block's pins are not characterised yet, and the benches change D 5 ns after CLK falls and 10 ns before it rises.
+
 The block holds four parts.
 
 | Part | Subcircuit | What it is |
@@ -324,6 +326,8 @@ Both netlists ran the same decks, the dc deck as it stood at that time, with byp
 
 These are the figures of `signoff run signoff/csdac8.toml -D build=build/csdac8 -j 6` at 77cd999, after `make dac-extraction benches`, on six cores. The run ended SIGNOFF OPEN in 979 s, with DRC, LVS and extraction passed and every fault caught. Every binding row but settling is met on the extracted DAC.
 
+The dc, mc and step benches return both 2 kOhm loads to VDD, so the outputs sit between VDD less 0.51 V and VDD, above most of the 0.4 V to 1.2 V compliance range. The INL, DNL and settling figures hold for that termination, and were not measured with the outputs inside the range. The compliance rows are the ones that force the outputs to 0.4 V and 1.2 V.
+
 | Row | Limit | Worst on the extracted DAC | Where |
 | --- | --- | --- | --- |
 | inl | at most 0.5 LSB | 0.0041 LSB | ss_cold |
@@ -342,7 +346,7 @@ These are the figures of `signoff run signoff/csdac8.toml -D build=build/csdac8 
 | glitch, stretch | at most 1.0 LSB ns | not measured | open, see below |
 | sfdr, stretch | at least 60 dB | not measured | no fft bench yet |
 
-The step bench prints no figures on the extracted DAC, so the settling row stays in `signoff/pending`. The bench changes the code while CLK is low and refuses to print unless both outputs stay within 0.5 LSB of the held code until CLK rises. The latches hold, but a change of the code couples into the switch drives. At tt SWN7 rises 31 mV where the lower half row's metal 4 drives cross the upper half row's code tracks, and the outputs move by up to 16.7 LSB (IOUTN, hold 1 at ff_cold) for about 2 ns before they settle back. With the hold check set aside, `embra.benches.step`'s own figures on the same run's waveforms settle the major carry in 1.98 ns (ff_cold) to 3.48 ns (ss_cold), against the row's 50 ns, and give a glitch of 13.9 to 19.2 LSB ns, against 3.87 to 6.04 LSB ns on the schematic at 091a2b7. Buffering or shielding the drives is the next step (`embra:miss:code_feedthrough`).
+The step bench prints no figures on the extracted DAC, so the settling row stays in `signoff/pending`. The bench changes the code while CLK is low and refuses to print unless both outputs stay within 0.5 LSB of the held code until CLK rises. The latches hold, but a change of the code couples into the switch drives. At tt SWN7 rises 31 mV where the lower half row's metal 4 drives cross the upper half row's code tracks, and the outputs move by up to 16.7 LSB (IOUTN, hold 1 at ff_cold) for about 2 ns before they settle back. With the hold check set aside, `embra.benches.step`'s own figures on the same run's waveforms, with both loads returned to VDD, settle the major carry in 1.98 ns (ff_cold) to 3.48 ns (ss_cold), against the row's 50 ns, and give a glitch of 13.9 to 19.2 LSB ns, against 3.87 to 6.04 LSB ns on the schematic at 091a2b7. Buffering or shielding the drives is the next step (`embra:miss:code_feedthrough`).
 
 | Fault | Row it must fail | On the extracted DAC |
 | --- | --- | --- |

@@ -11,6 +11,8 @@ The DAC's benches are xschem schematics with their ngspice control block in a `c
 
 One 1.8 V source feeds both supply pins, each through a 0 V source, the ideal 16 uA IREF and the two 2 kOhm loads. CLK is held high, so every latch is transparent. The deck writes the code, the current into each output and the supply current to `dc.txt`.
 
+Both 2 kOhm loads return to VDD, so the outputs sit between VDD less 0.51 V and VDD, above most of the 0.4 V to 1.2 V compliance range. The INL, DNL and settling figures of dc, mc and step hold for that termination, and were not measured with the outputs inside the range. The compliance bench forces the outputs into the range.
+
 The bench has two forms, chosen by `form` in the configuration's `[vars]`. The short form, which CI runs, sweeps an index in one `dc` analysis, which a B-source maps onto 44 codes. They are the 21 weight codes of mc and 23 spot codes that no weight uses, 16k - 1 for k = 1 to 15 and 3, 5, 6, 9, 10, 12, 85 and 170. The release form, `-D form=release`, sweeps a code source from 0 to 255. In both, eight B-sources decode the code into D[7:0]. `make benches` netlists both, `dc_short.sch` and `dc_release.sch`, and the configuration takes `build/benches/dc_$form.spice`.
 
 `python3 -m embra.benches.dc --form short|release` reads `dc.txt` and prints the figures. The release form takes INL and DNL from the 256 measured codes, with the end-point line, from IOUTP against the code and from IOUTN against 255 - code, and prints the worse of the two. The short form takes the 19 segment weights of each output from the weight codes, builds all 256 codes from them as mc does, and prints the worse INL and DNL of those. The full-scale error is the worse of IOUTP at code 255 and IOUTN at code 0 against 255 uA. The supply current is what the one source delivers at code 255, and its excess is that less IOUTP at code 255. `model_error_lsb` is the largest gap on either output between the measured currents and the behavioural model built from the weight codes, at the 23 spot codes in the short form and at all 256 codes in the release form.
